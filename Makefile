@@ -1,0 +1,53 @@
+# ibazero
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOADED := loopgain smallstep settle psrr
+PLAIN := offset supply follow startup
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv tables sizing results test pytest signoff clean
+
+all: results
+
+# python environment
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
+# kit sweeps and first-cut sizes
+tables: venv
+	$(PY) -m ibazero.gmid
+
+sizing: tables
+	$(PY) -m ibazero.sizing
+
+# every bench at tt
+results: venv
+	@for bench in $(LOADED); do \
+		signoff sim signoff/ibazero.toml $$bench --corner tt --at cload=10p,30p | grep -v '^Not a sign-off' || exit 1; \
+	done
+	@for bench in $(PLAIN); do \
+		signoff sim signoff/ibazero.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+# checks of CI
+test: pytest signoff
+
+pytest: venv
+	$(PY) -m pytest -v tests
+
+signoff: venv
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

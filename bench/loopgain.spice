@@ -1,0 +1,23 @@
+* ibazero loop gain
+.include ../design/ibazero.spice
+.include operating_point.inc
+.param cload=10p
+
+* supply and source
+Vdd vdd 0 {vdd}
+Vsrc vsrc 0 1.2
+Rsrc vsrc vin 1k
+
+* buffer, injection at VFB
+xdut vdd 0 vin vfb vout ibazero
+Vinj vfb vout dc 0 ac 1
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+
+.control
+ac dec 20 1 1g
+write loopgain.raw v(vout) v(vfb)
+.endc
+.end

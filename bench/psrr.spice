@@ -1,0 +1,24 @@
+* ibazero supply rejection
+.include ../design/ibazero.spice
+.include operating_point.inc
+.param cload=10p
+
+* supply ripple
+Vdd vdd 0 dc {vdd} ac 1
+Vsrc vsrc 0 1.2
+Rsrc vsrc vin 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout ibazero
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+
+.control
+ac dec 20 1k 10meg
+meas ac gain_100k find vdb(vout) at=100k
+let psrr_100k_db = -gain_100k
+echo "psrr_100k_db = $&psrr_100k_db"
+.endc
+.end

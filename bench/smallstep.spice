@@ -1,0 +1,22 @@
+* ibazero small step
+.include ../design/ibazero.spice
+.include operating_point.inc
+.param cload=10p
+
+* supply and 10 mV step
+Vdd vdd 0 {vdd}
+Vsrc vsrc 0 pwl(0 1.2 1u 1.2 1.005u 1.21)
+Rsrc vsrc vin 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout ibazero
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+
+.control
+tran 0.5n 3u 0 0.5n
+write smallstep.raw v(vout)
+.endc
+.end

@@ -1,0 +1,23 @@
+* ibazero supply current
+.include ../design/ibazero.spice
+.include operating_point.inc
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Vsrc vsrc 0 1.2
+Rsrc vsrc vin 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout ibazero
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 10p
+
+.control
+tran 2n 3u
+meas tran idd avg i(vdd) from=2u to=3u
+let idd_ua = -1e6*idd
+echo "idd_ua = $&idd_ua"
+.endc
+.end
