@@ -1,0 +1,56 @@
+* ibazero bias
+
+* The whole amplifier runs from one constant-gm core in weak inversion. The input
+* pair then follows 1/Rs and keeps the unity-gain frequency at ss_cold, where this
+* core gives 0.54 of the typical current and a strong-inversion core only 0.32.
+* One core also holds the mirror and second-stage current densities in a fixed
+* ratio over the corners.
+* Core numbers at tt: K = 8, Rs = 11.8 kOhm, 5 uA per branch. The pair bulk is at
+* VSS, so I = UT ln(K) / Rs to first order (I Rs is 59 mV against 54 mV ideal,
+* because XMN1 sits at the edge of moderate inversion).
+.subckt bias VDD VSS VBP VBN
+
+* Mirror the core to VBP
+XMP1 VBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ; VBP diode, 1.25 uA/um
+XMP2 cascode VBP VDD VDD sg13_hv_pmos w=4u l=4u ; mirror unit, 1.25 uA/um
+
+* Set the current with the weak-inversion pair
+XMN1 gate gate VSS VSS sg13_hv_nmos w=80u l=1u ng=8 ; W/L 80, gm/ID 24 at 5 uA
+XMN2A drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 1 of 8
+XMN2B drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 2 of 8
+XMN2C drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 3 of 8
+XMN2D drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 4 of 8
+XMN2E drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 5 of 8
+XMN2F drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 6 of 8
+XMN2G drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 7 of 8
+XMN2H drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 8 of 8
+XRS degen VSS VSS rhigh w=2u l=16.5u ; Rs 11.8 kOhm, 59 mV at 5 uA
+
+* Hold both pair drains at one VGS
+* The diode XMN3 places the drain of XMN2 one VGS below its own gate, where the
+* drain of XMN1 also sits. Without it the DIBL difference of the pair moves the
+* current by 5% between 3.0 V and 3.6 V.
+XMN3 cascode cascode gate VSS sg13_hv_nmos w=10u l=1u ; cascode diode, same density as XMN4
+XMN4 VBP cascode drain VSS sg13_hv_nmos w=10u l=1u ; cascode, same density as XMN3
+
+* Mirror to VBN
+XMP3 VBN VBP VDD VDD sg13_hv_pmos w=4u l=4u ; mirror unit, 1.25 uA/um
+XMN5 VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u ; VBN diode, 1.25 uA/um
+
+* Start the core
+* At ss_cold the leakage alone never starts the core, while an operating point
+* still finds the running state. Only a ramped transient shows a missing start-up.
+* XMP4 takes its gate from the cascode node, so its current drops once the core runs.
+XMP4 start cascode VDD VDD sg13_hv_pmos w=0.5u l=50u ; weak pull-up, 0.2 uA at tt
+XMN6 start gate VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; sense, half of XMN1, outsinks XMP4
+XMN7 VBP start gate VSS sg13_hv_nmos w=1u l=1u ; kick, off in steady state
+
+* Add estimated wire loads
+CW1 VBP VSS 20f
+CW2 VBN VSS 20f
+CW3 gate VSS 10f
+CW4 cascode VSS 10f
+CW5 drain VSS 10f
+CW6 degen VSS 5f
+
+.ends bias

@@ -1,0 +1,25 @@
+* ibazero reference buffer
+
+.include bias.spice
+.include core.spice
+
+.subckt ibazero VDD VSS VIN VFB VOUT
+
+XBIAS VDD VSS VBP VBN bias
+XCORE VDD VSS VIN VFB VOUT NZ VBP VBN core
+
+* Miller capacitor
+* MINUS is the bottom plate (Metal5) and goes to VOUT, the low-impedance node, so its
+* substrate capacitance adds to the load instead of to NZ. 3.5 pF sets gm1 / Cc for
+* 8 MHz at 30 pF, and M8 puts the zero on the load pole of about 24 pF.
+XCC NZ VOUT cap_cmim w=48.3u l=48.3u
+
+* Estimated wire loads
+CW1 VOUT VSS 30f
+CW2 NZ   VSS 20f
+CW3 VIN  VSS 10f
+CW4 VFB  VSS 10f
+CW5 VBP  VSS 10f
+CW6 VBN  VSS 10f
+
+.ends ibazero

@@ -1,0 +1,1 @@
+"""Design scripts and measurement extractors of the ibazero reference buffer."""
