@@ -9,7 +9,7 @@ PLAIN := offset supply follow startup
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables sizing results test pytest signoff clean
+.PHONY: all venv tables sizing results sensitivity test pytest signoff clean
 
 all: results
 
@@ -36,6 +36,10 @@ results: venv
 	@for bench in $(PLAIN); do \
 		signoff sim signoff/ibazero.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# design-review sensitivity cases at tt
+sensitivity: venv
+	$(PY) -m ibazero.sensitivity
 
 # checks of CI
 test: pytest signoff

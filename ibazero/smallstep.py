@@ -161,7 +161,7 @@ def small_step(time, signal, start, stop, resolution=1e-4, min_step=1e-6, ring_f
             f"the last quarter of the window still moves by {100 * noise:.2g}% of the step around its tail, "
             "so the ring has not died or the signal is too noisy"
         )
-    threshold = max(ring_floor, 5 * noise)
+    threshold = max(ring_floor, resolution, 5 * noise)
 
     # Fit the tail after the ring
     tail, fit_start = fit_after_ring(elapsed, response, weights, tau_range, threshold)

@@ -12,3 +12,22 @@ The start-up pull-up XMP4 first had its gate at VSS. At L = 50 um it drew 0.92 u
 
 ### A missing start-up device is invisible at the operating point
 With the kick device XMN7 removed, the core still started from leakage at tt (11.6 us after a 1 us ramp) but stayed off at ss_cold (0.19 nA). The operating point at ss_cold still found the running state at 2.62 uA. Start-up is therefore judged from a ramped transient (the startup testbench), never from an operating point.
+
+## Core
+
+### Replica node sat 45 mV below N1
+The first replica fed NB from XM12 alone, while the current of XM13 flows through XM10 out of NB. NB sat 45 mV below N1, and k moved by about 50% (about 1% per mV, with M10 in moderate inversion). XM14 now returns that current to NB, and the gap is 3.5 mV at tt.
+
+### Output could not reach 0.7 V at ff_hot
+With the pair's wells on their common source, the tail sat at 1.28 V at VIN = 0.7 V and ff_hot, so M2 entered triode while N1 needed 1.24 V to carry the 377 uA of M6. The output stopped at 0.735 V. The pair's wells are now tied to VDD, and body effect lifts the tail by about 0.4 V.
+
+### Unity-gain frequency too low at 30 pF
+With Cc = 4 pF the unity-gain frequency at 30 pF was 6.6 MHz at tt, because the 30 pF load pole (about 4 MHz) sits below the zero. Cc is now 3.5 pF, which gives 8.3 MHz.
+
+### Phase margin at ff_hot and 30 pF
+With the zero on the 20 pF load pole (k = 6.9) the margin at ff_hot and 30 pF was 58.4 deg, because k falls 15% there. The zero now sits near 24 pF (k = 7.85, XM8 narrowed from 16 um to 14 um), which gives 60.5 deg.
+
+## Measurement
+
+### Small-step reading stopped on a sub-microvolt drift
+The first small-step extractor fitted the slow tail to within 1e-5 of the step and failed at ss_cold and ss_hot, where the simulated output still drifts by about 0.5 uV (5e-5 of the 10 mV step) a microsecond after the step. That drift is below the extractor's resolution of 1e-4, so the tail fit now accepts residuals up to the resolution.

@@ -1,0 +1,88 @@
+# ibazero
+
+ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed.
+
+```
+ VDD ──┬──────────────────────────────────────────────────────────┐
+  ┌────┴─────────────┐ VBP, VBN  ┌──────────────────────────────────┴───────────┐
+  │ bias             ├──────────►│ core                                         │
+  │ constant gm      │           │  M5 tail        M7 PMOS load                 │
+  │ rhigh Rs         │   VIN ───►│  M1/M2 PMOS pair ──N1──► M6 NMOS CS ──┬──────┼──► VOUT
+  │ start-up         │   VFB ───►│  M3/M4 NMOS mirror  │                 │      │
+  └────┬─────────────┘           │              M8 PMOS triode (Rz)      │      │
+       │                         │  replica M10 to M14, XRC ─► M8 gate   │      │
+       │                         └─────────────────────┼─────────────────┼──────┘
+       │                                               NZ ──── Cc ───────┘
+ VSS ──┴──────────────────────────────────────────────────────────────────────
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground |
+| VIN | input | reference voltage, 1.2 V in use |
+| VFB | input | inverting input; tie it to VOUT at the load (sense connection) |
+| VOUT | output | buffered reference |
+
+## Results
+
+Every figure below comes from the schematic with junction areas and estimated wire loads, in the run `signoff run signoff/ibazero.toml` of this revision, over the corners tt, ss_cold, ss_hot and ff_hot. The core is not drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet. Rows that the specification sets on the extracted layout are met on the schematic only, and stay open until the layout exists.
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| open-loop DC gain | at least 66 dB | 87.1 dB | 85.3 dB (ff_hot) | schematic |
+| unity-gain frequency at 30 pF | at least 4 MHz | 8.29 MHz | 6.19 MHz (ss_cold) | schematic |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 68.2 / 68.1 deg | 60.5 deg (ff_hot, 30 pF) | schematic |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 76.3 (bound) / 68.5 deg | 58.9 deg (ff_hot, 30 pF); not read at ss_cold, 10 pF | schematic |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 257 / 270 ns | 469 ns (ss_cold, 30 pF) | schematic |
+| input offset sigma, 50 samples | at most 2 mV | 0.69 mV | | schematic |
+| PSRR+ at 100 kHz | at least 28 dB | 75.4 dB | 73.7 dB (ss_cold) | schematic |
+| supply current | at most 300 uA at tt | 242 uA | | schematic |
+| tracking error from power-up | at most 3 mV | 0.035 mV | 0.109 mV (ff_hot) | schematic |
+| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.05 us | 1.41 us (ss_hot) | schematic |
+| model against transistors, settling | at most 20% | | | not built |
+| stretch: offset sigma | at most 1 mV | 0.69 mV | | schematic |
+| stretch: phase margin, every corner | at least 60 deg | 68.1 deg | 60.5 deg (ff_hot, 30 pF) | schematic |
+
+The project adds rows of its own. k = Rz gm6 stays within 20% of its typical 7.85 (6.70 at ff_hot to 8.31 at ss_cold). Every one of 20 mismatch samples at ss_cold and ff_hot keeps at least 55 deg of phase margin (worst 59.5 deg). The junctions of the nulling device stay below 300 mV of forward bias during both steps (worst 191 mV).
+
+Open items, with their reasons, are in signoff/pending, which the sign-off run prints.
+
+## Design notes
+
+The bias is one constant-gm core in weak inversion with an rhigh source resistor. Its current follows T/Rs, so the input pair in weak inversion keeps gm proportional to 1/Rs, and at ss_cold the current falls only to 0.525 of typical. A second, strong-inversion branch for M6 would have held k flatter, but its current falls to 0.32 at ss_cold, and it would also break the fixed density ratio between the mirror M3/M4 and M6 that keeps the systematic offset low. The drift of k that a single weak core leaves (about 25% in the plan) is cancelled instead by running M10 in moderate inversion, where its gm/ID falls as its current rises.
+
+The zero sits on the load pole of about 24 pF (k = 7.85 with Cc = 3.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, and a slow closed-loop pole carries part of the step. At 30 pF it lies above it. A zero on the 20 pF pole lost margin at ff_hot and 30 pF, where k is lowest.
+
+The replica node NB must equal N1 at every corner. M11 is fed at one seventh of I7, and the rppd resistor XRC draws one seventh of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14 returns the current of the M8 gate sink XM13 to NB.
+
+## Building and testing
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv, and the `signoff` command. The Python packages are installed into build/venv from requirements.txt.
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python packages and simulates every testbench at tt, printing its figures |
+| `make tables` | sweeps the kit's sg13_hv devices into gm/ID tables in build/gmid |
+| `make sizing` | prints the first-cut sizes of the core from those tables |
+| `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
+| `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
+
+CI (`.ci/run`) installs the system packages and calls `make test`. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py; pygmid is not used.
+
+## Sign-off
+
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml. Only SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN, and no release is made.
+
+## Files
+
+| path | contents |
+|---|---|
+| design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
+| bench/ | the ngspice testbenches |
+| ibazero/ | extractors, kit sweep, sizing and sensitivity scripts |
+| tests/ | pytest cases, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the limits and the pending list |
+| doc/ | design_review.rst and failures.md |
