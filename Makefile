@@ -9,7 +9,7 @@ PLAIN := offset supply follow startup
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables sizing results sensitivity test pytest signoff clean
+.PHONY: all venv tables sizing results sensitivity crossings test pytest signoff clean
 
 all: results
 
@@ -40,6 +40,11 @@ results: venv
 # design-review sensitivity cases at tt
 sensitivity: venv
 	$(PY) -m ibazero.sensitivity
+
+# shortest benches at the crossings, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
+crossings: venv
+	signoff sim bench/crossings.toml loopgain settle startup --corner $(CROSSINGS) --samples 0
 
 # checks of CI
 test: pytest signoff
