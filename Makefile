@@ -44,7 +44,7 @@ sensitivity: venv
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: venv
-	signoff sim bench/crossings.toml loopgain settle startup --corner $(CROSSINGS) --samples 0
+	signoff sim bench/crossings.toml loopgain smallstep settle startup --corner $(CROSSINGS) --samples 0
 
 # checks of CI
 test: pytest signoff
@@ -57,6 +57,8 @@ signoff: venv
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "open items in signoff/pending:"
+	@grep -v '^#' signoff/pending | grep .
 
 clean:
 	rm -rf build

@@ -20,24 +20,25 @@ XM3   MIR  MIR  VSS VSS  sg13_hv_nmos w=5.4u l=4u ng=1   $ VGS3 = VGS6, 21.6 um2
 XM4   N1   MIR  VSS VSS  sg13_hv_nmos w=5.4u l=4u ng=1   $ matches M3, long L for gain
 
 * Second stage
-XM6   VOUT N1  VSS  VSS  sg13_hv_nmos w=35u  l=2u ng=4   $ gm6 0.75 mS, Vov 0.45 V
-XM7   VOUT VBP VDD  VDD  sg13_hv_pmos w=140u l=4u ng=14  $ 175 uA, 7 times M12
+XM6   VOUT N1  VSS  VSS  sg13_hv_nmos w=26u  l=1.5u ng=4 $ gm6 0.75 mS, Vov 0.44 V, short L keeps N1 light
+XM7   VOUT VBP VDD  VDD  sg13_hv_pmos w=140u l=4u ng=14  $ 175 uA, gm6 0.75 mS at Vov 0.44 V
 
 * Nulling resistor
-* Rz is set near (1 + 24 pF / Cc) / gm6 (k = 7.9), so the zero sits on the load pole of
-* about 24 pF. The zero at 20 pF lost phase margin at 30 pF and ff_hot, where k falls 15%.
+* Rz is set near (1 + 23 pF / Cc) / gm6 (k = 6.0), so the zero sits on the load pole of
+* about 23 pF. A larger k rang at 10 pF, because the loop there crosses above the load pole
+* and the pole Rz C1 on N1 comes close to the crossover.
 * M8 has its own n-well on NZ, because a well on N1 is forward-biased when N1 drops to
 * the floor of M4 during a rising step.
-XM8   N1   G   NZ   NZ   sg13_hv_pmos w=14u  l=0.5u ng=2 $ triode, Rz 10.5 kOhm at VDS = 0
+XM8   N1   G   NZ   NZ   sg13_hv_pmos w=11.4u l=0.5u ng=2 $ triode, Rz 8.0 kOhm at VDS = 0
 
 * Replica of N1
-XM12  NB   VBP VDD  VDD  sg13_hv_pmos w=20u  l=4u ng=2   $ I7 / 7
+XM12  NB   VBP VDD  VDD  sg13_hv_pmos w=36.6u l=4u ng=2  $ I7 / 3.82, the M6 to M11 ratio
 XM14  NB   VBP VDD  VDD  sg13_hv_pmos w=4u   l=4u ng=1   $ returns the M13 current to NB
-XM11  NB   NB  VSS  VSS  sg13_hv_nmos w=5u   l=2u ng=1   $ M6 / 7 at M6 length, 10 um2
-XRC   NB   VSS VSS  rppd w=0.5u l=1227u                  $ 7 times the load at V(NB) / 1.2 V
+XM11  NB   NB  VSS  VSS  sg13_hv_nmos w=6.8u l=1.5u ng=1  $ M6 / 3.82 at M6 length, 10.2 um2
+XRC   NB   VSS VSS  rppd w=0.5u l=650u                   $ 3.82 times the load at V(NB) / 1.2 V
 
 * Gate of M8
-XM10  G    G   NB   NB   sg13_hv_pmos w=14u  l=0.5u ng=2 $ moderate inversion, gm/ID 14
+XM10  G    G   NB   NB   sg13_hv_pmos w=7u   l=0.5u ng=2 $ moderate inversion, gm/ID 11
 XM13  G    VBN VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1   $ 5 uA from VBN
 
 * Estimated wire loads

@@ -10,9 +10,9 @@ XCORE VDD VSS VIN VFB VOUT NZ VBP VBN core
 
 * Miller capacitor
 * MINUS is the bottom plate (Metal5) and goes to VOUT, the low-impedance node, so its
-* substrate capacitance adds to the load instead of to NZ. 3.5 pF sets gm1 / Cc for
-* 8 MHz at 30 pF, and M8 puts the zero on the load pole of about 24 pF.
-XCC NZ VOUT cap_cmim w=48.3u l=48.3u
+* substrate capacitance adds to the load instead of to NZ. 4.5 pF keeps the unity-gain
+* frequency at 30 pF near 6.5 MHz, and M8 puts the zero on the load pole of about 23 pF.
+XCC NZ VOUT cap_cmim w=55u l=55u
 
 * Estimated wire loads
 CW1 VOUT VSS 30f

@@ -11,8 +11,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "sensitivity"
 COPIED = ("design", "bench", "signoff", "ibazero")
-BENCHES = ("loopgain", "settle")
-FIGURES = ("pm_deg", "ugf_mhz", "t_settle_ns", "t_settle_fall_ns")
+COLUMNS = (
+    ("loopgain", "pm_deg"),
+    ("loopgain", "ugf_mhz"),
+    ("smallstep", "pm_deg"),
+    ("settle", "t_settle_ns"),
+    ("settle", "t_settle_fall_ns"),
+)
+BENCHES = ("loopgain", "smallstep", "settle")
 
 
 def widen_m8(factor):
@@ -104,17 +110,14 @@ def main(argv=None):
     for case in arguments.cases or list(CASES):
         print(f"sensitivity: {case}", flush=True)
         folder = prepare(case, CASES[case])
-        merged = {}
-        for bench in BENCHES:
-            for load, values in simulate(folder, bench).items():
-                merged.setdefault(load, {}).update(values)
+        figures = {bench: simulate(folder, bench) for bench in BENCHES}
         for load in ("10p", "30p"):
-            rows.append((case, load, [merged[load].get(name, "") for name in FIGURES]))
+            rows.append((case, load, [figures[bench][load].get(name, "") for bench, name in COLUMNS]))
 
     # Print the table
     print()
-    print("| case | load | " + " | ".join(FIGURES) + " |")
-    print("|---|---|" + "---|" * len(FIGURES))
+    print("| case | load | " + " | ".join(f"{bench}.{name}" for bench, name in COLUMNS) + " |")
+    print("|---|---|" + "---|" * len(COLUMNS))
     for case, load, values in rows:
         print(f"| {case} | {load} | " + " | ".join(values) + " |")
     return 0

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import least_squares, minimize_scalar
 
 from ibazero.rawfile import MeasurementError, parse_number, read_plot, run_command
 from ibazero.settling import clip_window, window_mean
@@ -22,6 +22,12 @@ def zeta_from_overshoot(overshoot):
         raise MeasurementError(f"overshoot {overshoot:.4g} has no second-order damping")
     logarithm = np.log(overshoot)
     return -logarithm / np.sqrt(np.pi**2 + logarithm**2)
+
+
+def overshoot_from_zeta(zeta):
+    if zeta >= 1:
+        return 0.0
+    return float(np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2)))
 
 
 BOUND_DEG = phase_margin_from_zeta(1.0)
@@ -43,6 +49,21 @@ class Tail:
 
 
 @dataclass
+class Ring:
+    """Decaying pair exp(-zeta wn t) (cosine cos(wd t) + sine sin(wd t) wn / wd), t from origin."""
+
+    natural: float
+    zeta: float
+    cosine: float
+    sine: float
+    origin: float
+
+    def __call__(self, time):
+        first, second = ring_columns(time - self.origin, self.natural, self.zeta)
+        return self.cosine * first + self.sine * second
+
+
+@dataclass
 class SmallStep:
     pm_deg: float
     overshoot: float
@@ -50,6 +71,7 @@ class SmallStep:
     zeta: float
     fast_share: float
     tail: Tail
+    ring: Ring
     fit_start: float
 
 
@@ -89,45 +111,67 @@ def trapezoid_weights(time):
     return weights
 
 
-def peak(time, values):
-    """Largest value, refined by a parabola through the highest sample and its neighbours."""
-    top = int(np.argmax(values))
-    if top == 0 or top == values.size - 1:
-        return values[top]
-    t0, t1, t2 = time[top - 1:top + 2]
-    v0, v1, v2 = values[top - 1:top + 2]
-    curvature = ((v2 - v1) / (t2 - t1) - (v1 - v0) / (t1 - t0)) / (t2 - t0) * 2
-    if curvature >= 0:
-        return v1
-    slope = (v1 - v0) / (t1 - t0) + curvature / 2 * (t1 - t0)
-    vertex = t1 - slope / curvature
-    vertex = min(max(vertex, t0), t2)
-    return v1 + slope * (vertex - t1) + curvature / 2 * (vertex - t1) ** 2
+def ring_columns(time, natural, zeta):
+    """Cosine and sine terms of a decaying pair, kept finite up to critical damping."""
+    decay = np.exp(-zeta * natural * time)
+    phase = natural * np.sqrt(max(1 - zeta**2, 0.0)) * time
+    return decay * np.cos(phase), decay * natural * time * np.sinc(phase / np.pi)
 
 
-def fit_after_ring(elapsed, response, weights, tau_range, threshold):
-    """Fit the tail from the earliest start after which nothing but noise is left over."""
-    span = elapsed[-1]
-    for fit_start in np.linspace(0, 0.5 * span, 101):
-        region = elapsed >= fit_start
-        exponential, constant = fit_tails(elapsed[region], response[region], weights[region], *tau_range)
-
-        # Distrust an exponential that hides in the noise at the fit start or explodes before it,
-        # because a fast one fitted to the last of the ring extrapolates to nonsense at the step
-        candidates = [constant]
-        with np.errstate(over="ignore"):
-            step_share = exponential.final - exponential(np.array([0.0]))[0]
-        if abs(exponential.amplitude) >= 20 * threshold and abs(step_share) <= 2:
-            candidates.insert(0, exponential)
-
-        for tail in candidates:
-            if np.max(np.abs(response[region] - tail(elapsed[region]))) <= threshold:
-                return tail, fit_start
-    raise MeasurementError(f"the ring has not died {0.5 * span:g} s after the step, so the tail cannot be fitted")
+def unpack(parameters):
+    """Natural frequency, damping and tail time constant, the tail never faster than the ring's decay."""
+    natural, zeta = np.exp(parameters[0]), parameters[1]
+    return natural, zeta, (1 + np.exp(parameters[2])) / (zeta * natural)
 
 
-def small_step(time, signal, start, stop, resolution=1e-4, min_step=1e-6, ring_floor=1e-5, max_noise=2e-3):
-    """Phase margin from the ring of a small step, measured over its fitted slow tail."""
+def joint_basis(time, parameters):
+    natural, zeta, tau = unpack(parameters)
+    cosine, sine = ring_columns(time, natural, zeta)
+    return np.column_stack((np.ones_like(time), -np.exp(-time / tau), cosine, sine))
+
+
+def fit_ring_and_tail(elapsed, response, weights, scale):
+    """Least-squares fit of a second-order ring plus one slow exponential, with time from elapsed[0]."""
+    origin = elapsed[0]
+    time = elapsed - origin
+    root = np.sqrt(weights / np.sum(weights))
+
+    # Solve the linear part for given poles
+    def solve(parameters):
+        basis = joint_basis(time, parameters)
+        coefficients, *_ = np.linalg.lstsq(basis * root[:, None], response * root, rcond=None)
+        return basis, coefficients
+
+    def residual(parameters):
+        basis, coefficients = solve(parameters)
+        return (basis @ coefficients - response) * root
+
+    # Scan a coarse grid of poles, then refine the best few
+    grid = [(np.log(factor / scale), zeta, np.log(ratio - 1))
+            for factor in np.geomspace(0.25, 16, 13)
+            for zeta in (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+            for ratio in (1.3, 2, 4, 10, 40)]
+    costs = [np.sum(residual(parameters) ** 2) for parameters in grid]
+    lower = (np.log(0.05 / scale), 0.01, -6)
+    upper = (np.log(100 / scale), 1.0, 9)
+    best = None
+    for index in np.argsort(costs)[:4]:
+        fit = least_squares(residual, grid[index], bounds=(lower, upper), x_scale=(1, 0.1, 1),
+                            xtol=1e-10, ftol=1e-12, gtol=1e-12, max_nfev=500)
+        if best is None or fit.cost < best.cost:
+            best = fit
+
+    natural, zeta, tau = unpack(best.x)
+    basis, (final, amplitude, cosine, sine) = solve(best.x)
+    ring = Ring(natural, zeta, cosine, sine, origin)
+    tail = Tail(final, amplitude, tau, origin)
+    misfit = float(np.max(np.abs(basis @ (final, amplitude, cosine, sine) - response)))
+    return ring, tail, misfit
+
+
+def small_step(time, signal, start, stop, resolution=1e-4, min_step=1e-6, ring_floor=1e-5, max_noise=2e-3,
+               max_misfit=0.1, monotonic_floor=1e-3):
+    """Phase margin from the ring of a small step, fitted together with its slow tail."""
     window_time, window_signal = clip_window(np.asarray(time, dtype=float),
                                              np.asarray(signal, dtype=float), start, stop)
     span = stop - start
@@ -163,27 +207,44 @@ def small_step(time, signal, start, stop, resolution=1e-4, min_step=1e-6, ring_f
         )
     threshold = max(ring_floor, resolution, 5 * noise)
 
-    # Fit the tail after the ring
-    tail, fit_start = fit_after_ring(elapsed, response, weights, tau_range, threshold)
-    residual = response - tail(elapsed)
+    # Start the fit once the response has been past half the step for as long as it took to get
+    # there, because the input edge and the poles beyond the ring distort the first part
+    half_time = elapsed[np.argmax(response >= 0.5)]
+    fit_start = 2 * half_time
+    if fit_start > 0.5 * span:
+        raise MeasurementError(
+            f"the response reaches half the step only {half_time:g} s after the start, "
+            f"so the {span:g} s window is too short to fit its ring"
+        )
 
-    # Take the ring's overshoot over the tail
+    # Fit the ring and the slow tail together
+    region = elapsed >= fit_start
+    ring, tail, misfit = fit_ring_and_tail(elapsed[region], response[region], weights[region], half_time)
+    remaining = float(np.max(np.abs(response[region] - tail.final)))
+    if misfit > max_misfit * remaining:
+        raise MeasurementError(
+            f"a ring over one slow tail leaves {100 * misfit:.2g}% of the step unexplained after "
+            f"{fit_start:g} s, where {100 * remaining:.2g}% was left to settle"
+        )
+
+    # Give the bound where the fitted ring does not overshoot
     fast_share = float(tail(np.array([0.0]))[0])
-    floor = max(resolution, 5 * noise)
-
-    # Search for the peak only once the response has been below the tail, because an input edge
-    # delays the response and leaves it above the extrapolated tail right at the step
-    below = np.flatnonzero(residual < -floor)
-    ring_peak = peak(elapsed[below[0]:], residual[below[0]:]) if below.size else 0.0
-    if ring_peak <= floor:
-        return SmallStep(BOUND_DEG, 0.0, True, 1.0, fast_share, tail, fit_start)
+    ring_size = float(np.max(np.abs(ring(elapsed[region]))))
+    overshoot = overshoot_from_zeta(ring.zeta)
+    if ring_size <= threshold or overshoot <= resolution:
+        return SmallStep(BOUND_DEG, 0.0, True, 1.0, fast_share, tail, ring, fit_start)
     if fast_share < 0.1:
+        # Give the bound where the response never falls back, because a ring and a tail that
+        # both approach from one side cannot be told apart and the fit then splits them at random
+        fall_back = float(np.max(np.maximum.accumulate(response) - response))
+        beyond = float(np.max(response) - 1)
+        if max(fall_back, beyond) <= max(resolution, monotonic_floor):
+            return SmallStep(BOUND_DEG, 0.0, True, 1.0, fast_share, tail, ring, fit_start)
         raise MeasurementError(
             f"the fast part is {100 * fast_share:.1f}% of the step, too little to read its ring"
         )
-    overshoot = ring_peak / fast_share
-    zeta = zeta_from_overshoot(overshoot)
-    return SmallStep(phase_margin_from_zeta(zeta), overshoot, False, zeta, fast_share, tail, fit_start)
+    return SmallStep(phase_margin_from_zeta(ring.zeta), overshoot, False, ring.zeta, fast_share, tail, ring,
+                     fit_start)
 
 
 def main(argv=None):

@@ -50,6 +50,28 @@ tran 2n 2.1u 0 2n
 write {raw} v(ring) v(rc)
 .endc
 """,
+    # Linear ring and tail behind the bench's 5 ns edge. The tolerances are tightened so that the
+    # 10 mV step is integrated to a few 1e-4 of its size, and saving starts at 0.9 us to keep
+    # the file small.
+    "smallstep_overlap": """
+.param twopi=6.283185307179586 zeta=0.45 fn=25meg share=0.2
+.param wn={{twopi*fn}} lring=1u cring={{1/(wn*wn*lring)}} rring={{2*zeta*sqrt(lring/cring)}}
+.param t_slow={{1.5/(zeta*wn)}} rslow=1k cslow={{t_slow/rslow}}
+Vstep step 0 PWL(0 0 1u 0 1.005u 10m)
+Lring step mid {{lring}}
+Rring mid ring {{rring}}
+Cring ring 0 {{cring}}
+Rslow step slow {{rslow}}
+Cslow slow 0 {{cslow}}
+Bbelow below 0 V = 1.2 + (1-share)*V(ring) + share*V(slow)
+Babove above 0 V = 1.2 + (1+share)*V(ring) - share*V(slow)
+.options reltol=1e-6 abstol=1e-15 vntol=1e-12 chgtol=1e-18
+.control
+set num_threads=1
+tran 1n 3u 0.9u 1n
+write {raw} v(below) v(above)
+.endc
+""",
     "loopgain_two_pole": """
 .param twopi=6.283185307179586 a1=100 a2=100 f1=1k f2=10meg
 Vinject vfb vout DC 0 AC 1

@@ -48,7 +48,11 @@ Every figure below comes from the schematic with junction areas and estimated wi
 
 The project adds rows of its own. k = Rz gm6 stays within 20% of its typical 7.85 (6.70 at ff_hot to 8.31 at ss_cold). Every one of 20 mismatch samples at ss_cold and ff_hot keeps at least 55 deg of phase margin (worst 59.5 deg). The junctions of the nulling device stay below 300 mV of forward bias during both steps (worst 191 mV).
 
-Open items, with their reasons, are in signoff/pending, which the sign-off run prints.
+PSRR+ is far above the plan's estimate of 32 to 35 dB because every current source (M5, M7, M12) takes its gate from VBP, which the bias holds one VSG below VDD. A transient with 100 mV of 100 kHz ripple on VDD at tt gave the same 75.4 dB as the AC run.
+
+The shortest testbenches were also run once at the nine crossings of the specification's ranges (`make crossings`, outside CI). All of them meet their rows, and doc/crossings.md lists the figures.
+
+Open items, with their reasons, are in signoff/pending, which `make test` prints after the sign-off run.
 
 ## Design notes
 
@@ -68,6 +72,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 w
 | `make tables` | sweeps the kit's sg13_hv devices into gm/ID tables in build/gmid |
 | `make sizing` | prints the first-cut sizes of the core from those tables |
 | `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
+| `make crossings` | runs loopgain, settle and startup at the nine crossings of bench/crossings.toml |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
 CI (`.ci/run`) installs the system packages and calls `make test`. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py; pygmid is not used.
@@ -85,4 +90,4 @@ CI (`.ci/run`) installs the system packages and calls `make test`. The gm/ID loo
 | ibazero/ | extractors, kit sweep, sizing and sensitivity scripts |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the limits and the pending list |
-| doc/ | design_review.rst and failures.md |
+| doc/ | design_review.rst, crossings.md and failures.md |
