@@ -9,7 +9,7 @@ PLAIN := offset supply follow startup
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tables sizing results sensitivity crossings test pytest signoff clean
+.PHONY: all venv tables sizing results sensitivity crossings plots test pytest signoff clean
 
 all: results
 
@@ -40,6 +40,10 @@ results: venv
 # design-review sensitivity cases at tt
 sensitivity: venv
 	$(PY) -m ibazero.sensitivity
+
+# datasheet plots in doc/, from runs at tt
+plots: venv
+	$(PY) -m ibazero.plots
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot

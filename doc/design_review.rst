@@ -15,48 +15,48 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - DR1
      - With M10 and M8 in weak inversion the square-law Rz formula is false, and k = Rz gm6 moves about 1.4 times at ss_cold and 0.65 times at ff_hot, costing phase margin at 10 pF.
      - high
-     - One weak-inversion constant-gm core feeds every branch. M10 runs in moderate inversion (gm/ID 14), where its falling gm/ID cancels most of the drift of gm6 in strong inversion. XM14 returns the current of XM13 to NB.
-     - Every bench that runs at a corner prints k, V(NB) - V(N1) and V(G). Row ``rz_tracking`` holds k within 20% of its typical 7.85 at every corner: 6.70 (ff_hot) to 8.31 (ss_cold). Loop gain at ss_cold and ff_hot at 10 pF: 67.5 and 67.9 deg.
+     - One weak-inversion constant-gm core feeds every branch. M10 runs in moderate inversion (gm/ID 11), where its falling gm/ID cancels most of the drift of gm6 in strong inversion. XM14 returns the current of XM13 to NB.
+     - Every bench that runs at a corner prints k, V(NB) - V(N1) and V(G). Row ``rz_tracking`` holds k within 20% of its typical 6.05 at every corner: 5.20 (ff_hot) to 6.37 (ss_cold), and 5.13 to 6.84 over the crossings. Loop gain at ss_cold and ff_hot at 10 pF: 92.7 and 85.9 deg.
    * - DR2
      - An n-well of M8 tied to N1 is forward-biased by about 1 V during the rising step, and settling at ss_cold stretches to about 1.6 us.
      - high
      - XM8 sits in its own n-well tied to NZ.
-     - settle prints the largest forward bias of M8's junctions (``m8_forward_mv``) and the falling step's settling time at every corner and load. Row ``nulling_junction`` (at most 300 mV): worst 191 mV at ff_hot and 10 pF. Falling steps settle in 63 to 425 ns.
+     - settle prints the largest forward bias of M8's junctions (``m8_forward_mv``) and the falling step's settling time at every corner and load. Row ``nulling_junction`` (at most 300 mV): worst 188 mV at ff_hot and 10 pF. Falling steps settle in 116 to 458 ns.
    * - DR3
      - The small-step margin cannot be read where there is no overshoot, and a doublet misreads it by about 10 deg either way.
      - medium
-     - The extractor fits the slow tail, takes the ring's overshoot over it, and prints the zeta = 1 bound of 76.3 deg as a bound.
-     - pytest cases in tests/test_smallstep.py (first-order bound, zeta 0.45 and 0.9 with doublets of +20% and -20%, within 1 deg). smallstep and loopgain run side by side at both loads. Open: at ss_cold and 10 pF the tail is less than twice as slow as the ring and the extractor stops with an error, so the row is pending.
+     - The extractor fits a second-order ring and one slow exponential tail together, reads zeta from the fitted ring, and prints the zeta = 1 bound of 76.3 deg as a bound. The joint fit was needed because the buffer's tail at 10 pF is less than twice as slow as its ring.
+     - pytest cases in tests/test_smallstep.py (first-order bound, zeta 0.45 and 0.9 with doublets of +20% and -20%, within 1 deg, and tails overlapping the ring behind a 5 ns edge). smallstep and loopgain run side by side at both loads. At 10 pF the two disagree by about 25 deg, because the loop gain's margin includes the lead of the zero below the load pole while the ring does not: 65.7 against 91.0 deg at tt.
    * - DR4
      - With the zero on the 30 pF load pole, the 10 pF loop crosses near 20 MHz and loses margin with 50 fF more on N1.
      - high
-     - The zero sits on the load pole of about 24 pF (k = 7.85, Cc = 3.5 pF), and both loads are budgeted and simulated.
-     - loopgain and settle at both loads and every corner. ``make sensitivity`` at tt: M8 width +15% gives 75.5 / 66.1 deg at 10 / 30 pF, -15% gives 58.0 / 68.4 deg, and 50 fF more on N1 gives 65.4 / 66.7 deg (nominal 68.2 / 68.1 deg). Settling stays within 235 to 302 ns.
+     - The zero sits on the load pole of about 23 pF (k = 6.05, Cc = 4.5 pF), and both loads are budgeted and simulated. The 10 pF ring sets the design: see doc/failures.md.
+     - loopgain, smallstep and settle at both loads and every corner. ``make sensitivity`` at tt, small-step margin at 10 / 30 pF: nominal 65.7 / 73.7 deg, M8 width +15% 73.4 / 69.5 deg, -15% 58.2 / 76.3 (bound) deg, 50 fF more on N1 62.6 / 73.6 deg. The loop-gain margin stays at 69.9 deg or more, and settling within 237 to 317 ns.
    * - DR5
      - A strong-inversion core falls to 0.32 of its current at ss_cold, which takes the unity-gain frequency to about 3.8 MHz.
      - high
-     - Weak-inversion core (0.525 of typical at ss_cold in the bias testbench), pair at gm/ID 19, 8.3 MHz at tt and 30 pF.
-     - loopgain ``ugf_mhz`` at 30 pF: 6.19 MHz at ss_cold. Every bench prints the tail and second-stage currents (``itail_ua``, ``i7_ua``) at every corner.
+     - Weak-inversion core (0.525 of typical at ss_cold in the bias testbench), pair at gm/ID 19, 6.5 MHz at tt and 30 pF.
+     - loopgain ``ugf_mhz`` at 30 pF: 4.73 MHz at ss_cold. Every bench prints the tail and second-stage currents (``itail_ua``, ``i7_ua``) at every corner.
    * - DR6
      - On the plan's figures, settling at ss_cold and 30 pF took about 1.08 us.
      - high
      - gm6 of 0.75 mS at I7 = 173 uA, and both loads budgeted.
-     - settle at ss_cold: 423 ns at 10 pF and 469 ns at 30 pF. V(N1)'s lowest value is printed (``n1_min_v``).
+     - settle at ss_cold: 487 ns at 10 pF and 476 ns at 30 pF. V(N1)'s lowest value is printed (``n1_min_v``, 0.10 V at ss_cold and 30 pF).
    * - DR7
      - At ff_hot the DC gain could fall to 61 to 67 dB.
      - medium
-     - Long L on M4 (4 um) and M6 (2 um), first stage 52.7 dB at tt.
-     - loopgain ``a0_db``: 85.3 dB at ff_hot and 86.5 dB at ss_hot.
+     - Long L on M4 (4 um), first stage above 50 dB at tt.
+     - loopgain ``a0_db``: 83.9 dB at ff_hot and 85.5 dB at ss_hot.
    * - DR8
      - The 0.5 mV band is finer than ngspice's default tolerance at 1.2 V.
      - medium
      - reltol = 1e-4 and vntol = 1e-6 in the [spice] options of the sign-off configuration.
-     - ``make sensitivity`` case half_tolerance (reltol 5e-5, vntol 5e-7) at tt: settling moves from 256.69 to 256.66 ns at 10 pF and from 270.03 to 270.00 ns at 30 pF, under 0.02%.
+     - ``make sensitivity`` case half_tolerance (reltol 5e-5, vntol 5e-7) at tt: settling moves from 287.94 to 287.93 ns at 10 pF and from 266.61 to 266.58 ns at 30 pF, under 0.02%.
    * - DR9
      - NB sits off N1 when M11 ignores the load current, and an M11 of 0.8 um2 has about 8 mV of mismatch.
      - high
-     - M11 is 10 um2 at M6's length. XM12 feeds it at I7 / 7, and the rppd resistor XRC draws seven times the load current scaled by V(NB) / 1.2 V.
-     - V(NB) - V(N1) is printed at every corner (2.6 to 4.1 mV). Its sigma in the 50-sample mismatch run is 2.56 mV (stretch row ``replica_offset_spread``).
+     - M11 is 10.2 um2 at M6's length. XM12 feeds it at I7 / 3.82, and the rppd resistor XRC draws 1 / 3.82 of the load current, scaled by V(NB) / 1.2 V.
+     - V(NB) - V(N1) is printed at every corner (-4.5 to 3.1 mV). Its sigma in the 50-sample mismatch run is 2.61 mV (stretch row ``replica_offset_spread``).
    * - SR1
      - Unity-gain frequency, phase margin and settling are specified on the extracted layout, while the plan judges them only on the schematic.
      - high
@@ -65,10 +65,10 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - SR2
      - Replica mismatch moves Rz by about 20 to 30%, while phase margin was checked only without mismatch.
      - high
-     - None needed on the present sizes.
-     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every sample at least 55 deg. Worst 59.5 deg at ss_cold and 10 pF. At tt with M8 15% narrower the same run falls to 52.4 deg, so the margin to this row is small.
+     - None needed on the present sizes. The ring at 10 pF is the figure that replica mismatch moves most, so it is checked under mismatch as well.
+     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every loop-gain margin at least 55 deg (worst 64.0 deg at ff_hot and 30 pF). Row ``phase_margin_step_mismatch``: 20 samples at ss_cold and 10 pF, every small-step margin at least 55 deg (worst 58.9 deg, sigma 2.5 deg).
    * - SR3
-     - A fixed mirror ratio into M11 ignores the load current, which is 7% of I7 at tt but more at ss_cold, so k drifts by up to 1.5 and 0.6 of typical.
+     - A fixed mirror ratio into M11 ignores the load current, which is 7% of I7 at tt but 12% at ss_cold, so k drifts by up to 1.5 and 0.6 of typical.
      - high
      - The rppd copy XRC of the load current on NB (see DR9).
      - Row ``rz_tracking`` gates k within 20% of typical at every corner (see DR1).
