@@ -7,8 +7,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr
 PLAIN := offset supply follow startup
 
-export PDK_ROOT ?= /opt/pdk
-
 .PHONY: all venv tables sizing results sensitivity crossings plots test pytest signoff clean
 
 all: results

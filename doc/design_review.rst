@@ -26,7 +26,7 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - The small-step margin cannot be read where there is no overshoot, and a doublet misreads it by about 10 deg either way.
      - medium
      - The extractor fits a second-order ring and one slow exponential tail together, reads zeta from the fitted ring, and prints the zeta = 1 bound of 76.3 deg as a bound. The joint fit was needed because the buffer's tail at 10 pF is less than twice as slow as its ring.
-     - pytest cases in tests/test_smallstep.py (first-order bound, zeta 0.45 and 0.9 with doublets of +20% and -20%, within 1 deg, and tails overlapping the ring behind a 5 ns edge). smallstep and loopgain run side by side at both loads. At 10 pF the two disagree by about 25 deg, because the loop gain's margin includes the lead of the zero below the load pole while the ring does not: 65.7 against 91.0 deg at tt.
+     - pytest cases in tests/test_smallstep.py (first-order bound, zeta 0.45 and 0.9 with doublets of +20% and -20%, within 1 deg, and tails overlapping the ring behind a 5 ns edge). smallstep and loopgain run side by side at both loads. At 10 pF the two disagree by about 25 deg, because the loop gain's margin includes the phase lead of the zero below the load pole while the ring does not: 65.7 against 91.0 deg at tt.
    * - DR4
      - With the zero on the 30 pF load pole, the 10 pF loop crosses near 20 MHz and loses margin with 50 fF more on N1.
      - high

@@ -25,7 +25,9 @@ COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "cgg_gm", "ft", "vth")
 
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("gmid: PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"]) / KIT
     if not (root / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib").is_file():
         raise SystemExit(f"gmid: {KIT} models not found under {root}")
     return root

@@ -28,10 +28,21 @@ def run_extractor(module, *arguments):
     return result.returncode, figures, result.stderr
 
 
+@pytest.fixture(scope="session")
+def case_folder(tmp_path_factory):
+    """Raw files of tests/cases/make_cases.py, simulated once a session."""
+    sys.path.insert(0, str(CASES))
+    try:
+        import make_cases
+    finally:
+        sys.path.remove(str(CASES))
+    return make_cases.build(tmp_path_factory.mktemp("cases"))
+
+
 @pytest.fixture
-def case():
+def case(case_folder):
     def path(name):
-        found = CASES / name
-        assert found.exists(), f"{found} is missing, run tests/cases/make_cases.py"
+        found = case_folder / name
+        assert found.exists(), f"{found} was not written by tests/cases/make_cases.py"
         return found
     return path

@@ -104,13 +104,13 @@ write {raw} v(out) v(in)
 }
 
 
-def simulate(name, deck, folder):
-    raw = CASES / f"{name}.raw"
+def simulate(name, deck, folder, out):
+    raw = out / f"{name}.raw"
     netlist = folder / f"{name}.cir"
     netlist.write_text(f"{HEADER}, {name.replace('_', ' ')}\n" + deck.format(raw=raw) + ".end\n")
     result = subprocess.run(["ngspice", "-b", str(netlist)], capture_output=True, text=True)
     if result.returncode != 0 or not raw.exists():
-        sys.exit(f"ngspice failed on {name}:\n{result.stdout}\n{result.stderr}")
+        raise RuntimeError(f"ngspice failed on {name}:\n{result.stdout}\n{result.stderr}")
     return raw
 
 
@@ -118,39 +118,48 @@ def data_offset(content, marker):
     return content.index(marker) + len(marker)
 
 
-def main():
+def build(out):
+    """Write every case into the folder out and return it."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as scratch:
         for name, deck in DECKS.items():
             print(f"simulating {name}", flush=True)
-            (CASES / f"{name}.raw").unlink(missing_ok=True)
-            simulate(name, deck, Path(scratch))
+            (out / f"{name}.raw").unlink(missing_ok=True)
+            simulate(name, deck, Path(scratch), out)
 
     # Cut the binary file inside a point
-    content = (CASES / "settle_exponential.raw").read_bytes()
+    content = (out / "settle_exponential.raw").read_bytes()
     start = data_offset(content, b"Binary:\n")
     cut = start + int(0.6 * (len(content) - start)) + 3
-    (CASES / "settle_truncated.raw").write_bytes(content[:cut])
+    (out / "settle_truncated.raw").write_bytes(content[:cut])
     print("wrote settle_truncated.raw")
 
     # Cut the ascii file inside a number
-    content = (CASES / "offset_windows.raw").read_bytes()
+    content = (out / "offset_windows.raw").read_bytes()
     start = data_offset(content, b"Values:\n")
     cut = start + int(0.6 * (len(content) - start))
     cut = content.index(b"e", cut) + 1
-    (CASES / "offset_truncated.raw").write_bytes(content[:cut])
+    (out / "offset_truncated.raw").write_bytes(content[:cut])
     print("wrote offset_truncated.raw")
 
     # Spoil the point count of the header
-    content = (CASES / "settle_underdamped.raw").read_bytes()
+    content = (out / "settle_underdamped.raw").read_bytes()
     line_start = content.index(b"No. Points:")
     line_end = content.index(b"\n", line_start)
     count = content[line_start:line_end].split(b":")[1].strip()
     garbled = content[:line_start] + b"No. Points: " + count[:-1] + b"?" + content[line_end:]
-    (CASES / "settle_garbled.raw").write_bytes(garbled)
+    (out / "settle_garbled.raw").write_bytes(garbled)
     print("wrote settle_garbled.raw")
 
-    total = sum(path.stat().st_size for path in CASES.glob("*.raw"))
-    print(f"{total / 1024:.0f} kB of raw files in {CASES}")
+    total = sum(path.stat().st_size for path in out.glob("*.raw"))
+    print(f"{total / 1024:.0f} kB of raw files in {out}")
+    return out
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else CASES.parents[1] / "build" / "cases"
+    build(out)
 
 
 if __name__ == "__main__":

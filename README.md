@@ -46,7 +46,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | stretch: offset sigma | at most 1 mV | 0.69 mV | | schematic |
 | stretch: phase margin, every corner | at least 60 deg | 73.7 deg | 65.0 deg (ff_hot, 30 pF) | schematic |
 
-The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
+The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the phase lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
 
 | own row | limit | result |
 |---|---|---|
@@ -101,6 +101,6 @@ CI (`.ci/run`) installs the system packages and calls `make test`. The gm/ID loo
 | design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
 | bench/ | the ngspice testbenches |
 | ibazero/ | extractors, kit sweep, sizing and sensitivity scripts |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
+| tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs at test time |
 | signoff/ | the sign-off configuration, the limits and the pending list |
 | doc/ | design_review.rst, crossings.md and failures.md |

@@ -41,7 +41,7 @@ At ss_cold and 30 pF the response creeps 0.04% past its final value and never ri
 ## Core, second pass
 
 ### Underdamped ring at 10 pF
-With k = 7.85 and Cc = 3.5 pF the loop gain showed 68 deg at 10 pF, but once the extractor fitted ring and tail together the small step rang with zeta 0.44 (46.6 deg at tt, 44.8 deg at ss_cold). The loop-gain margin at 10 pF includes the lead of the zero, which lies well below the 10 pF load pole. The ring is set by the crossover near 20 MHz against the pole Rz C1 on N1 (about 57 MHz, mostly the gate of M6) and the mirror pole (about 59 MHz). The crossover at 10 pF is gm1 (k - 1) / CL, so Cc does not move it. The fix lowers the crossover and raises Rz C1: M6 at L = 1.5 um instead of 2 um (45% less gate capacitance), k from 7.85 to 6.05, and Cc from 3.5 to 4.5 pF to keep the 30 pF margin. The small-step margin at 10 pF is now 65.7 deg at tt and 63.9 deg at ss_cold. The cost is the unity-gain frequency at 30 pF, 6.5 MHz at tt and 4.73 MHz at ss_cold against the 4 MHz limit.
+With k = 7.85 and Cc = 3.5 pF the loop gain showed 68 deg at 10 pF, but once the extractor fitted ring and tail together the small step rang with zeta 0.44 (46.6 deg at tt, 44.8 deg at ss_cold). The loop-gain margin at 10 pF includes the phase lead of the zero, which lies well below the 10 pF load pole. The ring is set by the crossover near 20 MHz against the pole Rz C1 on N1 (about 57 MHz, mostly the gate of M6) and the mirror pole (about 59 MHz). The crossover at 10 pF is gm1 (k - 1) / CL, so Cc does not move it. The fix lowers the crossover and raises Rz C1: M6 at L = 1.5 um instead of 2 um (45% less gate capacitance), k from 7.85 to 6.05, and Cc from 3.5 to 4.5 pF to keep the 30 pF margin. The small-step margin at 10 pF is now 65.7 deg at tt and 63.9 deg at ss_cold. The cost is the unity-gain frequency at 30 pF, 6.5 MHz at tt and 4.73 MHz at ss_cold against the 4 MHz limit.
 
 ### Replica ratio after the M6 change
 With M6 and M11 at L = 1.5 um the M6 to M11 width ratio became 3.82, while XM12 still gave 1/3.89 of I7. NB sat 1.7 mV below N1 at tt and 10 mV below at ff_hot, and k fell 17% there. XM12 is now 36.6 um wide and XRC 650 um long. M10 went from 14 um to 7 um wide (gm/ID 14 to 11), deeper into moderate inversion, which cut the drop of k at ff_hot to 14%.
