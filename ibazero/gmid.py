@@ -15,7 +15,7 @@ KIT = "ihp-sg13g2"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = {
-    "sg13_hv_nmos": {"sign": 1.0, "lengths": (0.6, 1.0, 2.0, 3.0, 4.0, 5.0)},
+    "sg13_hv_nmos": {"sign": 1.0, "lengths": (0.6, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)},
     "sg13_hv_pmos": {"sign": -1.0, "lengths": (0.5, 1.0, 2.0, 3.0, 4.0, 5.0)},
 }
 WIDTH_UM = 10.0

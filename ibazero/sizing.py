@@ -19,16 +19,16 @@ MIRROR_DENSITY = 1.25e-6
 PAIR_L = 1.0
 PAIR_GM_ID = 18.0
 PAIR_UNITS = 2
-STAGE_L = 2.0
+STAGE_L = 1.5
 STAGE_VOV = 0.45
 LOAD_L = 4.0
 REPLICA_AREA = 10.0
 NULL_L = 0.5
-NULL_GM_ID = 14.0
+NULL_GM_ID = 11.0
 NULL_CURRENT = 5e-6
-UGF_30P = 7e6
-LOAD_POLE_FACTOR = 1.5
-ZERO_LOAD = 24e-12
+CROSSOVER_10P = 17e6
+LOAD_10P = 10e-12
+ZERO_LOAD = 23e-12
 MIM_DENSITY = 1.5e-15
 THERMAL_VOLTAGE = 0.02585
 PAIR_MISMATCH = 4.5e-3
@@ -99,10 +99,10 @@ def main():
     print("replica M11/M12/M13/M14")
     width11 = REPLICA_AREA / STAGE_L
     current11 = density6 * width11
-    ratio = round(stage_current / current11)
+    ratio = stage_current / current11
     load_copy = VOUT / R_LOAD / ratio
     line("W11", width11, "um", f"L {STAGE_L} um, at least 10 um2")
-    line("M7/M12 ratio", ratio, "", "I6 / I11 rounded")
+    line("M7/M12 ratio", ratio, "", "I6 / I11 at one density")
     line("W12", I_LOAD_STAGE / ratio / MIRROR_DENSITY, "um", "I7 / ratio")
     line("copy resistor", ratio * R_LOAD * vgs6 / VOUT / 1e3, "kOhm",
          "rppd, ratio x load at VGS6 / 1.2 V")
@@ -111,8 +111,9 @@ def main():
 
     # Size the nulling device
     print("nulling device M8/M10 and Cc")
-    cc = gm1 / (2 * math.pi * LOAD_POLE_FACTOR * UGF_30P)
-    k = 1 + ZERO_LOAD / cc
+    # The loop at 10 pF crosses at gm1 (k - 1) / CL, which must stay well below Rz C1 on N1
+    k = 1 + 2 * math.pi * CROSSOVER_10P * LOAD_10P / gm1
+    cc = ZERO_LOAD / (k - 1)
     rz = k / gm6
     gm10 = NULL_GM_ID * NULL_CURRENT
     peak = gmid.load_table(PMOS)
@@ -120,13 +121,13 @@ def main():
     n_factor = 1 / (THERMAL_VOLTAGE * peak)
     width10 = NULL_CURRENT / gmid.lookup(PMOS, "id_per_um", NULL_L, NULL_GM_ID)
     width8 = width10 / (rz * n_factor * gm10)
-    line("Cc", cc * 1e12, "pF", "gm1 / (2 pi 1.5 x 7 MHz), load pole below the zero")
+    line("k = Rz gm6", k, "", "10 pF crossover at 17 MHz")
+    line("Cc", cc * 1e12, "pF", "zero on the 23 pF load pole")
     cc = round(cc * 2e12) / 2e12
     line("Cc rounded", cc * 1e12, "pF", "0.5 pF steps")
     line("Cc side", math.sqrt(cc / MIM_DENSITY), "um", "square cap_cmim")
-    line("k = Rz gm6", k, "", "zero on the 24 pF load pole")
     line("Rz", rz / 1e3, "kOhm")
-    line("M10 gm/ID", NULL_GM_ID, "1/V", "moderate inversion, IC near 1.5")
+    line("M10 gm/ID", NULL_GM_ID, "1/V", "moderate inversion, IC near 3")
     line("n", n_factor, "", "from the weak-inversion peak of gm/ID")
     line("W10", width10, "um", f"L {NULL_L} um")
     line("W8", width8, "um", f"L {NULL_L} um, Rz = (W/L)10 / ((W/L)8 n gm10)")
