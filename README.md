@@ -23,7 +23,7 @@ ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground |
 | VIN | input | reference voltage, 1.2 V in use |
-| VFB | input | inverting input; tie it to VOUT at the load (sense connection) |
+| VFB | input | inverting input, tied to VOUT at the load as a sense connection |
 | VOUT | output | buffered reference |
 
 ## Results
@@ -56,7 +56,7 @@ The project adds rows of its own, listed in the table below. The loop-gain margi
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
 | sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.61 mV |
 
-PSRR+ is far above the plan's estimate of 32 to 35 dB because every current source (M5, M7, M12) takes its gate from VBP, which the bias holds one VSG below VDD. A transient with 100 mV of 100 kHz ripple on VDD at tt gave the same 75.4 dB as the AC run of the first-cut sizes.
+PSRR+ is far above a first estimate of 32 to 35 dB, because every current source (M5, M7, M12) takes its gate from VBP, which the bias holds one VSG below VDD. A transient with 100 mV of 100 kHz ripple on VDD at tt gave the same 75.4 dB as the AC run of the first-cut sizes.
 
 The shortest testbenches were also run once at the nine crossings of the specification's ranges (`make crossings`, outside CI). All of them meet their rows, and doc/crossings.md lists the figures.
 
@@ -64,7 +64,7 @@ Open items, with their reasons, are in signoff/pending, which `make test` prints
 
 ## Design notes
 
-The bias is one constant-gm core in weak inversion with an rhigh source resistor. Its current follows T/Rs, so the input pair in weak inversion keeps gm proportional to 1/Rs, and at ss_cold the current falls only to 0.525 of typical. A second, strong-inversion branch for M6 would have held k flatter, but its current falls to 0.32 at ss_cold, and it would also break the fixed density ratio between the mirror M3/M4 and M6 that keeps the systematic offset low. The drift of k that a single weak core leaves (about 25% in the plan) is cancelled instead by running M10 in moderate inversion, where its gm/ID falls as its current rises.
+The bias is one constant-gm core in weak inversion with an rhigh source resistor. Its current follows T/Rs, so the input pair in weak inversion keeps gm proportional to 1/Rs, and at ss_cold the current falls only to 0.525 of typical. A second, strong-inversion branch for M6 would have held k flatter, but its current falls to 0.32 at ss_cold, and it would also break the fixed density ratio between the mirror M3/M4 and M6 that keeps the systematic offset low. The drift of k that a single weak core leaves (about 25% with M10 in weak inversion) is cancelled instead by running M10 in moderate inversion, where its gm/ID falls as its current rises.
 
 The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, the loop crosses near 15 MHz, and a slow closed-loop pole carries part of the step. There the ring's damping is set by the crossover, gm1 (k - 1) / CL, against the pole Rz C1 on N1 and the mirror pole, which is why k is kept low and M6 short. At 30 pF the zero lies above the load pole, and a larger k would help. The figures below show the loop gain and the small step at both loads, from the schematic at tt (`make plots`).
 
@@ -72,7 +72,7 @@ The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One R
 
 ![Small step at 10 and 30 pF, tt](doc/smallstep.png)
 
-The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the kit sweep (`make tables`) and the budgets above. The sizes in design/ then moved by a few percent in simulation, and doc/failures.md says why each larger change was made.
+The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the kit sweep (`make tables`) and the budgets above. The script carries the rules of the second design pass, and the sizes in design/ lie within a few percent of what it prints after tuning in simulation. doc/failures.md says why each larger change was made.
 
 The replica node NB must equal N1 at every corner. M11 is fed at 1/3.82 of I7, and the rppd resistor XRC draws 1/3.82 of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14 returns the current of the M8 gate sink XM13 to NB.
 
@@ -90,7 +90,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 w
 | `make plots` | simulates loopgain and smallstep at tt and writes doc/loopgain.png and doc/smallstep.png, which are committed |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 1 min 53 s, of which the sign-off run took 70 s and pytest 21 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py; pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 1 min 53 s, of which the sign-off run took 70 s and pytest 21 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
@@ -102,7 +102,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 |---|---|
 | design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
 | bench/ | the ngspice testbenches |
-| ibazero/ | extractors, kit sweep, sizing and sensitivity scripts |
+| ibazero/ | extractors, kit sweep, sizing, sensitivity and plot scripts |
 | tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs at test time |
 | signoff/ | the sign-off configuration, the limits and the pending list |
-| doc/ | design_review.rst, crossings.md and failures.md |
+| doc/ | design_review.rst, crossings.md, failures.md and the plots loopgain.png and smallstep.png, written by `make plots` |
