@@ -45,7 +45,7 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - DR7
      - At ff_hot the DC gain could fall to 61 to 67 dB.
      - medium
-     - Long L on M4 (4 um), first stage above 50 dB at tt.
+     - Long L on the mirror M3/M4 (4 um) and on the current sources (4 um).
      - loopgain ``a0_db``: 83.9 dB at ff_hot and 85.5 dB at ss_hot.
    * - DR8
      - The 0.5 mV band is finer than ngspice's default tolerance at 1.2 V.

@@ -16,16 +16,16 @@ With the kick device XMN7 removed, the core still started from leakage at tt (11
 ## Core
 
 ### Replica node sat 45 mV below N1
-The first replica fed NB from XM12 alone, while the current of XM13 flows through XM10 out of NB. NB sat 45 mV below N1, and k moved by about 50% (about 1% per mV, with M10 in moderate inversion). XM14 now returns that current to NB, and the gap is 3.5 mV at tt.
+The first replica fed NB from XM12 alone, while the current of XM13 flows through XM10 out of NB. NB sat 45 mV below N1, and k moved by about 50% (about 1% per mV, with M10 in moderate inversion). XM14 now returns that current to NB, which brought the gap to 3.5 mV at tt in the first pass.
 
 ### Output could not reach 0.7 V at ff_hot
 With the pair's wells on their common source, the tail sat at 1.28 V at VIN = 0.7 V and ff_hot, so M2 entered triode while N1 needed 1.24 V to carry the 377 uA of M6. The output stopped at 0.735 V. The pair's wells are now tied to VDD, and body effect lifts the tail by about 0.4 V.
 
 ### Unity-gain frequency too low at 30 pF
-With Cc = 4 pF the unity-gain frequency at 30 pF was 6.6 MHz at tt, because the 30 pF load pole (about 4 MHz) sits below the zero. Cc is now 3.5 pF, which gives 8.3 MHz.
+With Cc = 4 pF the unity-gain frequency at 30 pF was 6.6 MHz at tt, because the 30 pF load pole (about 4 MHz) sits below the zero. Cc went to 3.5 pF, which gave 8.3 MHz. The second pass below raised it again to 4.5 pF for the 10 pF ring.
 
 ### Phase margin at ff_hot and 30 pF
-With the zero on the 20 pF load pole (k = 6.9) the margin at ff_hot and 30 pF was 58.4 deg, because k falls 15% there. The zero now sits near 24 pF (k = 7.85, XM8 narrowed from 16 um to 14 um), which gives 60.5 deg.
+With the zero on the 20 pF load pole (k = 6.9) the margin at ff_hot and 30 pF was 58.4 deg, because k falls 15% there. Moving the zero to about 24 pF (k = 7.85, XM8 narrowed from 16 um to 14 um) gave 60.5 deg. The second pass below settled on k = 6.05 with a larger Cc, which gives 65.0 deg there.
 
 ## Measurement
 
