@@ -16,7 +16,7 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - With M10 and M8 in weak inversion the square-law Rz formula is false, and k = Rz gm6 moves about 1.4 times at ss_cold and 0.65 times at ff_hot, costing phase margin at 10 pF.
      - high
      - One weak-inversion constant-gm core feeds every branch. M10 runs in moderate inversion (gm/ID 11), where its falling gm/ID cancels most of the drift of gm6 in strong inversion. XM14 returns the current of XM13 to NB.
-     - Every bench that runs at a corner prints k, V(NB) - V(N1) and V(G). Row ``rz_tracking`` holds k within 20% of its typical 6.05 at every corner: 5.20 (ff_hot) to 6.37 (ss_cold), and 5.13 to 6.84 over the crossings. Loop gain at ss_cold and ff_hot at 10 pF: 92.7 and 85.9 deg.
+     - loopgain, smallstep, settle, offset, psrr and supply print k, V(NB) - V(N1) and V(G) at every corner (follow and startup begin with a supply ramp and print none). Row ``rz_tracking`` holds k within 20% of its typical 6.05 at every corner: 5.20 (ff_hot) to 6.37 (ss_cold), and 5.13 to 6.84 over the crossings. Loop gain at ss_cold and ff_hot at 10 pF: 92.7 and 85.9 deg.
    * - DR2
      - An n-well of M8 tied to N1 is forward-biased by about 1 V during the rising step, and settling at ss_cold stretches to about 1.6 us.
      - high
@@ -35,8 +35,8 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - DR5
      - A strong-inversion core falls to 0.32 of its current at ss_cold, which takes the unity-gain frequency to about 3.8 MHz.
      - high
-     - Weak-inversion core (0.525 of typical at ss_cold in the bias testbench), pair at gm/ID 19, 6.5 MHz at tt and 30 pF.
-     - loopgain ``ugf_mhz`` at 30 pF: 4.73 MHz at ss_cold. Every bench prints the tail and second-stage currents (``itail_ua``, ``i7_ua``) at every corner.
+     - Weak-inversion core, pair at gm/ID 19, 6.5 MHz at tt and 30 pF.
+     - loopgain ``ugf_mhz`` at 30 pF: 4.73 MHz at ss_cold. The benches that print k also print the tail and second-stage currents (``itail_ua``, ``i7_ua``), which mirror the bias: the tail carries 24.6 uA at tt, 12.8 uA at ss_cold (0.52 of typical) and 57.4 uA at ff_hot. There is no testbench of the bias alone in the project.
    * - DR6
      - On the plan's figures, settling at ss_cold and 30 pF took about 1.08 us.
      - high
