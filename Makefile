@@ -28,12 +28,8 @@ sizing: tables
 
 # every bench at tt
 results: venv
-	@for bench in $(LOADED); do \
-		signoff sim signoff/ibazero.toml $$bench --corner tt --at cload=10p,30p | grep -v '^Not a sign-off' || exit 1; \
-	done
-	@for bench in $(PLAIN); do \
-		signoff sim signoff/ibazero.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
-	done
+	signoff sim signoff/ibazero.toml $(LOADED) --corner tt --at cload=10p,30p
+	signoff sim signoff/ibazero.toml $(PLAIN) --corner tt
 
 # design-review sensitivity cases at tt
 sensitivity: venv
@@ -59,8 +55,9 @@ signoff: venv
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "open items in signoff/pending:"
-	@grep -v '^#' signoff/pending | grep .
+	@grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
 
 clean:
 	rm -rf build
