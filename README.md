@@ -90,7 +90,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 w
 | `make plots` | simulates loopgain and smallstep at tt and writes doc/loopgain.png and doc/smallstep.png, which are committed |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 1 min 53 s, of which the sign-off run took 70 s and pytest 21 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 2 min 2 s, of which the sign-off run took 81 s and pytest 19 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
