@@ -1,13 +1,14 @@
 # ibazero
 
 PYTHON ?= python3
+export OPENBLAS_NUM_THREADS := 1
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr
 PLAIN := offset supply follow startup
 
-.PHONY: all venv tables sizing results sensitivity crossings plots test pytest signoff clean
+.PHONY: all venv tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -44,13 +45,26 @@ CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold
 crossings: venv
 	signoff sim bench/crossings.toml loopgain smallstep settle startup --corner $(CROSSINGS) --samples 0
 
+# drawn core
+layout: venv
+	$(PY) layout/core.py
+
+lvs: layout
+	$(PY) layout/lvs.py
+
+rules: layout
+	$(PY) layout/rules.py build/gds/core.gds
+
+layout-plot: layout
+	$(PY) layout/plot.py build/gds/core.gds --out doc/core_layout.png
+
 # checks of CI
-test: pytest signoff
+test: pytest lvs rules signoff
 
 pytest: venv
 	$(PY) -m pytest -v tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

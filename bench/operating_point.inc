@@ -1,21 +1,57 @@
 * ibazero operating-point figures
+
+* Test currents at NZ, N1 and VOUT, zero except in the 10 Hz runs below. They read Rz and
+* gm6 from node voltages alone, so the figures hold on the extracted core, whose devices
+* are renumbered finger by finger.
+Itestz 0 xdut.nz dc 0 ac 0
+Itestn1 0 xdut.xcore.n1 dc 0 ac 0
+Itestout 0 vout dc 0 ac 0
+
 .control
 set num_threads=1
 op
 
 * replica tracking
-let gm6 = @n.xdut.xcore.xm6.nsg13_hv_nmos[gm]
-let g8 = @n.xdut.xcore.xm8.nsg13_hv_pmos[gds]
-let k = gm6/g8
 let nb_n1_mv = 1000*(v(xdut.xcore.nb) - v(xdut.xcore.n1))
 let vg_v = v(xdut.xcore.g)
-echo "k = $&k"
 echo "nb_n1_mv = $&nb_n1_mv"
 echo "vg_v = $&vg_v"
 
-* bias currents
-let itail_ua = 1e6*abs(@n.xdut.xcore.xm5.nsg13_hv_pmos[ids])
-let i7_ua = 1e6*abs(@n.xdut.xcore.xm7.nsg13_hv_pmos[ids])
-echo "itail_ua = $&itail_ua"
-echo "i7_ua = $&i7_ua"
+* baseline of the bench's own ac sources
+ac lin 1 10 10
+let base_z = real(v(xdut.nz) - v(xdut.xcore.n1))
+let base_n1 = real(v(xdut.xcore.n1))
+let base_out = real(v(vout))
+set base_z = $&base_z
+set base_n1 = $&base_n1
+set base_out = $&base_out
+
+* Rz, all of the NZ current through M8 at 10 Hz
+alter @itestz[acmag] = 1
+ac lin 1 10 10
+let rz = real(v(xdut.nz) - v(xdut.xcore.n1)) - $base_z
+set rz = $&rz
+alter @itestz[acmag] = 0
+
+* gm6 from the VOUT node equation in two runs
+alter @itestout[acmag] = 1
+ac lin 1 10 10
+let n1_out = real(v(xdut.xcore.n1)) - $base_n1
+let out_out = real(v(vout)) - $base_out
+set n1_out = $&n1_out
+set out_out = $&out_out
+alter @itestout[acmag] = 0
+alter @itestn1[acmag] = 1
+ac lin 1 10 10
+let n1_n1 = real(v(xdut.xcore.n1)) - $base_n1
+let out_n1 = real(v(vout)) - $base_out
+alter @itestn1[acmag] = 0
+let gm6 = out_n1/($n1_out*out_n1 - n1_n1*$out_out)
+let rz = $rz
+let k = gm6*rz
+let rz_kohm = rz/1000
+let gm6_ms = 1000*gm6
+echo "rz_kohm = $&rz_kohm"
+echo "gm6_ms = $&gm6_ms"
+echo "k = $&k"
 .endc

@@ -3,7 +3,13 @@
 .subckt core VDD VSS VIN VFB VOUT NZ VBP VBN
 
 * Tail
-XM5   TAIL VBP VDD  VDD  sg13_hv_pmos w=20u  l=4u ng=2   $ 25 uA from VBP at 1.25 uA/um
+* Every current source on VBP (M5, M7, M12, M14) is built from fingers of one 5u/4u
+* unit, so their ratios hold in the layout.
+XM5   TAIL VBP VDD  VDD  sg13_hv_pmos w=20u  l=4u ng=4   $ 25 uA, 4 units at 1.25 uA/um
+XMD5  VDD  VDD  VDD VDD  sg13_hv_pmos w=5u   l=4u ng=1   $ end dummy of the M7 row
+XMD6  VDD  VDD  VDD VDD  sg13_hv_pmos w=5u   l=4u ng=1   $ end dummy of the M7 row
+XMD7  VDD  VDD  VDD VDD  sg13_hv_pmos w=5u   l=4u ng=1   $ end dummy of the M5, M12, M14 row
+XMD8  VDD  VDD  VDD VDD  sg13_hv_pmos w=5u   l=4u ng=1   $ end dummy of the M5, M12, M14 row
 
 * Input pair, two units a side
 * The pair well is tied to VDD. Its body effect lifts TAIL by about 0.4 V, which gives N1
@@ -15,13 +21,17 @@ XM2B  N1   VIN TAIL VDD  sg13_hv_pmos w=96u  l=1u ng=12  $ matches M1B
 XMD1  VDD  VDD  VDD VDD  sg13_hv_pmos w=8u   l=1u ng=1   $ end dummy, one finger of the unit
 XMD2  VDD  VDD  VDD VDD  sg13_hv_pmos w=8u   l=1u ng=1   $ end dummy, one finger of the unit
 
-* Mirror load
-XM3   MIR  MIR  VSS VSS  sg13_hv_nmos w=5.4u l=4u ng=1   $ VGS3 = VGS6, 21.6 um2, gm3/gm1 0.24
-XM4   N1   MIR  VSS VSS  sg13_hv_nmos w=5.4u l=4u ng=1   $ matches M3, long L for gain
+* Mirror load, two units a side
+XM3A  MIR  MIR  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ VGS3 = VGS6, 21.6 um2 a side, gm3/gm1 0.24
+XM3B  MIR  MIR  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ second unit of M3
+XM4A  N1   MIR  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ matches M3A, long L for gain
+XM4B  N1   MIR  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ matches M3B
+XMD3  VSS  VSS  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ end dummy, one mirror unit
+XMD4  VSS  VSS  VSS VSS  sg13_hv_nmos w=2.7u l=4u ng=1   $ end dummy, one mirror unit
 
 * Second stage
 XM6   VOUT N1  VSS  VSS  sg13_hv_nmos w=26u  l=1.5u ng=4 $ gm6 0.75 mS, Vov 0.44 V, short L keeps N1 light
-XM7   VOUT VBP VDD  VDD  sg13_hv_pmos w=140u l=4u ng=14  $ 175 uA, gm6 0.75 mS at Vov 0.44 V
+XM7   VOUT VBP VDD  VDD  sg13_hv_pmos w=140u l=4u ng=28  $ 175 uA, 28 units
 
 * Nulling resistor
 * Rz is set near (1 + 23 pF / Cc) / gm6 (k = 6.0), so the zero sits on the load pole of
@@ -32,21 +42,24 @@ XM7   VOUT VBP VDD  VDD  sg13_hv_pmos w=140u l=4u ng=14  $ 175 uA, gm6 0.75 mS a
 XM8   N1   G   NZ   NZ   sg13_hv_pmos w=11.4u l=0.5u ng=2 $ triode, Rz 8.0 kOhm at VDS = 0
 
 * Replica of N1
-XM12  NB   VBP VDD  VDD  sg13_hv_pmos w=36.6u l=4u ng=2  $ I7 / 3.82, the M6 to M11 ratio
-XM14  NB   VBP VDD  VDD  sg13_hv_pmos w=4u   l=4u ng=1   $ returns the M13 current to NB
-XM11  NB   NB  VSS  VSS  sg13_hv_nmos w=6.8u l=1.5u ng=1  $ M6 / 3.82 at M6 length, 10.2 um2
-XRC   NB   VSS VSS  rppd w=0.5u l=650u                   $ 3.82 times the load at V(NB) / 1.2 V
+XM12  NB   VBP VDD  VDD  sg13_hv_pmos w=35u  l=4u ng=7   $ I7 / 4, 7 units
+XM14  NB   VBP VDD  VDD  sg13_hv_pmos w=5u   l=4u ng=1   $ one unit, returns the M13 current to NB
+XM11  NB   NB  VSS  VSS  sg13_hv_nmos w=6.5u l=1.5u ng=1  $ one finger of M6, M6 / 4
+
+* Copy of the load current
+* XRC draws a quarter of the load current, scaled by V(NB) / 1.2 V, in eight equal straight
+* pieces. Its length centres V(NB) - V(N1) between ss_cold and ff_hot.
+XRC1  NB   RC1 VSS  rppd w=0.5u l=83.5u                 $ piece 1 of 8
+XRC2  RC1  RC2 VSS  rppd w=0.5u l=83.5u                 $ piece 2 of 8
+XRC3  RC2  RC3 VSS  rppd w=0.5u l=83.5u                 $ piece 3 of 8
+XRC4  RC3  RC4 VSS  rppd w=0.5u l=83.5u                 $ piece 4 of 8
+XRC5  RC4  RC5 VSS  rppd w=0.5u l=83.5u                 $ piece 5 of 8
+XRC6  RC5  RC6 VSS  rppd w=0.5u l=83.5u                 $ piece 6 of 8
+XRC7  RC6  RC7 VSS  rppd w=0.5u l=83.5u                 $ piece 7 of 8
+XRC8  RC7  VSS VSS  rppd w=0.5u l=83.5u                 $ piece 8 of 8
 
 * Gate of M8
-XM10  G    G   NB   NB   sg13_hv_pmos w=7u   l=0.5u ng=2 $ moderate inversion, gm/ID 11
-XM13  G    VBN VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1   $ 5 uA from VBN
-
-* Estimated wire loads
-CW1  N1   VSS 15f
-CW2  NZ   VSS 10f
-CW3  MIR  VSS 10f
-CW4  TAIL VSS 15f
-CW5  NB   VSS 5f
-CW6  G    VSS 5f
+XM10  G    G   NB   NB   sg13_hv_pmos w=8.8u l=0.5u ng=2 $ moderate inversion, gm/ID 11
+XM13  G    VBN VSS  VSS  sg13_hv_nmos w=5u   l=4u ng=1   $ 6.25 uA from VBN, equal to M14
 
 .ends core
