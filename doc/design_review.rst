@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ibazero was reviewed before design work, and a second reading of the plan and the specification added three cases (SR1 to SR3). Each finding below has its failing case, its severity, the fix in the design, and the test or run that covers it. Figures are from schematic simulations with the sign-off tool (``signoff run signoff/ibazero.toml``, or ``make sensitivity`` where stated). Nothing here has been run on an extracted layout, because the core is not drawn yet.
+The plan of ibazero was reviewed before design work, and a second reading of the plan and the specification added three cases (SR1 to SR3). Each finding below has its failing case, its severity, the fix in the design, and the test or run that covers it. Figures are from simulations with the sign-off tool (``signoff run signoff/ibazero.toml``, or ``make sensitivity`` where stated). Where a row names the extracted core, the core is the drawn layout extracted by Magic with wiring capacitance, and the bias is the schematic. The other figures are from the schematic, taken before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -55,18 +55,18 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - DR9
      - NB sits off N1 when M11 ignores the load current, and an M11 of 0.8 um2 has about 8 mV of mismatch.
      - high
-     - M11 is 10.2 um2 at M6's length. XM12 feeds it at I7 / 3.82, and the rppd resistor XRC draws 1 / 3.82 of the load current, scaled by V(NB) / 1.2 V.
-     - V(NB) - V(N1) is printed at every corner (-4.5 to 3.1 mV). Its sigma in the 50-sample mismatch run is 2.61 mV (stretch row ``replica_offset_spread``).
+     - M11 is one finger of M6 (6.5 um by 1.5 um, 9.75 um2, a little under the plan's 10 um2, because the drawn ratio must be a whole number of fingers). XM12 feeds it at I7 / 4, and the rppd resistor XRC draws a quarter of the load current, scaled by V(NB) / 1.2 V.
+     - V(NB) - V(N1) is printed at every corner (-4.5 to 3.1 mV on the schematic). Its sigma in the 50-sample mismatch run on the extracted core is 2.58 mV (stretch row ``replica_offset_spread``).
    * - SR1
      - Unity-gain frequency, phase margin and settling are specified on the extracted layout, while the plan judges them only on the schematic.
      - high
-     - Not built yet. The figures in this project are marked as schematic, and the item ``extracted_rows`` stays on the pending list until the extracted core replaces core.spice in loopgain, smallstep and settle at every corner and load.
-     - Not run yet.
+     - The core is drawn, and signoff/ibazero.toml gives it its layout with ``parasitics = "c"``, so every bench of every row runs on the extracted core at every corner and load. N1 was given a wiring budget of about 50 fF beyond the schematic's 15 fF, and came out at 37.9 fF.
+     - ``signoff run signoff/ibazero.toml`` on the extracted core: unity-gain frequency 4.79 MHz at ss_cold and 30 pF, loop-gain margin 65.3 deg worst (ff_hot, 30 pF), small-step margin 64.4 deg worst (ss_cold, 10 pF), settling 486 ns worst (ss_cold, 10 pF), and 59.5 deg in the worst of 20 mismatch samples at ss_cold and 10 pF. ``make crossings`` on the extracted core: every crossing meets its rows (doc/crossings.md).
    * - SR2
      - Replica mismatch moves Rz by about 20 to 30%, while phase margin was checked only without mismatch.
      - high
      - None needed on the present sizes. The ring at 10 pF is the figure that replica mismatch moves most, so it is checked under mismatch as well.
-     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every loop-gain margin at least 55 deg (worst 64.0 deg at ff_hot and 30 pF). Row ``phase_margin_step_mismatch``: 20 samples at ss_cold and 10 pF, every small-step margin at least 55 deg (worst 58.9 deg, sigma 2.5 deg).
+     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every loop-gain margin at least 55 deg (worst 64.0 deg at ff_hot and 30 pF on the schematic, 64.6 deg on the extracted core). Row ``phase_margin_step_mismatch``: 20 samples at ss_cold and 10 pF, every small-step margin at least 55 deg (worst 58.9 deg on the schematic, 59.5 deg on the extracted core).
    * - SR3
      - A fixed mirror ratio into M11 ignores the load current, which is 7% of I7 at tt but 12% at ss_cold, so k drifts by up to 1.5 and 0.6 of typical.
      - high

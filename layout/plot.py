@@ -40,14 +40,15 @@ def main():
     print(f"plot: {len(cell.polygons)} polygons in {top[0].name}")
 
     # draw each layer
-    figure, axes = plt.subplots(figsize=(10, 5), dpi=110)
+    figure, axes = plt.subplots(figsize=(10, 4.6), dpi=100)
     for (layer, datatype), name, colour in LAYERS:
         shapes = [polygon.points for polygon in cell.polygons
                   if polygon.layer == layer and polygon.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, alpha=0.45,
                                            linewidths=0.2, label=name))
     for label in cell.labels:
-        axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center")
+        if label.texttype == 25:
+            axes.annotate(label.text, label.origin, fontsize=8, ha="left", va="center", weight="bold")
     (x0, y0), (x1, y1) = cell.bounding_box()
     if arguments.window:
         x0, y0, x1, y1 = arguments.window

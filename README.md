@@ -28,37 +28,39 @@ ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, in the run `signoff run signoff/ibazero.toml` of this revision, over the corners tt, ss_cold, ss_hot and ff_hot. The core is not drawn yet, so no figure is from an extracted layout, and the Verilog-A model does not exist yet. Rows that the specification sets on the extracted layout are met on the schematic only, and stay open until the layout exists.
+Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The Verilog-A model does not exist yet.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| open-loop DC gain | at least 66 dB | 86.3 dB | 83.9 dB (ff_hot) | schematic |
-| unity-gain frequency at 30 pF | at least 4 MHz | 6.50 MHz | 4.73 MHz (ss_cold) | schematic |
-| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.0 / 73.7 deg | 65.0 deg (ff_hot, 30 pF) | schematic |
-| phase margin, small step, 10 / 30 pF | at least 55 deg | 65.7 / 73.7 deg | 63.9 deg (ss_cold, 10 pF) | schematic |
-| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 288 / 267 ns | 487 ns (ss_cold, 10 pF) | schematic |
-| input offset sigma, 50 samples | at most 2 mV | 0.69 mV | | schematic |
-| PSRR+ at 100 kHz | at least 28 dB | 75.0 dB | 72.8 dB (ss_cold) | schematic |
-| supply current | at most 300 uA at tt | 262 uA | | schematic |
-| tracking error from power-up | at most 3 mV | 0.049 mV | 0.149 mV (ff_hot) | schematic |
-| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.21 us | 1.59 us (ss_hot) | schematic |
+| open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted core |
+| unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted core |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.3 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.4 / 73.7 deg | 64.4 deg (ss_cold, 10 pF) | extracted core |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 287 / 265 ns | 486 ns (ss_cold, 10 pF) | extracted core |
+| input offset sigma, 50 samples | at most 2 mV | 0.77 mV | | extracted core |
+| PSRR+ at 100 kHz | at least 28 dB | 75.3 dB | 73.1 dB (ss_cold) | extracted core |
+| supply current | at most 300 uA at tt | 264 uA | | extracted core |
+| tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted core |
+| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.23 us | 1.63 us (ss_hot) | extracted core |
 | model against transistors, settling | at most 20% | | | not built |
-| stretch: offset sigma | at most 1 mV | 0.69 mV | | schematic |
-| stretch: phase margin, every corner | at least 60 deg | 73.7 deg | 65.0 deg (ff_hot, 30 pF) | schematic |
+| stretch: offset sigma | at most 1 mV | 0.77 mV | | extracted core |
+| stretch: phase margin, every corner | at least 60 deg | 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
 
 The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the phase lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
 
 | own row | limit | result |
 |---|---|---|
-| k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.37 (ss_cold) |
-| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.0 deg |
-| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 58.9 deg |
+| k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.40 (ss_cold) |
+| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.6 deg |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.5 deg |
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
-| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.61 mV |
+| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.58 mV |
+
+The drawn core is judged on its own in signoff/core.toml, of kind analog. `signoff run signoff/core.toml` gives SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match in Magic and netgen, and the DC gain of the extracted core at 83.7 dB worst (ff_hot) against 66 dB. `make lvs` runs the kit's KLayout LVS deck as well, and `make rules` measures LU.b and the wide-metal spacing rules with the project's own script. Both run in CI.
 
 PSRR+ is far above a first estimate of 32 to 35 dB, because every current source (M5, M7, M12) takes its gate from VBP, which the bias holds one VSG below VDD. A transient with 100 mV of 100 kHz ripple on VDD at tt gave the same 75.4 dB as the AC run of the first-cut sizes.
 
-The shortest testbenches were also run once at the nine crossings of the specification's ranges (`make crossings`, outside CI). All of them meet their rows, and doc/crossings.md lists the figures.
+The shortest testbenches were also run once at the nine crossings of the specification's ranges on the extracted core (`make crossings`, outside CI). All of them meet their rows, and doc/crossings.md lists the figures.
 
 Open items, with their reasons, are in signoff/pending, which `make test` prints after the sign-off run.
 
@@ -66,7 +68,7 @@ Open items, with their reasons, are in signoff/pending, which `make test` prints
 
 The bias is one constant-gm core in weak inversion with an rhigh source resistor. Its current follows T/Rs, so the input pair in weak inversion keeps gm proportional to 1/Rs, and at ss_cold the current falls only to 0.525 of typical. A second, strong-inversion branch for M6 would have held k flatter, but its current falls to 0.32 at ss_cold, and it would also break the fixed density ratio between the mirror M3/M4 and M6 that keeps the systematic offset low. The drift of k that a single weak core leaves (about 25% with M10 in weak inversion) is cancelled instead by running M10 in moderate inversion, where its gm/ID falls as its current rises.
 
-The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, the loop crosses near 15 MHz, and a slow closed-loop pole carries part of the step. There the ring's damping is set by the crossover, gm1 (k - 1) / CL, against the pole Rz C1 on N1 and the mirror pole, which is why k is kept low and M6 short. At 30 pF the zero lies above the load pole, and a larger k would help. The figures below show the loop gain and the small step at both loads, from the schematic at tt (`make plots`).
+The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, the loop crosses near 15 MHz, and a slow closed-loop pole carries part of the step. There the ring's damping is set by the crossover, gm1 (k - 1) / CL, against the pole Rz C1 on N1 and the mirror pole, which is why k is kept low and M6 short. At 30 pF the zero lies above the load pole, and a larger k would help. The figures below show the loop gain and the small step at both loads, from the extracted core at tt (`make plots`).
 
 ![Loop gain at 10 and 30 pF, tt](doc/loopgain.png)
 
@@ -74,11 +76,42 @@ The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One R
 
 The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the kit sweep (`make tables`) and the budgets above. The script carries the rules of the second design pass, and the sizes in design/ lie within a few percent of what it prints after tuning in simulation. doc/failures.md says why each larger change was made.
 
-The replica node NB must equal N1 at every corner. M11 is fed at 1/3.82 of I7, and the rppd resistor XRC draws 1/3.82 of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14 returns the current of the M8 gate sink XM13 to NB.
+The replica node NB must equal N1 at every corner. M11 is one finger of M6 and is fed at a quarter of I7 by XM12, seven of the 28 units of M7. The rppd copy XRC draws a quarter of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14, one unit, returns the current of the M8 gate sink XM13 to NB.
+
+The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the extracted core has no device names to probe. V(G) is also the drain voltage of XM13, which needs about 0.20 V to saturate at ss_cold and 0.22 V at fs_cold. V(G) falls to 0.180 V at ss_cold and 0.158 V at fs_cold, so XM13 is in weak triode there. k still holds its row at every corner and crossing.
+
+## Layout
+
+The core is drawn by layout/core.py, which places the kit's PCells (made one at a time by KLayout from layout/pcells.py) and draws every wire at explicit coordinates with gdstk. It reads every device size from design/core.spice, so the schematic and the drawing cannot drift apart. `make layout` writes build/gds/core.gds, which is not committed, and `make layout-plot` writes the picture below.
+
+![Core layout](doc/core_layout.png)
+
+The core is 140 um by 58.5 um. The rows are, from the top:
+
+| row | devices | notes |
+|---|---|---|
+| current sources | XMD5, M7 (28 units), XMD6 | 5 um by 4 um units, in the VDD well |
+| current sources | XMD7, M5 (4 units), M12 (7 units), M14 (1 unit), XMD8 | one poly bar and one VBP track for all four |
+| input pair | XMD1, M1A, M2A, M2B, M1B, XMD2 | ABBA row, both sides share one centroid, every unit in the same orientation |
+| mirror, second stage, nulling device | M6 and M11, XMD3, M3A, M4A, M4B, M3B, XMD4, M8, M10, M13 | M8 in its own well on NZ, M10 in its own well on NB |
+| load copy | XRC1 to XRC8 | eight straight rppd pieces of 83.5 um in series |
+
+Metal1 stays inside the devices, Metal2 straps the sources, drains and gates of each row, Metal3 runs vertically between rows and Metal4 carries the nets across. Substrate tie strips run above and below the NMOS row, and well tie strips along both edges of the VDD well. The worst LU.b distance is 4.75 um.
+
+The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 had a budget of about 50 fF of wiring beyond the 15 fF that the schematic estimated. N1 is kept short by placing M2A and M2B in the middle of the pair row, M4A and M4B in the middle of the mirror, and M6 and M8 on either side of the mirror, joined by one Metal4 track. The extracted wiring capacitance of the four nodes that matter most is:
+
+| node | extracted wiring capacitance | schematic estimate |
+|---|---|---|
+| N1 | 37.9 fF (13.6 fF to VSS, 7.0 fF to TAIL, 6.9 fF to VIN) | 15 fF |
+| NZ | 9.8 fF | 10 fF |
+| MIR | 33.4 fF | 10 fF |
+| TAIL | 38.2 fF | 15 fF |
+
+The small-step margin at ss_cold and 10 pF came out at 64.4 deg on the extracted core against 63.9 deg on the schematic, and the worst of 20 mismatch samples at 59.5 deg against 58.9 deg.
 
 ## Building and testing
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv, and the `signoff` command. The Python packages are installed into build/venv from requirements.txt.
+You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` with the klayout module for the kit's LVS deck, Python 3 with venv, and the `signoff` command. The Python packages are installed into build/venv from requirements.txt.
 
 | command | what it does |
 |---|---|
@@ -88,13 +121,24 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 w
 | `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
 | `make crossings` | runs loopgain, smallstep, settle and startup at the nine crossings of bench/crossings.toml |
 | `make plots` | simulates loopgain and smallstep at tt and writes doc/loopgain.png and doc/smallstep.png, which are committed |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
+| `make layout` | makes the PCells and draws the core into build/gds/core.gds |
+| `make lvs` | runs the kit's KLayout LVS deck on the core against design/core.spice |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core |
+| `make layout-plot` | writes doc/core_layout.png |
+| `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
 CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 2 min 2 s, of which the sign-off run took 81 s and pytest 19 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml. Only SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN, and no release is made.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN, and no release is made.
+
+Each configuration plants its faults in a copy of the project and checks that a passing item then fails:
+
+| fault | patch | caught by |
+|---|---|---|
+| the replica diode M11 drawn with two fingers of M6 | tests/faults/replica_two_fingers.patch | row rz_tracking in ibazero.toml (k falls to 2.7 to 3.4) |
+| the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
 
 ## Files
 
@@ -103,6 +147,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 | design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
 | bench/ | the ngspice testbenches |
 | ibazero/ | extractors, kit sweep, sizing, sensitivity and plot scripts |
-| tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs at test time |
-| signoff/ | the sign-off configuration, the limits and the pending list |
-| doc/ | design_review.rst, crossings.md, failures.md and the plots loopgain.png and smallstep.png, written by `make plots` |
+| tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs and tests/cases/make_layouts.py writes the rule check's layouts at test time; tests/faults/ holds the planted faults |
+| layout/ | the core's layout script, its PCell request, KLayout LVS, the own rule check and the layout plot |
+| signoff/ | the sign-off configurations ibazero.toml (kind models) and core.toml (kind analog), the limits copies and the pending list |
+| doc/ | design_review.rst, crossings.md, failures.md, the plots loopgain.png and smallstep.png written by `make plots`, and core_layout.png written by `make layout-plot` |

@@ -45,3 +45,14 @@ With k = 7.85 and Cc = 3.5 pF the loop gain showed 68 deg at 10 pF, but once the
 
 ### Replica ratio after the M6 change
 With M6 and M11 at L = 1.5 um the M6 to M11 width ratio became 3.82, while XM12 still gave 1/3.89 of I7. NB sat 1.7 mV below N1 at tt and 10 mV below at ff_hot, and k fell 17% there. XM12 is now 36.6 um wide and XRC 650 um long. M10 went from 14 um to 7 um wide (gm/ID 14 to 11), deeper into moderate inversion, which cut the drop of k at ff_hot to 14%.
+
+## Drawn core
+
+### First DRC run of the core
+The first layout broke nine rule groups in the kit's KLayout deck. The well ties sat 0.60 um inside the n-well (NW.e1 asks 0.62 um), and the tie units of a strip stood 0.30 um apart, so their pSD came 0.24 um apart (pSD.b asks 0.31 um). Lone via landings were 0.29 by 0.21 um, below the 0.144 um2 of M2.d, M3.d and M4.d, and a VBP track stopped short of one of its risers. Gate pads at the end of a gate bar lacked the Via1 endcap, the M1 shorting the dummies left 0.11 um gaps, two Via2 of one net stood 0.16 um apart, and a short Metal3 riser left a notch between its landings. The fixes were 0.8 um of well around every tie, 0.4 um gaps between tie units, 0.41 um square landings, gate bars that run past their pads, a full-width M1 bar on each dummy, and risers as wide as their landings where they are shorter than 1 um. A Via3 of the VDD link that overlapped a tie stack was moved onto the tie.
+
+### MIR was cut in the first LVS run
+The Metal3 drop from the pair's MIR strap was placed at the last drain stripe of M1A, which lies outside the mirror's MIR strap, so its lower Via2 landed on nothing. LVS reported MIR as two nets. The drop now sits on the drain stripe of M3A, which both straps cover.
+
+### Operating-point probes failed on the extracted core
+The benches printed k from @n.xdut.xcore.xm6 and xm8. The extracted core has its devices renumbered finger by finger, so every run stopped on a missing device. The benches now read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT, which are zero in every other analysis. On the schematic the new figures agree with the device probes to four digits (k 6.0463 against 6.0464 at tt). The bias currents of M5 and M7 are no longer printed.
