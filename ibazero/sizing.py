@@ -22,10 +22,10 @@ PAIR_UNITS = 2
 STAGE_L = 1.5
 STAGE_VOV = 0.45
 LOAD_L = 4.0
-REPLICA_AREA = 10.0
+STAGE_FINGERS = 4
 NULL_L = 0.5
 NULL_GM_ID = 11.0
-NULL_CURRENT = 5e-6
+NULL_CURRENT = 6.25e-6
 CROSSOVER_10P = 17e6
 LOAD_10P = 10e-12
 ZERO_LOAD = 23e-12
@@ -97,11 +97,10 @@ def main():
 
     # Size the replica
     print("replica M11/M12/M13/M14")
-    width11 = REPLICA_AREA / STAGE_L
+    width11 = stage_current / density6 / STAGE_FINGERS
     current11 = density6 * width11
     ratio = stage_current / current11
-    load_copy = VOUT / R_LOAD / ratio
-    line("W11", width11, "um", f"L {STAGE_L} um, at least 10 um2")
+    line("W11", width11, "um", f"L {STAGE_L} um, one of {STAGE_FINGERS} fingers of M6, near 10 um2")
     line("M7/M12 ratio", ratio, "", "I6 / I11 at one density")
     line("W12", I_LOAD_STAGE / ratio / MIRROR_DENSITY, "um", "I7 / ratio")
     line("copy resistor", ratio * R_LOAD * vgs6 / VOUT / 1e3, "kOhm",

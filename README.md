@@ -78,7 +78,7 @@ The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the
 
 The replica node NB must equal N1 at every corner. M11 is one finger of M6 and is fed at a quarter of I7 by XM12, seven of the 28 units of M7. The rppd copy XRC draws a quarter of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14, one unit, returns the current of the M8 gate sink XM13 to NB.
 
-The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the extracted core has no device names to probe. V(G) is also the drain voltage of XM13, which needs about 0.20 V to saturate at ss_cold and 0.22 V at fs_cold. V(G) falls to 0.180 V at ss_cold and 0.158 V at fs_cold, so XM13 is in weak triode there. k still holds its row at every corner and crossing.
+The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the extracted core has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
 
 ## Layout
 

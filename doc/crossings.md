@@ -16,4 +16,4 @@ Before the corners count as closed, the shortest testbenches of every block run 
 
 Every crossing meets the rows that these testbenches feed. The lowest small-step margin is 60.5 deg at fs_cold and 10 pF, where k is highest (6.87, 14% above typical). The lowest loop-gain margin is 65.3 deg at ff_hot_low and 30 pF, and the slowest settling is 484 ns at ss_cold_high and 10 pF. k stays within 5.13 to 6.87, inside the 20% band around its typical 6.05. With a 1 ms ramp the output is already within 3 mV of the input when the ramp ends, at every crossing.
 
-The gate of the nulling device is lowest at fs_cold (0.158 V), the replica's tightest headroom. V(G) is the drain voltage of the sink XM13, which the benches print as vg_v at every corner. XM13 needs about 0.22 V to saturate at fs_cold and 0.20 V at ss_cold, so it runs in weak triode there and passes a little less than its mirrored current. k and the margins still stay inside their rows, but this is the first place to look if the replica is changed.
+The gate of the nulling device is lowest at fs_cold (0.158 V), the replica's tightest headroom. V(G) is the drain voltage of the sink XM13, which the benches print as vg_v at every corner. On the schematic, with device probes, XM13 runs 59 mV short of its saturation voltage at fs_cold and 25 mV short at ss_cold_high, so it is in weak triode there and passes a little less than its mirrored current. k and the margins still stay inside their rows, but this is the first place to look if the replica is changed.

@@ -56,3 +56,6 @@ The Metal3 drop from the pair's MIR strap was placed at the last drain stripe of
 
 ### Operating-point probes failed on the extracted core
 The benches printed k from @n.xdut.xcore.xm6 and xm8. The extracted core has its devices renumbered finger by finger, so every run stopped on a missing device. The benches now read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT, which are zero in every other analysis. On the schematic the new figures agree with the device probes to four digits (k 6.0463 against 6.0464 at tt). The bias currents of M5 and M7 are no longer printed.
+
+### Device ratios that could not be drawn in units
+The schematic had M12 at 36.6 um and M11 at 6.8 um (the M6 to M11 ratio 3.82), M14 and M13 at 4 um, and M3 and M4 as single devices. Neither ratio is a whole number of fingers, so the layout could not keep them. The current sources on VBP are now fingers of one 5 um by 4 um unit (M5 4, M7 28, M12 7, M14 1), M11 is one finger of M6 (ratio 4), M13 matches M14 at 5 um, M10 went to 8.8 um to keep k at 6.05, the mirror is two units a side with end dummies, and XRC is eight pieces of 83.5 um. On the schematic at the four corners every row moved by less than 2%, except the small-step margin of the worst of 20 mismatch samples at ss_cold and 10 pF, which fell from 58.9 to 57.1 deg. M11 is 9.75 um2, a little under the plan's 10 um2.
