@@ -12,11 +12,9 @@ from pathlib import Path
 import gdstk
 
 # layers
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
-PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -25,7 +23,7 @@ NWELL = (31, 0)
 TGO = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
-PIN = {"Metal3": ((30, 2), (30, 25)), "Metal4": ((50, 2), (50, 25))}
+PIN = ((50, 2), (50, 25))
 
 # pitches
 GAP = 1.0
@@ -460,16 +458,12 @@ def build(schematic, masters_path, output):
     ports = {"VDD": (left_edge + 3.0, y_vdd_top), "VSS": (left_edge, y_vss_low), "VIN": (left_edge, y_vin),
              "VFB": (left_edge, y_vfb), "VOUT": (left_edge, y_vout), "VBP": (left_edge, y_vbp),
              "NZ": (right_edge, y_nz), "VBN": (right_edge, y_vbn)}
-    pin, text = PIN["Metal4"]
+    pin, text = PIN
     for net, (x, y) in ports.items():
         core.cell.add(gdstk.rectangle((x - 0.18, y - 0.18), (x + 0.18, y + 0.18), layer=pin[0], datatype=pin[1]))
         core.cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
 
     # write
-    if os.environ.get("LAYOUT_DEBUG"):
-        for layer, shapes in core.metal.items():
-            for shape in shapes:
-                print(layer, shape)
     core.check_shorts()
     library = gdstk.Library("ibazero", unit=1e-6, precision=1e-9)
     library.add(core.cell, *core.cell.dependencies(True))
