@@ -1,4 +1,4 @@
-"""Shared helpers of the extractor tests."""
+"""Shared helpers of the tests."""
 
 import os
 import subprocess
@@ -28,15 +28,25 @@ def run_extractor(module, *arguments):
     return result.returncode, figures, result.stderr
 
 
+def load_generator(name):
+    """Import a case generator of tests/cases."""
+    sys.path.insert(0, str(CASES))
+    try:
+        return __import__(name)
+    finally:
+        sys.path.remove(str(CASES))
+
+
 @pytest.fixture(scope="session")
 def case_folder(tmp_path_factory):
     """Raw files of tests/cases/make_cases.py, simulated once a session."""
-    sys.path.insert(0, str(CASES))
-    try:
-        import make_cases
-    finally:
-        sys.path.remove(str(CASES))
-    return make_cases.build(tmp_path_factory.mktemp("cases"))
+    return load_generator("make_cases").build(tmp_path_factory.mktemp("cases"))
+
+
+@pytest.fixture(scope="session")
+def layouts(tmp_path_factory):
+    """Layouts of tests/cases/make_layouts.py, written once a session."""
+    return load_generator("make_layouts").build(tmp_path_factory.mktemp("layouts"))
 
 
 @pytest.fixture

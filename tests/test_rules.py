@@ -12,7 +12,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
-CASES = ROOT / "tests" / "cases"
 
 FIGURE = re.compile(r"(\w+) = (-?[\d.]+)(?: bound ([\d.]+))? at \((-?[\d.]+), (-?[\d.]+)\)")
 VIOLATION = re.compile(r"violation (\S+) (\S+) at \((-?[\d.]+), (-?[\d.]+)\) (distance|space) ([\d.]+) um bound ([\d.]+) um")
@@ -53,17 +52,6 @@ EXPECTED = {
     "tm2_pass": (0, BASE | {"tm2_br_space_min_um": (5.5, 18.75, 29.5)}, []),
     "tm2_fail": (1, BASE | {"tm2_br_space_min_um": (4.0, 18.0, 29.5)}, ["TM2.bR"]),
 }
-
-
-@pytest.fixture(scope="session")
-def layouts(tmp_path_factory):
-    """Layouts of tests/cases/make_layouts.py, written once a session."""
-    sys.path.insert(0, str(CASES))
-    try:
-        import make_layouts
-    finally:
-        sys.path.remove(str(CASES))
-    return make_layouts.build(tmp_path_factory.mktemp("layouts"))
 
 
 def check(path, *options):
