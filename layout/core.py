@@ -43,6 +43,11 @@ def parse_value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1e6)
 
 
+def pcell_width(params):
+    """Drawn width of a MOS PCell, from its first stripe to its last."""
+    return int(params.get("ng", "1")) * (parse_value(params["l"]) + 0.38) + 0.3
+
+
 def read_schematic(path):
     """Devices of the core subcircuit, by instance name."""
     devices = {}
@@ -142,7 +147,7 @@ class Mos:
         self.ng = int(params.get("ng", "1"))
         self.finger = self.w / self.ng
         self.pitch = self.l + 0.38
-        self.width = self.ng * self.pitch + 0.3
+        self.width = pcell_width(params)
         self.x = x
         self.y = y
         self.top = y + self.finger
@@ -154,14 +159,13 @@ class Mos:
     def gate_centre(self, index):
         return self.x + 0.34 + index * self.pitch + self.l / 2
 
-    def strap(self, parity, height, net):
-        """M2 across every other stripe, at a fraction of the finger."""
+    def strap_vias(self, parity, height):
+        """Via1 on every other stripe, at a fraction of the finger."""
         y = self.y + height * self.finger
         stripes = [self.stripe(i) for i in range(self.ng + 1) if i % 2 == parity]
         for x in stripes:
             self.core.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
             self.core.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.core.box(METAL2, stripes[0] - 0.145, y - STRAP / 2, stripes[-1] + 0.145, y + STRAP / 2, net)
         return y, stripes
 
     def gate_bar(self, net, extend_left=0.0, extend_right=0.0):
@@ -191,8 +195,7 @@ def build(schematic, masters_path, output):
         return Mos(core, name, devices[name], x, y)
 
     def width(name):
-        params = devices[name]["params"]
-        return int(params.get("ng", "1")) * (parse_value(params["l"]) + 0.38) + 0.3
+        return pcell_width(devices[name]["params"])
 
     def row(names, left, y):
         placed = {}
@@ -210,7 +213,7 @@ def build(schematic, masters_path, output):
         """One M2 strap over several devices of a row."""
         ys, xs = [], []
         for device in devices_on:
-            y, stripes = device.strap(parity, height, net)
+            y, stripes = device.strap_vias(parity, height)
             ys.append(y)
             xs += stripes
         core.box(METAL2, min(xs) - 0.145, ys[0] - STRAP / 2, max(xs) + 0.145, ys[0] + STRAP / 2, net)
