@@ -28,7 +28,7 @@ ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The Verilog-A model does not exist yet.
+Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The Verilog-A model does not exist yet.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
