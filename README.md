@@ -127,7 +127,7 @@ You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `
 | `make layout-plot` | writes doc/core_layout.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 3 min 54 s, of which the rows of signoff/ibazero.toml on the extracted core took 169 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 19 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 3 min 59 s, of which the rows of signoff/ibazero.toml on the extracted core took 172 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 23 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
