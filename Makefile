@@ -5,10 +5,10 @@ export OPENBLAS_NUM_THREADS := 1
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOADED := loopgain smallstep settle psrr
+LOADED := loopgain smallstep settle psrr model
 PLAIN := offset supply follow startup
 
-.PHONY: all venv tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
+.PHONY: all venv model tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -20,6 +20,15 @@ $(VENV)/installed: requirements.txt
 
 venv: $(VENV)/installed
 
+# Verilog-A model
+OSDI := build/model/ibazero.osdi
+
+$(OSDI): model/ibazero.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # kit sweeps and first-cut sizes
 tables: venv
 	$(PY) -m ibazero.gmid
@@ -28,7 +37,7 @@ sizing: tables
 	$(PY) -m ibazero.sizing
 
 # every bench at tt
-results: venv
+results: venv model
 	signoff sim signoff/ibazero.toml $(LOADED) --corner tt --at cload=10p,30p
 	signoff sim signoff/ibazero.toml $(PLAIN) --corner tt
 
@@ -64,7 +73,7 @@ test: pytest lvs rules signoff
 pytest: venv
 	$(PY) -m pytest -v tests
 
-signoff: venv layout
+signoff: venv model layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

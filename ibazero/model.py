@@ -1,0 +1,444 @@
+"""Verilog-A model of ibazero against its transistors"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ibazero.phase_margin import loop_gain, phase_margin
+from ibazero.rawfile import MeasurementError, parse_number, read_plot, read_raw
+from ibazero.settling import settling_time
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "design" / "ibazero.spice"
+OSDI = ROOT / "build" / "model" / "ibazero.osdi"
+
+# Admittance runs, at a frequency where the capacitances stand well clear of rounding
+TEST_HZ = 100e3
+NODES = ("n1", "nz", "out")
+PROBES = {"n1": "v(xdut.xcore.n1)", "nz": "v(xdut.nz)", "out": "v(vout)", "in": "v(vin)", "fb": "v(vfb)",
+          "load": "i(vload)"}
+RUNS = {"itn1": "n1", "itnz": "nz", "itout": "out", "vsrc": "in", "vfbac": "fb"}
+
+# Mirror pole, read where the mirror path has turned by about 20 deg
+MIRROR_HZ = 20e6
+
+# Step of the settling comparison, as in the settle bench
+STEP_LOW = 0.7
+STEP_HIGH = 1.2
+STEP_AT = 1e-6
+STEP_STOP = 4e-6
+
+# Large-signal drive of the first stage, and a point near the floor of n1
+OVERDRIVE = 0.5
+FLOOR_V = 0.1
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
+FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
+
+LOAD = """\
+Vload vout load 0
+Xrl load 0 0 rppd w=1u l=389u
+"""
+
+SOURCE = "Vdd vdd 0 {vdd}\nVsrc vsrc 0 pwl(0 %g %g %g %g %g)\nRsrc vsrc vin 1k\n" % (
+    STEP_LOW, STEP_AT, STEP_LOW, STEP_AT + 5e-9, STEP_HIGH)
+
+
+def top_subcircuit():
+    """Return the ibazero subcircuit of the top-level schematic, without its includes."""
+    text = TOP.read_text()
+    match = re.search(r"^\.subckt ibazero .*?^\.ends ibazero\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasurementError(f"{TOP}: no subcircuit ibazero")
+    return match.group(0) + "\n"
+
+
+class Simulator:
+    """Runs ngspice decks in one folder and reads what they print."""
+
+    def __init__(self, folder, header, netlist, cload):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.cload = cload
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasurementError(f"{path}: no such file")
+
+    def transistors(self):
+        return f".include {self.header}\n.include {self.netlist}\n{top_subcircuit()}"
+
+    def model(self, card):
+        if not OSDI.is_file():
+            raise MeasurementError(f"{OSDI}: not built, run make model")
+        return f".control\npre_osdi {OSDI}\n.endc\n.include {self.header}\n{card}\n"
+
+    def run(self, name, text, wanted=()):
+        deck = self.folder / f"{name}.spice"
+        deck.write_text(text)
+        print(f"model: simulating {name}", flush=True)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        lowered = output.lower()
+        for word in FAILURES:
+            if word in lowered:
+                raise MeasurementError(f"{name}: ngspice reports '{word}', see {name}.log")
+        if result.returncode != 0:
+            raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        figures = {}
+        for key, value in FIGURE.findall(output):
+            try:
+                figures[key] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{name}: {key} = {value} is not a number") from None
+        for key in wanted:
+            if key not in figures:
+                raise MeasurementError(f"{name}: {key} was not printed, see {name}.log")
+            if not math.isfinite(figures[key]):
+                raise MeasurementError(f"{name}: {key} is {figures[key]}")
+        return figures
+
+
+# Block simulations
+
+def operating_point(simulator):
+    """Quiescent point, and the runs that give the admittances of n1, nz and out."""
+    saved = " ".join(PROBES.values())
+    lines = []
+    for source, run in RUNS.items():
+        lines += [f"alter @{source}[acmag] = 1", f"ac dec 10 {TEST_HZ:g} {10 * MIRROR_HZ:g}",
+                  f"write admittance_{run}.raw {saved}", f"alter @{source}[acmag] = 0"]
+    controls = "\n".join(lines)
+    text = f"""* ibazero model parameters, operating point
+{simulator.transistors()}
+Vdd vdd 0 {{vdd}}
+Vsrc vsrc 0 dc {STEP_HIGH} ac 0
+Rsrc vsrc vin 1k
+xdut vdd 0 vin vfb vout ibazero
+{LOAD}
+* loop closed at DC only
+Lfb vfb vout 1e9
+Cfb vfb fbac 1
+Vfbac fbac 0 dc 0 ac 0
+
+* test currents
+Itn1 0 xdut.xcore.n1 dc 0 ac 0
+Itnz 0 xdut.nz dc 0 ac 0
+Itout 0 vout dc 0 ac 0
+
+.control
+set num_threads=1
+op
+write operating_point.raw v(vin) v(vfb) v(xdut.xcore.n1) v(vout) v(xdut.xcore.tail) i(vload) i(vdd)
+{controls}
+.endc
+.end
+"""
+    simulator.run("operating_point", text)
+    plot = read_raw(simulator.folder / "operating_point.raw")[0]
+
+    def value(name):
+        return float(np.real(plot.vector(name)[0]))
+
+    point = {
+        "vid0": value("v(vin)") - value("v(vfb)"),
+        "vn10": value(PROBES["n1"]),
+        "vout0": value("v(vout)"),
+        "vtail0": value("v(xdut.xcore.tail)"),
+        "iout0": value("i(vload)"),
+        "idd": -value("i(vdd)"),
+    }
+    responses = {}
+    for run in RUNS.values():
+        plot = read_plot(simulator.folder / f"admittance_{run}.raw", "ac")
+        responses[run] = {probe: np.asarray(plot.vector(vector), dtype=complex) for probe, vector in PROBES.items()}
+        responses["frequency"] = plot.scale
+    return point, responses
+
+
+def admittances(responses, index):
+    """Stage admittance matrix over (n1, nz, out) and the pair's transadmittances from VIN and VFB."""
+    def vector(run):
+        return np.array([responses[run][node][index] for node in NODES])
+
+    def load(run):
+        return responses[run]["load"][index]
+
+    # Solve Y V = J over the three test currents
+    voltages = np.column_stack([vector(run) for run in NODES])
+    currents = np.eye(3, dtype=complex)
+    for column, run in enumerate(NODES):
+        currents[2, column] -= load(run)
+    stage = currents @ np.linalg.inv(voltages)
+
+    # Read the input columns from the VIN and VFB runs
+    pair = {}
+    for run in ("in", "fb"):
+        drive = responses[run][run][index]
+        if abs(drive) < 0.5:
+            raise MeasurementError(f"the {run} run carries {abs(drive):.3g} V of its 1 V test signal")
+        injected = np.array([0, 0, -load(run)])
+        pair[run] = (injected - stage @ vector(run)) / drive
+    return stage, pair
+
+
+def mirror_pole(responses):
+    """Pole of the mirror, from the turn of the VFB transadmittance, half of which passes the mirror."""
+    frequency = responses["frequency"]
+    index = int(np.argmin(np.abs(np.log(frequency / MIRROR_HZ))))
+    low = admittances(responses, 0)[1]["fb"][0]
+    high = admittances(responses, index)[1]["fb"][0]
+    mirror = 2 * high / low - 1
+    if not (mirror.real > 0 and mirror.imag < 0):
+        raise MeasurementError(f"the mirror path at {frequency[index]:.3g} Hz does not lag: {mirror:.4g}")
+    return frequency[index] * mirror.real / -mirror.imag
+
+
+def large_signal(simulator, point):
+    """Slew currents of the first stage and current limits of the second, held at the quiescent point."""
+    vfb0 = STEP_HIGH - point["vid0"]
+    text = f"""* ibazero model parameters, large signal
+{simulator.transistors()}
+Vdd vdd 0 {{vdd}}
+Vin vin 0 {STEP_HIGH}
+Vfb vfb 0 {vfb0:.9g}
+Vout vout 0 {point["vout0"]:.9g}
+xdut vdd 0 vin vfb vout ibazero
+Vn1 xdut.xcore.n1 0 {point["vn10"]:.9g}
+Vnz xdut.nz 0 {point["vn10"]:.9g}
+
+.control
+set num_threads=1
+
+* first stage, both ways
+alter vfb dc = {vfb0 + OVERDRIVE:.9g}
+op
+let value = i(vn1)
+echo "islew_up = $&value"
+alter vfb dc = {vfb0 - OVERDRIVE:.9g}
+op
+let value = -i(vn1)
+echo "islew_dn = $&value"
+
+* mirror at the floor of n1, M8 pinched off
+alter vn1 dc = {FLOOR_V:g}
+op
+let value = -i(vnz) - i(vn1)
+echo "ifloor = $&value"
+let value = -i(vnz)
+echo "i8sat = $&value"
+alter vn1 dc = {point["vn10"]:.9g}
+
+* second stage, M6 off and fully on
+alter vfb dc = {vfb0:.9g}
+alter vn1 dc = 0
+op
+let value = i(vout)
+echo "isource = $&value"
+alter vn1 dc = {point["vtail0"]:.9g}
+op
+let value = -i(vout)
+echo "isink = $&value"
+.endc
+.end
+"""
+    return simulator.run("large_signal", text, ["islew_up", "islew_dn", "ifloor", "i8sat", "isource", "isink"])
+
+
+def capacitance(value, name):
+    # Allow a rounding residue, but not a negative element
+    if value < -1e-15:
+        raise MeasurementError(f"{name} comes out at {value * 1e15:.2f} fF, the admittance fit is wrong")
+    return max(value, 0.0)
+
+
+def parameters(simulator):
+    """Every parameter of the model at this corner, from the block simulations."""
+    point, responses = operating_point(simulator)
+    stage, pair = admittances(responses, 0)
+    pair = pair["in"]
+    omega = 2 * math.pi * TEST_HZ
+    rz = -1 / stage[0, 1].real
+    c1z = capacitance(-stage[0, 1].imag / omega, "c1z")
+    c1o = capacitance(-stage[0, 2].imag / omega, "c1o")
+    cc = capacitance(-stage[1, 2].imag / omega, "cc")
+    values = {
+        "vid0": point["vid0"],
+        "vn10": point["vn10"],
+        "vout0": point["vout0"],
+        "iout0": point["iout0"],
+        "gm1": pair[0].real,
+        "fmirror": mirror_pole(responses),
+        "go1": stage[0, 0].real - 1 / rz,
+        "c1": capacitance(stage[0, 0].imag / omega - c1z - c1o, "c1"),
+        "rz": rz,
+        "cc": cc,
+        "c1z": c1z,
+        "cnz": capacitance(stage[1, 1].imag / omega - c1z - cc, "cnz"),
+        "gm6": stage[2, 0].real,
+        "go2": stage[2, 2].real,
+        "c1o": c1o,
+        "cout": capacitance(stage[2, 2].imag / omega - cc - c1o, "cout"),
+    }
+    limits = large_signal(simulator, point)
+    values.update(limits)
+    values["itail"] = 0.5 * (limits["islew_up"] + limits["islew_dn"])
+    share = limits["ifloor"] / limits["islew_dn"]
+    if not 0 < share < 1:
+        raise MeasurementError(f"the mirror sinks {share:.3g} of its full current with n1 at {FLOOR_V} V")
+    values["vsat4"] = FLOOR_V / math.atanh(share)
+    values["idd0"] = point["idd"] - limits["isource"]
+    for name in ("gm1", "go1", "rz", "i8sat", "gm6", "go2", "islew_up", "islew_dn", "isource", "isink", "idd0"):
+        if not values[name] > 0:
+            raise MeasurementError(f"{name} comes out at {values[name]:.4g}, not positive")
+    return values
+
+
+# Model and transistor runs
+
+def model_card(values):
+    names = ("vid0", "vn10", "vout0", "iout0", "idd0", "gm1", "go1", "c1", "itail", "vsat4", "fmirror",
+             "rz", "i8sat", "cc", "c1z", "cnz", "gm6", "go2", "c1o", "cout", "isource", "isink")
+    fields = " ".join(f"{name}={values[name]:.9g}" for name in names)
+    return f".model buffer ibazero_va ({fields})"
+
+
+def step_deck(device, instance, cload):
+    return f"""* ibazero step
+{device}
+.param cload={cload:g}
+{SOURCE}
+{instance}
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {{cload}}
+
+.control
+set num_threads=1
+tran 1n {STEP_STOP:g} 0 1n
+write step.raw v(vout)
+.endc
+.end
+"""
+
+
+def loop_deck(device, instance, cload):
+    return f"""* ibazero loop gain
+{device}
+.param cload={cload:g}
+Vdd vdd 0 {{vdd}}
+Vsrc vsrc 0 {STEP_HIGH}
+Rsrc vsrc vin 1k
+{instance}
+Vinj vfb vout dc 0 ac 1
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {{cload}}
+
+.control
+set num_threads=1
+ac dec 20 1 1g
+write loop.raw v(vout) v(vfb)
+.endc
+.end
+"""
+
+
+def settle(simulator, name, text):
+    simulator.run(name, text.replace("step.raw", f"{name}.raw"))
+    plot = read_plot(simulator.folder / f"{name}.raw", "tran")
+    if plot.scale[-1] < STEP_STOP * (1 - 1e-6):
+        raise MeasurementError(f"{name}: the run stops at {plot.scale[-1]:g} s")
+    return settling_time(plot.scale, plot.vector("v(vout)"), STEP_AT, STEP_STOP)
+
+
+def loop(simulator, name, text):
+    simulator.run(name, text.replace("loop.raw", f"{name}.raw"))
+    plot = read_plot(simulator.folder / f"{name}.raw", "ac")
+    _, ugf, margin = phase_margin(plot.scale, loop_gain(plot.vector("v(vout)"), plot.vector("v(vfb)")))
+    return ugf, margin
+
+
+def compare(simulator, cload):
+    values = parameters(simulator)
+    card = model_card(values)
+    (simulator.folder / "model.card").write_text(card + "\n")
+    model = simulator.model(card)
+    transistors = simulator.transistors()
+    model_instance = "Nbuf vdd 0 vin {feedback} vout buffer"
+    transistor_instance = "xdut vdd 0 vin {feedback} vout ibazero"
+
+    # Settle the rising step on both
+    t_model = settle(simulator, "step_model", step_deck(model, model_instance.format(feedback="vout"), cload))
+    t_transistors = settle(simulator, "step_transistors",
+                           step_deck(transistors, transistor_instance.format(feedback="vout"), cload))
+
+    # Break both loops at VFB
+    ugf_model, pm_model = loop(simulator, "loop_model",
+                               loop_deck(model, model_instance.format(feedback="vfb"), cload))
+    ugf_transistors, pm_transistors = loop(simulator, "loop_transistors",
+                                           loop_deck(transistors, transistor_instance.format(feedback="vfb"), cload))
+
+    zero = 1 / (2 * math.pi * values["cc"] * (values["rz"] - 1 / values["gm6"]))
+    return [
+        ("gm1_us", values["gm1"] * 1e6),
+        ("go1_ns", values["go1"] * 1e9),
+        ("c1_ff", values["c1"] * 1e15),
+        ("mirror_mhz", values["fmirror"] / 1e6),
+        ("gm6_ms", values["gm6"] * 1e3),
+        ("go2_us", values["go2"] * 1e6),
+        ("cout_ff", values["cout"] * 1e15),
+        ("rz_kohm", values["rz"] / 1e3),
+        ("i8sat_ua", values["i8sat"] * 1e6),
+        ("cc_pf", values["cc"] * 1e12),
+        ("zero_mhz", zero / 1e6),
+        ("itail_ua", values["itail"] * 1e6),
+        ("vsat4_mv", values["vsat4"] * 1e3),
+        ("isource_ua", values["isource"] * 1e6),
+        ("isink_ua", values["isink"] * 1e6),
+        ("t_settle_model_ns", t_model * 1e9),
+        ("t_settle_transistors_ns", t_transistors * 1e9),
+        ("settle_error_pct", 100 * abs(t_model - t_transistors) / t_transistors),
+        ("ugf_model_mhz", ugf_model / 1e6),
+        ("ugf_transistors_mhz", ugf_transistors / 1e6),
+        ("pm_model_deg", pm_model),
+        ("pm_transistors_deg", pm_transistors),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ibazero.model",
+        description="Fit the Verilog-A model from block simulations and compare its settling with the transistors.",
+    )
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="bias and core netlist (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cload", default=os.environ.get("SIGNOFF_CLOAD", "10p"), help="load capacitance")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for name in ("folder", "header", "netlist"):
+            if not getattr(arguments, name):
+                raise MeasurementError(f"no {name} given and no SIGNOFF_{name.upper()} set")
+        simulator = Simulator(arguments.folder, arguments.header, arguments.netlist, parse_number(arguments.cload))
+        figures = compare(simulator, simulator.cload)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except (MeasurementError, ValueError, OSError) as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
