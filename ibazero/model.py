@@ -25,8 +25,8 @@ PROBES = {"n1": "v(xdut.xcore.n1)", "nz": "v(xdut.nz)", "out": "v(vout)", "in": 
           "load": "i(vload)"}
 RUNS = {"itn1": "n1", "itnz": "nz", "itout": "out", "vsrc": "in", "vfbac": "fb"}
 
-# Mirror pole, read where the mirror path has turned by about 20 deg
-MIRROR_HZ = 20e6
+# Excess phase of the pair, read near the highest crossover of the loop
+PHASE_HZ = 20e6
 
 # Step of the settling comparison, as in the settle bench
 STEP_LOW = 0.7
@@ -113,7 +113,7 @@ def operating_point(simulator):
     saved = " ".join(PROBES.values())
     lines = []
     for source, run in RUNS.items():
-        lines += [f"alter @{source}[acmag] = 1", f"ac dec 10 {TEST_HZ:g} {10 * MIRROR_HZ:g}",
+        lines += [f"alter @{source}[acmag] = 1", f"ac dec 10 {TEST_HZ:g} {10 * PHASE_HZ:g}",
                   f"write admittance_{run}.raw {saved}", f"alter @{source}[acmag] = 0"]
     controls = "\n".join(lines)
     text = f"""* ibazero model parameters, operating point
@@ -189,16 +189,16 @@ def admittances(responses, index):
     return stage, pair
 
 
-def mirror_pole(responses):
-    """Pole of the mirror, from the turn of the VFB transadmittance, half of which passes the mirror."""
+def pair_phase(responses):
+    """All-pass corner that gives the phase of the VFB transadmittance at PHASE_HZ."""
     frequency = responses["frequency"]
-    index = int(np.argmin(np.abs(np.log(frequency / MIRROR_HZ))))
+    index = int(np.argmin(np.abs(np.log(frequency / PHASE_HZ))))
     low = admittances(responses, 0)[1]["fb"][0]
     high = admittances(responses, index)[1]["fb"][0]
-    mirror = 2 * high / low - 1
-    if not (mirror.real > 0 and mirror.imag < 0):
-        raise MeasurementError(f"the mirror path at {frequency[index]:.3g} Hz does not lag: {mirror:.4g}")
-    return frequency[index] * mirror.real / -mirror.imag
+    lag = -np.angle(high / low)
+    if not 0 < lag < math.pi / 2:
+        raise MeasurementError(f"the VFB path turns by {math.degrees(-lag):.1f} deg at {frequency[index]:.3g} Hz")
+    return frequency[index] / math.tan(lag / 2)
 
 
 def large_signal(simulator, point):
@@ -275,7 +275,7 @@ def parameters(simulator):
         "vout0": point["vout0"],
         "iout0": point["iout0"],
         "gm1": pair[0].real,
-        "fmirror": mirror_pole(responses),
+        "fpair": pair_phase(responses),
         "go1": stage[0, 0].real - 1 / rz,
         "c1": capacitance(stage[0, 0].imag / omega - c1z - c1o, "c1"),
         "rz": rz,
@@ -293,7 +293,9 @@ def parameters(simulator):
     share = limits["ifloor"] / limits["islew_dn"]
     if not 0 < share < 1:
         raise MeasurementError(f"the mirror sinks {share:.3g} of its full current with n1 at {FLOOR_V} V")
-    values["vsat4"] = FLOOR_V / math.atanh(share)
+    values["vsat4"] = FLOOR_V / (1 - math.sqrt(1 - share))
+    if not values["vsat4"] < values["vn10"]:
+        raise MeasurementError(f"the mirror leaves saturation at {values['vsat4']:.3g} V, above n1 at {values['vn10']:.3g} V")
     values["idd0"] = point["idd"] - limits["isource"]
     for name in ("gm1", "go1", "rz", "i8sat", "gm6", "go2", "islew_up", "islew_dn", "isource", "isink", "idd0"):
         if not values[name] > 0:
@@ -304,7 +306,7 @@ def parameters(simulator):
 # Model and transistor runs
 
 def model_card(values):
-    names = ("vid0", "vn10", "vout0", "iout0", "idd0", "gm1", "go1", "c1", "itail", "vsat4", "fmirror",
+    names = ("vid0", "vn10", "vout0", "iout0", "idd0", "gm1", "go1", "c1", "itail", "vsat4", "fpair",
              "rz", "i8sat", "cc", "c1z", "cnz", "gm6", "go2", "c1o", "cout", "isource", "isink")
     fields = " ".join(f"{name}={values[name]:.9g}" for name in names)
     return f".model buffer ibazero_va ({fields})"
@@ -389,7 +391,7 @@ def compare(simulator, cload):
         ("gm1_us", values["gm1"] * 1e6),
         ("go1_ns", values["go1"] * 1e9),
         ("c1_ff", values["c1"] * 1e15),
-        ("mirror_mhz", values["fmirror"] / 1e6),
+        ("fpair_mhz", values["fpair"] / 1e6),
         ("gm6_ms", values["gm6"] * 1e3),
         ("go2_us", values["go2"] * 1e6),
         ("cout_ff", values["cout"] * 1e15),

@@ -6,7 +6,7 @@
 module ibazero_va(vdd, vss, inp, inn, out);
     inout vdd, vss, inp, inn, out;
     electrical vdd, vss, inp, inn, out;
-    electrical n1, nz, mirror;
+    electrical n1, nz, lag;
 
     // operating point
     parameter real vid0 = 0.0;                 // V(inp) - V(inn), V
@@ -21,7 +21,7 @@ module ibazero_va(vdd, vss, inp, inn, out);
     parameter real c1 = 0.3e-12 from [0:inf);      // n1 to ground, F
     parameter real itail = 25e-6 from (0:inf);     // tail current, the slew limit, A
     parameter real vsat4 = 0.15 from (0:inf);      // n1 where the mirror leaves saturation, V
-    parameter real fmirror = 100e6 from (0:inf);   // mirror pole, Hz
+    parameter real fpair = 100e6 from (0:inf);     // all-pass corner of the pair's excess phase, Hz
 
     // nulling resistor and compensation
     parameter real rz = 8e3 from (0:inf);          // M8 in triode, Ohm
@@ -38,8 +38,20 @@ module ibazero_va(vdd, vss, inp, inn, out);
     parameter real isource = 170e-6 from (0:inf);  // largest current into the load, A
     parameter real isink = 1e-3 from (0:inf);      // largest current out of the load, A
 
-    real t1, i2, i4, i6, i7, i6q, i8;
+    real vid, t1, i2, i4, i6, i7, i6q, i8;
     real vov8, beta8, pinch8, vov6, beta6, vt6, square6;
+
+    // share of the saturated current that a square-law channel carries in triode
+    analog function real triode;
+        input v, vsat;
+        real v, vsat;
+        begin
+            if (v >= vsat)
+                triode = 1;
+            else
+                triode = 1 - pow(1 - v/vsat, 2);
+        end
+    endfunction
 
     // smooth turn-on of a square-law channel
     analog function real overdrive;
@@ -51,13 +63,17 @@ module ibazero_va(vdd, vss, inp, inn, out);
     endfunction
 
     analog begin
+        // excess phase of the pair, tail node and mirror, as a first-order all-pass
+        // The pair's transadmittance keeps its magnitude well past the loop's crossover while its
+        // phase turns, so an all-pass fits it where a single pole would cut the unity-gain frequency.
+        vid = V(inp, inn) - vid0;
+        I(lag, vss) <+ V(lag, vss) - vid;
+        I(lag, vss) <+ ddt(V(lag, vss))/(2*`M_PI*fpair);
+
         // first stage, M2 into n1 and the mirror of M1 out of it
-        // The mirror node holds the M1 share of the tail current, one volt for all of it.
-        t1 = tanh(gm1*(V(inp, inn) - vid0)/itail);
+        t1 = tanh(gm1*(2*V(lag, vss) - vid)/itail);
         i2 = 0.5*itail*(1 - t1);
-        I(mirror, vss) <+ V(mirror, vss) - 0.5*(1 + t1);
-        I(mirror, vss) <+ ddt(V(mirror, vss))/(2*`M_PI*fmirror);
-        i4 = itail*V(mirror, vss)*tanh(V(n1, vss)/vsat4);
+        i4 = 0.5*itail*(1 + t1)*triode(V(n1, vss), vsat4);
         I(n1, vss) <+ i4 - i2 + go1*(V(n1, vss) - vn10);
         I(n1, vss) <+ ddt(c1*V(n1, vss));
 
