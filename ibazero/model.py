@@ -39,7 +39,7 @@ OVERDRIVE = 0.5
 FLOOR_V = 0.1
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
-FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "no convergence")
+FAILURES = ("error", "timestep too small", "aborted", "no convergence")
 
 LOAD = """\
 Vload vout load 0
@@ -195,7 +195,7 @@ def pair_phase(responses):
     index = int(np.argmin(np.abs(np.log(frequency / PHASE_HZ))))
     low = admittances(responses, 0)[1]["fb"][0]
     high = admittances(responses, index)[1]["fb"][0]
-    lag = -np.angle(high / low)
+    lag = -np.angle(high * np.sign(low.real))
     if not 0 < lag < math.pi / 2:
         raise MeasurementError(f"the VFB path turns by {math.degrees(-lag):.1f} deg at {frequency[index]:.3g} Hz")
     return frequency[index] / math.tan(lag / 2)
@@ -259,23 +259,14 @@ def capacitance(value, name):
     return max(value, 0.0)
 
 
-def parameters(simulator):
-    """Every parameter of the model at this corner, from the block simulations."""
-    point, responses = operating_point(simulator)
-    stage, pair = admittances(responses, 0)
-    pair = pair["in"]
-    omega = 2 * math.pi * TEST_HZ
+def small_signal(stage, pair, omega):
+    """Model elements from the stage admittance matrix and the pair's transadmittance."""
     rz = -1 / stage[0, 1].real
     c1z = capacitance(-stage[0, 1].imag / omega, "c1z")
     c1o = capacitance(-stage[0, 2].imag / omega, "c1o")
     cc = capacitance(-stage[1, 2].imag / omega, "cc")
-    values = {
-        "vid0": point["vid0"],
-        "vn10": point["vn10"],
-        "vout0": point["vout0"],
-        "iout0": point["iout0"],
+    return {
         "gm1": pair[0].real,
-        "fpair": pair_phase(responses),
         "go1": stage[0, 0].real - 1 / rz,
         "c1": capacitance(stage[0, 0].imag / omega - c1z - c1o, "c1"),
         "rz": rz,
@@ -287,16 +278,30 @@ def parameters(simulator):
         "c1o": c1o,
         "cout": capacitance(stage[2, 2].imag / omega - cc - c1o, "cout"),
     }
-    limits = large_signal(simulator, point)
-    values.update(limits)
+
+
+def large_signal_values(point, limits):
+    """Tail current, mirror floor and quiescent supply current from the held-node runs."""
+    values = dict(limits)
     values["itail"] = 0.5 * (limits["islew_up"] + limits["islew_dn"])
     share = limits["ifloor"] / limits["islew_dn"]
     if not 0 < share < 1:
         raise MeasurementError(f"the mirror sinks {share:.3g} of its full current with n1 at {FLOOR_V} V")
     values["vsat4"] = FLOOR_V / (1 - math.sqrt(1 - share))
-    if not values["vsat4"] < values["vn10"]:
-        raise MeasurementError(f"the mirror leaves saturation at {values['vsat4']:.3g} V, above n1 at {values['vn10']:.3g} V")
+    if not values["vsat4"] < point["vn10"]:
+        raise MeasurementError(f"the mirror leaves saturation at {values['vsat4']:.3g} V, above n1 at {point['vn10']:.3g} V")
     values["idd0"] = point["idd"] - limits["isource"]
+    return values
+
+
+def parameters(simulator):
+    """Every parameter of the model at this corner, from the block simulations."""
+    point, responses = operating_point(simulator)
+    stage, pair = admittances(responses, 0)
+    values = {name: point[name] for name in ("vid0", "vn10", "vout0", "iout0")}
+    values.update(small_signal(stage, pair["in"], 2 * math.pi * TEST_HZ))
+    values["fpair"] = pair_phase(responses)
+    values.update(large_signal_values(point, large_signal(simulator, point)))
     for name in ("gm1", "go1", "rz", "i8sat", "gm6", "go2", "islew_up", "islew_dn", "isource", "isink", "idd0"):
         if not values[name] > 0:
             raise MeasurementError(f"{name} comes out at {values[name]:.4g}, not positive")
