@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr model
 PLAIN := offset supply follow startup
 
-.PHONY: all venv model tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
+.PHONY: all venv model model-sweep tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -28,6 +28,10 @@ $(OSDI): model/ibazero.va
 	openvaf $< -o $@
 
 model: $(OSDI)
+
+# model records, outside CI
+model-sweep: venv model layout
+	$(PY) -m ibazero.model_sweep
 
 # kit sweeps and first-cut sizes
 tables: venv

@@ -62,16 +62,18 @@ def top_subcircuit():
 class Simulator:
     """Runs ngspice decks in one folder and reads what they print."""
 
-    def __init__(self, folder, header, netlist, cload):
+    def __init__(self, folder, header, netlist=None, cload=10e-12):
         self.folder = Path(folder)
         self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
+        self.netlist = Path(netlist).resolve() if netlist else None
         self.cload = cload
         for path in (self.header, self.netlist):
-            if not path.is_file():
+            if path and not path.is_file():
                 raise MeasurementError(f"{path}: no such file")
 
     def transistors(self):
+        if not self.netlist:
+            raise MeasurementError("no netlist of the cells was given")
         return f".include {self.header}\n.include {self.netlist}\n{top_subcircuit()}"
 
     def model(self, card):
