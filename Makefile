@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr model
 PLAIN := offset supply follow startup
 
-.PHONY: all venv model model-sweep tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
+.PHONY: all venv model model-sweep fault-model tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -32,6 +32,18 @@ model: $(OSDI)
 # model records, outside CI
 model-sweep: venv model layout
 	$(PY) -m ibazero.model_sweep
+
+# model of a copy with the half-width tail, outside CI
+FAULT_COPY := build/fault-model
+
+fault-model: venv
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)/build
+	git ls-files | rsync -a --files-from=- . $(FAULT_COPY)
+	ln -s $(CURDIR)/$(VENV) $(FAULT_COPY)/build/venv
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/tail_half_width.patch
+	$(MAKE) -C $(FAULT_COPY) model layout
+	cd $(FAULT_COPY) && signoff sim signoff/ibazero.toml model --corner tt,ss_cold --at cload=30p -j 2
 
 # kit sweeps and first-cut sizes
 tables: venv
