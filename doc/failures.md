@@ -59,3 +59,17 @@ The benches printed k from @n.xdut.xcore.xm6 and xm8. The extracted core has its
 
 ### Device ratios that could not be drawn in units
 The schematic had M12 at 36.6 um and M11 at 6.8 um (the M6 to M11 ratio 3.82), M14 and M13 at 4 um, and M3 and M4 as single devices. Neither ratio is a whole number of fingers, so the layout could not keep them. The current sources on VBP are now fingers of one 5 um by 4 um unit (M5 4, M7 28, M12 7, M14 1), M11 is one finger of M6 (ratio 4), M13 matches M14 at 5 um, M10 went to 8.8 um to keep k at 6.05, the mirror is two units a side with end dummies, and XRC is eight pieces of 83.5 um. On the schematic at the four corners every row moved by less than 2%, except the small-step margin of the worst of 20 mismatch samples at ss_cold and 10 pF, which fell from 58.9 to 57.1 deg. M11 is 9.75 um2, a little under the plan's 10 um2.
+
+## Verilog-A model
+
+### Small-signal figures lost in printed digits
+The first model bench printed the node voltages of its admittance runs with ngspice's echo, which keeps six digits. The capacitances come from imaginary parts five decades below the real ones at 10 kHz, so c1z came out at -19 fF at ss_hot and -44 fF at ff_hot. The runs now write binary raw files, and the test frequency is 100 kHz. The fit gives the same elements from 1 kHz to 1 MHz.
+
+### Model overshot the 30 pF step
+The first model limited M6 and the pair with tanh and had a linear Rz. At ff_hot and 30 pF it settled in 210 ns against 173 ns for the extracted transistors (21% apart) and overshot by 50 mV. In the transistors M8 leaves triode once N1 falls during the rising step (7.8 uA of saturation current at tt against the 25 uA tail), so N1 drops to 0.25 V, M6 turns off and Cc is held back. The model now treats M8 as a square-law PMOS with its saturation current fitted from a block run and M6 as a square-law device. The error at that corner fell to 4%.
+
+### A mirror pole cut the unity-gain frequency
+A single pole fitted to the phase of the VFB transadmittance at 20 MHz (31.5 MHz at tt) brought the model's phase margin to within 2 deg but cut its unity-gain frequency at 10 pF by 9%. The transadmittance keeps 96% of its magnitude at 20 MHz while it turns by 32 deg, which is the signature of excess phase, not of a pole. The model now puts a first-order all-pass on the input (143 MHz at tt). The unity-gain frequency agrees within 2% and the phase margin within 4 deg.
+
+### A tanh mirror floor loaded N1
+The first floor of the mirror multiplied its current by tanh(V(N1)/vsat). At ff_hot, with vsat at 0.42 V and N1 at 1.25 V, its slope at the operating point added 0.7 uS to the 1 uS of go1. The floor now follows the triode share of a square-law channel, which is flat above vsat.
