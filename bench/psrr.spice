@@ -17,6 +17,7 @@ Cl vout 0 {cload}
 
 .control
 ac dec 20 1k 10meg
+write psrr.raw v(vout)
 meas ac gain_100k find vdb(vout) at=100k
 let psrr_100k_db = -gain_100k
 echo "psrr_100k_db = $&psrr_100k_db"

@@ -62,6 +62,8 @@ The schematic had M12 at 36.6 um and M11 at 6.8 um (the M6 to M11 ratio 3.82), M
 
 ## Verilog-A model
 
+Figures in this section come from the model bench (`signoff sim signoff/ibazero.toml model`) against the extracted core.
+
 ### Small-signal figures lost in printed digits
 The first model bench printed the node voltages of its admittance runs with ngspice's echo, which keeps six digits. The capacitances come from imaginary parts five decades below the real ones at 10 kHz, so c1z came out at -19 fF at ss_hot and -44 fF at ff_hot. The runs now write binary raw files, and the test frequency is 100 kHz. The fit gives the same elements from 1 kHz to 1 MHz.
 
