@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr model
-PLAIN := offset supply follow startup
+PLAIN := offset supply follow startup noise
 
 .PHONY: all venv model model-sweep fault-model tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
@@ -61,8 +61,8 @@ results: venv model
 sensitivity: venv
 	$(PY) -m ibazero.sensitivity
 
-# datasheet plots in doc/, from runs at tt
-plots: venv
+# datasheet plots in doc/, at tt, the corners and over temperature
+plots: venv model layout
 	$(PY) -m ibazero.plots
 
 # shortest benches at the crossings, outside CI
