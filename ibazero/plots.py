@@ -34,6 +34,7 @@ SIMULATIONS = {
     "startup": (("startup",), CORNERS, ("tramp=1u",)),
     "supply": (("supply",), ("tt",), (f"temp={TEMPERATURE_LIST}",)),
     "temperature": (("loopgain",), ("tt",), ("cload=10p", f"temp={TEMPERATURE_LIST}")),
+    "model": (("model",), ("tt",), ("cload=10p,30p",)),
 }
 
 
@@ -79,7 +80,7 @@ def raw(group, bench, where, kind):
 def figure_value(group, bench, where, name):
     """A figure that the deck or its post script printed as 'name = value'."""
     folder = run_folder(group, bench, where)
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
@@ -239,6 +240,36 @@ def plot_large_steps():
     save(figure, "steps.png")
 
 
+def plot_model_steps():
+    figure, axes = plt.subplots(2, 2, figsize=(6, 5), sharex=True)
+    for column, load in enumerate(LOADS):
+        folder = run_folder("model", "model", f"tt_cload_{load}")
+        for name, label in (("step_transistors", NETLIST.split(" (")[0]), ("step_model", "model")):
+            path = folder / f"{name}.raw"
+            if not path.is_file():
+                raise SystemExit(f"plots: {path} is missing")
+            plot = read_plot(path, "tran")
+            time, output = plot.scale, plot.vector("v(vout)")
+            shown = (time >= 0.95e-6) & (time <= 1.8e-6)
+            elapsed = (time[shown] - 1e-6) * 1e9
+            axes[0, column].plot(elapsed, output[shown], label=label)
+            axes[1, column].plot(elapsed, (output[shown] - output[-1]) * 1e3, label=label)
+        settled = figure_value("model", "model", f"tt_cload_{load}", "t_settle_transistors_ns")
+        modelled = figure_value("model", "model", f"tt_cload_{load}", "t_settle_model_ns")
+        axes[0, column].set_title(f"{load}F, settled {settled:.0f} ns, model {modelled:.0f} ns", fontsize=9)
+        axes[1, column].set_ylim(-2, 2)
+        for level in (-0.5, 0.5):
+            axes[1, column].axhline(level, color="grey", linewidth=0.5)
+        axes[1, column].set_xlabel("time after the step (ns)")
+        for axis in axes[:, column]:
+            axis.grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("V(VOUT) (V)")
+    axes[1, 0].set_ylabel("error (mV), 0.1% band")
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle(f"0.7 V to 1.2 V step at tt, {NETLIST} and model", fontsize=10)
+    save(figure, "model_step.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibazero.plots", description="Write the datasheet plots in doc/.")
     parser.add_argument("--config", default="signoff/ibazero.toml", help="signoff configuration with every bench")
@@ -254,6 +285,7 @@ def main(argv=None):
     plot_startup()
     plot_noise()
     plot_large_steps()
+    plot_model_steps()
     return 0
 
 
