@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr model
 PLAIN := offset supply follow startup noise
 
-.PHONY: all venv model model-sweep fault-model tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
+.PHONY: all venv model model-sweep fault-model corners tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -64,6 +64,10 @@ sensitivity: venv
 # datasheet plots in doc/, at tt, the corners and over temperature
 plots: venv model layout
 	$(PY) -m ibazero.plots
+
+# datasheet figures over the corners, outside CI
+corners: venv model layout
+	$(PY) -m ibazero.corners
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot

@@ -1,0 +1,135 @@
+"""Datasheet figures over the corners"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "corners"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+FIGURE = re.compile(r"([a-z]\w*) = (\S+)")
+GROUPS = {
+    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model"), ("cload=10p,30p",)),
+    "startup": (("startup",), ("tramp=1u,1m",)),
+    "supply": (("supply",), ()),
+}
+
+# Figures of the table: bench, figure, what, unit, source, conditions (run folder suffixes)
+ROWS = (
+    ("loopgain", "a0_db", "open-loop DC gain", "dB", "extracted", ("cload_10p",)),
+    ("loopgain", "ugf_mhz", "unity-gain frequency", "MHz", "extracted", ("cload_10p", "cload_30p")),
+    ("loopgain", "pm_deg", "phase margin, loop gain", "deg", "extracted", ("cload_10p", "cload_30p")),
+    ("smallstep", "pm_deg", "phase margin, 10 mV step", "deg", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "t_settle_ns", "settling to 0.1%, 0.7 V to 1.2 V", "ns", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "t_settle_fall_ns", "settling to 0.1%, 1.2 V to 0.7 V", "ns", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "slew_rise_v_us", "slew rate, rising", "V/us", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "slew_fall_v_us", "slew rate, falling", "V/us", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "overshoot_rise_mv", "overshoot, 0.5 V rising step", "mV", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "overshoot_fall_mv", "overshoot, 0.5 V falling step", "mV", "extracted", ("cload_10p", "cload_30p")),
+    ("settle", "m8_forward_mv", "forward bias of M8's junctions", "mV", "extracted", ("cload_10p", "cload_30p")),
+    ("psrr", "psrr_100k_db", "PSRR+ at 100 kHz", "dB", "extracted", ("cload_10p", "cload_30p")),
+    ("noise", "noise_1k_nv", "input noise at 1 kHz (.noise estimate)", "nV/rtHz", "extracted", ("cload_10p",)),
+    ("noise", "noise_lf_uv", "input noise, 0.1 Hz to 10 Hz (.noise estimate)", "uV rms", "extracted", ("cload_10p",)),
+    ("noise", "noise_wide_uv", "input noise, 10 Hz to 1 MHz (.noise estimate)", "uV rms", "extracted", ("cload_10p",)),
+    ("noise", "noise_rs_wide_uv", "share of the bias rhigh XRS, 10 Hz to 1 MHz", "uV rms", "extracted", ("cload_10p",)),
+    ("noise", "noise_load_wide_uv", "share of the rppd load, 10 Hz to 1 MHz", "uV rms", "extracted", ("cload_10p",)),
+    ("supply", "idd_ua", "supply current", "uA", "extracted", ("",)),
+    ("loopgain", "k", "k = Rz gm6", "", "extracted", ("cload_10p",)),
+    ("startup", "time_us", "start-up after a 1 us supply ramp", "us", "extracted", ("tramp_1u",)),
+    ("startup", "time_us", "start-up after a 1 ms supply ramp", "us", "extracted", ("tramp_1m",)),
+    ("model", "t_settle_model_ns", "settling to 0.1%, 0.7 V to 1.2 V", "ns", "model", ("cload_10p", "cload_30p")),
+    ("model", "settle_error_pct", "model against transistors, settling", "%", "model", ("cload_10p", "cload_30p")),
+    ("model", "ugf_model_mhz", "unity-gain frequency", "MHz", "model", ("cload_10p", "cload_30p")),
+    ("model", "pm_model_deg", "phase margin, loop gain", "deg", "model", ("cload_10p", "cload_30p")),
+)
+
+# Model parameters per corner
+PARAMETERS = ("gm1_us", "go1_ns", "c1_ff", "fpair_mhz", "itail_ua", "vsat4_mv", "rz_kohm", "i8sat_ua", "cc_pf",
+              "zero_mhz", "gm6_ms", "go2_us", "cout_ff", "isource_ua", "isink_ua")
+
+
+def simulate(group, jobs):
+    benches, settings = GROUPS[group]
+    out = OUT / group
+    command = ["signoff", "sim", "signoff/ibazero.toml", *benches, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+    for setting in settings:
+        command += ["--at", setting]
+    print("corners: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, flush=True)
+    if result.returncode not in (0, 1) or "exited" in result.stdout:
+        raise SystemExit(f"corners: a simulation failed:\n{result.stdout}{result.stderr}")
+    return " ".join(command)
+
+
+def figures(folder):
+    """Every figure that a run's deck, post script or command printed."""
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = folder / log
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                match = FIGURE.fullmatch(line.strip())
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def value(bench, corner, condition, name):
+    group = next(name for name, (benches, _) in GROUPS.items() if bench in benches)
+    folder = OUT / group / "spec" / bench / (f"{corner}_{condition}" if condition else corner)
+    cells = folder / "cells.spice"
+    if not cells.is_file() or "* core, extracted" not in cells.read_text():
+        raise SystemExit(f"corners: {folder} holds no run on the extracted core")
+    found = figures(folder)
+    if name not in found:
+        raise SystemExit(f"corners: {folder} printed no {name}")
+    return found[name]
+
+
+def number(figure):
+    return f"{figure:.4g}"
+
+
+def table(commands):
+    lines = ["# ibazero characteristics over the corners", "",
+             "This file is written by `make corners` (ibazero/corners.py), which ran:", ""]
+    lines += [f"    {command}" for command in commands]
+    lines += ["", "Every transistor figure comes from the drawn core, extracted with its wiring capacitance, "
+              "with the bias as a schematic. Model figures come from the Verilog-A model with its parameters "
+              "fitted at the same corner. No mismatch is applied. Run folders are under build/corners/.", "",
+              "| figure | load | source | " + " | ".join(CORNERS) + " | min | max | unit |",
+              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for bench, name, what, unit, source, conditions in ROWS:
+        for condition in conditions:
+            values = [value(bench, corner, condition, name) for corner in CORNERS]
+            load = condition.replace("cload_", "").replace("p", " pF") if "cload" in condition else ""
+            if condition.startswith("tramp"):
+                load = "30 pF"
+            lines.append(f"| {what} | {load} | {source} | " + " | ".join(number(v) for v in values)
+                         + f" | {number(min(values))} | {number(max(values))} | {unit} |")
+    lines += ["", "## Model parameters", "",
+              "Fitted by the model bench from block simulations of the extracted core at each corner.", "",
+              "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name in PARAMETERS:
+        values = [value("model", corner, "cload_10p", name) for corner in CORNERS]
+        lines.append(f"| {name} | " + " | ".join(number(v) for v in values) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ibazero.corners", description="Write doc/characteristics.md.")
+    parser.add_argument("-j", "--jobs", type=int, default=6)
+    parser.add_argument("--out", default=str(ROOT / "doc" / "characteristics.md"))
+    arguments = parser.parse_args(argv)
+    commands = [simulate(group, arguments.jobs) for group in GROUPS]
+    Path(arguments.out).write_text(table(commands))
+    print(f"corners: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
