@@ -46,9 +46,6 @@ Vload vout load 0
 Xrl load 0 0 rppd w=1u l=389u
 """
 
-SOURCE = "Vdd vdd 0 {vdd}\nVsrc vsrc 0 pwl(0 %g %g %g %g %g)\nRsrc vsrc vin 1k\n" % (
-    STEP_LOW, STEP_AT, STEP_LOW, STEP_AT + 5e-9, STEP_HIGH)
-
 
 def top_subcircuit():
     """Return the ibazero subcircuit of the top-level schematic, without its includes."""
@@ -319,11 +316,13 @@ def model_card(values):
     return f".model buffer ibazero_va ({fields})"
 
 
-def step_deck(device, instance, cload):
+def step_deck(device, instance, cload, start=STEP_LOW, final=STEP_HIGH):
     return f"""* ibazero step
 {device}
 .param cload={cload:g}
-{SOURCE}
+Vdd vdd 0 {{vdd}}
+Vsrc vsrc 0 pwl(0 {start:g} {STEP_AT:g} {start:g} {STEP_AT + 5e-9:g} {final:g})
+Rsrc vsrc vin 1k
 {instance}
 Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 {{cload}}

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ibazero.model import Simulator, STEP_HIGH
+from ibazero.model import STEP_AT, STEP_HIGH, STEP_STOP, Simulator, step_deck
 from ibazero.rawfile import MeasurementError, read_plot
 from ibazero.settling import settling_time
 
@@ -22,8 +22,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LOADS_PF = tuple(range(10, 31))
 STEPS_V = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5)
 STEP_LOADS_PF = (10, 30)
-STEP_AT = 1e-6
-STOP = 4e-6
+MODEL = "Nbuf vdd 0 vin vout vout buffer"
 
 
 def fit_corners():
@@ -57,33 +56,14 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def step_deck(device, start, final, cload_pf):
-    return f"""* ibazero model step
-{device}
-Vdd vdd 0 {{vdd}}
-Vsrc vsrc 0 pwl(0 {start:g} {STEP_AT:g} {start:g} {STEP_AT + 5e-9:g} {final:g})
-Rsrc vsrc vin 1k
-Nbuf vdd 0 vin vout vout buffer
-Xrl vout 0 0 rppd w=1u l=389u
-Cl vout 0 {cload_pf}p
-
-.control
-set num_threads=1
-tran 1n {STOP:g} 0 1n
-write step.raw v(vout)
-.endc
-.end
-"""
-
-
 def settle_ns(simulator, device, start, final, cload_pf):
     """Settling time of one model step in ns, or the reason it has none."""
     name = f"step_{cload_pf}p_{start:.3f}_{final:.3f}".replace(".", "v")
-    deck = step_deck(device, start, final, cload_pf).replace("step.raw", f"{name}.raw")
+    deck = step_deck(device, MODEL, cload_pf * 1e-12, start, final).replace("step.raw", f"{name}.raw")
     try:
         simulator.run(name, deck)
         plot = read_plot(simulator.folder / f"{name}.raw", "tran")
-        return 1e9 * settling_time(plot.scale, plot.vector("v(vout)"), STEP_AT, STOP), ""
+        return 1e9 * settling_time(plot.scale, plot.vector("v(vout)"), STEP_AT, STEP_STOP), ""
     except MeasurementError as error:
         return float("nan"), str(error)
 
