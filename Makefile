@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle psrr model
 PLAIN := offset supply follow startup noise
 
-.PHONY: all venv model model-sweep fault-model corners tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
+.PHONY: all venv model model-sweep fault-model corners mismatch startup-ramps bias-bench tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
 all: results
 
@@ -68,6 +68,27 @@ plots: venv model layout
 # datasheet figures over the corners, outside CI
 corners: venv model layout
 	$(PY) -m ibazero.corners
+
+# recorded runs, outside CI
+RECORDS := build/records
+
+# offset and small-step mismatch at ss_cold, extracted core
+mismatch: venv
+	@test -f build/gds/core.gds || $(MAKE) layout
+	-signoff sim bench/records.toml offset --corner ss_cold --samples 500 -j 3 --out $(RECORDS)/mismatch/offset
+	-signoff sim bench/records.toml smallstep --corner ss_cold --samples 500 --at cload=10p -j 3 --out $(RECORDS)/mismatch/smallstep
+	$(PY) -m ibazero.records mismatch --offset $(RECORDS)/mismatch/offset --smallstep $(RECORDS)/mismatch/smallstep --samples 500 --histogram doc/offset_histogram.png
+
+# start-up at every corner after 1 us, 1 ms and 10 ms supply ramps, extracted core
+startup-ramps: venv
+	@test -f build/gds/core.gds || $(MAKE) layout
+	-signoff sim bench/records.toml startup --corner tt,ss_cold,ss_hot,ff_hot --at tramp=1u,1m,10m -j 3 --out $(RECORDS)/startup
+	$(PY) -m ibazero.records startup $(RECORDS)/startup --ramps 1u,1m,10m
+
+# bias cell alone at every corner, schematic
+bias-bench: venv
+	-signoff sim bench/records.toml bias -j 3 --out $(RECORDS)/bias
+	$(PY) -m ibazero.records bias $(RECORDS)/bias --plot doc/bias.png
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot

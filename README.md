@@ -1,6 +1,6 @@
 # ibazero
 
-ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed.
+ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed. The datasheet, with every figure over the corners and the Verilog-A model, is doc/datasheet.md.
 
 ```
  VDD ──┬──────────────────────────────────────────────────────────┐
@@ -28,7 +28,7 @@ ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The Verilog-A model does not exist yet.
+Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted core, with the extracted transistors.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from `signoff run signoff/ibazero.toml` on this revisio
 | supply current | at most 300 uA at tt | 264 uA | | extracted core |
 | tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted core |
 | start-up after a 1 us or 1 ms ramp | at most 20 us | 1.23 us | 1.63 us (ss_hot) | extracted core |
-| model against transistors, settling | at most 20% | | | not built |
+| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.5 / 8.3% | 13.9% (ss_hot, 30 pF) | model against extracted core |
 | stretch: offset sigma | at most 1 mV | 0.77 mV | | extracted core |
 | stretch: phase margin, every corner | at least 60 deg | 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
 
@@ -111,7 +111,7 @@ The small-step margin at ss_cold and 10 pF came out at 64.4 deg on the extracted
 
 ## Building and testing
 
-You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` with the klayout module for the kit's LVS deck, Python 3 with venv, and the `signoff` command. The Python packages are installed into build/venv from requirements.txt.
+You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` with the klayout module for the kit's LVS deck, Python 3 with venv, and the `signoff` command. The Python packages are installed into build/venv from requirements.txt.
 
 | command | what it does |
 |---|---|
@@ -120,11 +120,18 @@ You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `
 | `make sizing` | prints the first-cut sizes of the core from those tables |
 | `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
 | `make crossings` | runs loopgain, smallstep, settle and startup at the nine crossings of bench/crossings.toml |
-| `make plots` | simulates loopgain and smallstep at tt and writes doc/loopgain.png and doc/smallstep.png, which are committed |
+| `make plots` | simulates the testbenches and the model bench and writes the datasheet's curves in doc/, which are committed |
 | `make layout` | makes the PCells and draws the core into build/gds/core.gds |
 | `make lvs` | runs the kit's KLayout LVS deck on the core against design/core.spice |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core |
 | `make layout-plot` | writes doc/core_layout.png |
+| `make model` | compiles model/ibazero.va with OpenVAF into build/model/ibazero.osdi |
+| `make corners` | runs every testbench and the model at the four corners and writes doc/characteristics.md |
+| `make model-sweep` | fits the model at every corner and sweeps its settling over load and step size, writing doc/model_sweep.png |
+| `make fault-model` | runs the model bench on a copy with tests/faults/tail_half_width.patch applied |
+| `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold, about 35 min |
+| `make startup-ramps` | runs the start-up after 1 us, 1 ms and 10 ms supply ramps at every corner, about 35 min |
+| `make bias-bench` | runs the bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
 CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 3 min 59 s, of which the rows of signoff/ibazero.toml on the extracted core took 172 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 23 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
@@ -138,7 +145,10 @@ Each configuration plants its faults in a copy of the project and checks that a 
 | fault | patch | caught by |
 |---|---|---|
 | the replica diode M11 drawn with two fingers of M6 | tests/faults/replica_two_fingers.patch | row rz_tracking in ibazero.toml (k falls to 2.7 to 3.4) |
+| the tail M5 entered with two units instead of four | tests/faults/tail_half_width.patch | row ugf in ibazero.toml (2.80 MHz at ss_cold and 30 pF) |
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
+
+The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.
 
 ## Files
 
@@ -146,8 +156,9 @@ Each configuration plants its faults in a copy of the project and checks that a 
 |---|---|
 | design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
 | bench/ | the ngspice testbenches |
-| ibazero/ | extractors, kit sweep, sizing, sensitivity and plot scripts |
+| ibazero/ | extractors, the model's bench and sweeps, kit sweep, sizing, sensitivity and plot scripts |
+| model/ | ibazero.va, the Verilog-A model |
 | tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs and tests/cases/make_layouts.py writes the rule check's layouts at test time; tests/faults/ holds the planted faults |
 | layout/ | the core's layout script, its PCell request, KLayout LVS, the own rule check and the layout plot |
 | signoff/ | the sign-off configurations ibazero.toml (kind models) and core.toml (kind analog), the limits copies and the pending list |
-| doc/ | design_review.rst, crossings.md, failures.md, the plots loopgain.png and smallstep.png written by `make plots`, and core_layout.png written by `make layout-plot` |
+| doc/ | datasheet.md, characteristics.md (written by `make corners`), records.md (the runs too long for CI), design_review.rst, crossings.md, failures.md, and the plots written by `make plots`, `make model-sweep` and `make layout-plot` |

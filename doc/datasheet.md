@@ -1,0 +1,180 @@
+# ibazero datasheet
+
+ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed.
+
+The core is delivered as a drawn layout. The bias and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) are delivered as schematics in design/bias.spice and design/ibazero.spice, and you place them next to the core.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | supply of every block |
+| VSS | supply | 0 V | ground and substrate |
+| VIN | input | 1.2 V in use, 0.7 to 1.2 V tested | non-inverting input, the bandgap output |
+| VFB | input | equal to VOUT | inverting input. Tie it to VOUT at the load as a sense connection |
+| VOUT | output | equal to VIN | buffered reference |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 3.0 | 3.3 | 3.6 | V |
+| temperature | -40 | 27 | 125 | C |
+| load capacitance | 10 | | 30 | pF |
+| load resistance, in parallel | | 100 | | kOhm |
+| source impedance of VIN | | 1 | | kOhm |
+
+## Electrical characteristics
+
+The transistor figures come from the drawn core, extracted by Magic with its wiring capacitance, with the bias and Cc as schematics with junction areas and estimated wire loads (marked extracted). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C), with the resistor and capacitor corners that go with them. Typ is tt. Unless a row says otherwise, they come from `make corners`, which writes every corner's value into doc/characteristics.md.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| open-loop DC gain | 100 kOhm load | 83.7 | 86.1 | 86.1 | dB | extracted |
+| unity-gain frequency | 10 pF | 11.4 | 14.7 | 18.9 | MHz | extracted |
+| unity-gain frequency | 30 pF | 4.79 | 6.56 | 9.23 | MHz | extracted |
+| phase margin, loop gain | 10 pF | 86.3 | 91.3 | 95.2 | deg | extracted |
+| phase margin, loop gain | 30 pF | 65.3 | 74.0 | 78.9 | deg | extracted |
+| phase margin from a 10 mV step | 10 pF | 64.4 | 66.4 | 72.5 | deg | extracted |
+| phase margin from a 10 mV step | 30 pF | 66.9 | 73.7 | 76.4 | deg | extracted |
+| settling to 0.1%, 0.7 V to 1.2 V | 10 pF | 156 | 287 | 486 | ns | extracted |
+| settling to 0.1%, 0.7 V to 1.2 V | 30 pF | 173 | 265 | 473 | ns | extracted |
+| settling to 0.1%, 1.2 V to 0.7 V | 10 pF | 117 | 252 | 431 | ns | extracted |
+| settling to 0.1%, 1.2 V to 0.7 V | 30 pF | 199 | 270 | 452 | ns | extracted |
+| slew rate, rising, 20% to 80% | 10 pF | 2.69 | 6.28 | 28.8 | V/us | extracted |
+| slew rate, rising, 20% to 80% | 30 pF | 2.34 | 4.78 | 11.7 | V/us | extracted |
+| slew rate, falling, 20% to 80% | 10 pF | 2.62 | 5.45 | 12.4 | V/us | extracted |
+| slew rate, falling, 20% to 80% | 30 pF | 2.34 | 4.53 | 9.43 | V/us | extracted |
+| overshoot of a 0.5 V rising step | 10 pF | 0.04 | 0.05 | 0.05 | mV | extracted |
+| overshoot of a 0.5 V rising step | 30 pF | 0.07 | 0.11 | 0.84 | mV | extracted |
+| overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.07 | mV | extracted |
+| overshoot of a 0.5 V falling step | 30 pF | 13.8 | 25.8 | 57.5 | mV | extracted |
+| input offset, sigma, untrimmed | tt, 50 samples | | 0.77 | | mV | extracted, sign-off run |
+| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.73 | | mV | extracted, `make mismatch` |
+| PSRR+ at 100 kHz | 10 and 30 pF | 73.1 | 75.3 | 76.1 | dB | extracted |
+| supply current | 1.2 V in, 10 pF | 138 | 264 | 615 | uA | extracted |
+| input noise density | 1 kHz | 63.4 | 70.6 | 86.9 | nV/rtHz | extracted, .noise estimate |
+| input noise | 0.1 Hz to 10 Hz | 5.63 | 6.36 | 7.83 | uV rms | extracted, .noise estimate |
+| input noise | 10 Hz to 1 MHz | 14.1 | 14.4 | 17.4 | uV rms | extracted, .noise estimate |
+| start-up, supply ramp of 1 us | 30 pF, to 3 mV | 1.00 | 1.23 | 1.63 | us | extracted |
+| start-up, supply ramp of 1 ms or 10 ms | 30 pF, to 3 mV | 0 | 0 | 0 | us | extracted, `make startup-ramps` |
+| k = Rz gm6 | operating point | 5.20 | 6.05 | 6.40 | | extracted |
+
+The supply current is specified at typical (at most 300 uA). It rises with temperature, because the bias current follows T/Rs, and it reaches 353 uA at ss_hot and 615 uA at ff_hot. Plan the supply of the buffer for the hot corners.
+
+The falling step at 30 pF undershoots by 26 mV at tt and 58 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
+
+Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.57 uV rms from 10 Hz to 1 MHz at tt (1.96 to 3.49 over the corners), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+
+## Curves
+
+Each curve is written by `make plots` from runs at tt on the extracted core, unless its title says otherwise.
+
+### Loop gain at 10 and 30 pF
+
+![Loop gain](loopgain.png)
+
+### Step response and the doublet
+
+The zero sits on the load pole of about 23 pF. One Rz cannot cancel the load pole at both ends of the load range, so a pole-zero doublet is left in the settling at either load. At 10 pF the zero lies below the load pole and a slow closed-loop pole near the zero carries a small part of the step. At 30 pF the zero lies above the load pole. The error plots show the doublet as the slow tail that enters the 0.1% band (0.5 mV) last. The model is laid over the extracted core.
+
+![0.7 V to 1.2 V step with the model](model_step.png)
+
+![Small step](smallstep.png)
+
+### Large steps
+
+![Large steps](steps.png)
+
+### Offset
+
+The histogram is the 500-sample run of `make mismatch` at ss_cold on the extracted core, with fixed seeds. The offset has a mean of -0.02 mV and a sigma of 0.73 mV, and the worst sample is 2.12 mV (seed 452). In the same 500 samples the small-step phase margin at 10 pF has a mean of 64.3 deg and a sigma of 2.1 deg, and its worst sample is 56.7 deg (seed 425), so all 500 samples hold the 55 deg limit.
+
+![Offset histogram](offset_histogram.png)
+
+### Supply rejection
+
+![PSRR+](psrr.png)
+
+### Supply current and k over temperature
+
+![Supply current and k over temperature](temperature.png)
+
+### Start-up
+
+The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 10 ms ramps at every corner, because it follows the input from VDD of 1.4 V to 1.8 V on. After a 1 us ramp it takes 1.0 to 1.6 us. doc/records.md lists every corner and ramp.
+
+![Start-up](startup.png)
+
+### Bias
+
+The bias alone, loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (schematic, `make bias-bench`). Its current moves by 0.24% at most over VDD from 3.0 to 3.6 V and rises 2.56 times from -40 C to 125 C at tt. It starts within 2.3 us of the end of a 1 us supply ramp.
+
+![Bias alone](bias.png)
+
+### Noise
+
+![Input noise](noise.png)
+
+## Verilog-A model
+
+model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the buffer.
+
+Its parameters come from block simulations of the extracted core and the schematic bias at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
+
+| parameter | meaning | how it is measured |
+|---|---|---|
+| vid0, vn10, vout0, iout0 | operating point | DC operating point in unity gain at 1.2 V |
+| gm1 | pair transconductance | admittance runs at 100 kHz, loop opened at VFB |
+| go1, c1 | conductance and capacitance of N1 | admittance runs at 100 kHz |
+| fpair | excess phase of the pair and mirror, as an all-pass | phase of the VFB transadmittance at 20 MHz |
+| itail | tail current, the slew limit | N1 held, 0.5 V of drive each way |
+| vsat4 | N1 where the mirror leaves saturation | mirror current with N1 held at 0.1 V |
+| rz, i8sat | M8 in triode, and its saturation current | admittance runs, and NZ held with N1 at 0.1 V |
+| cc, c1z, cnz | Miller capacitor, M8's drain junction, NZ to ground | admittance runs at 100 kHz |
+| gm6, go2, c1o, cout | second stage | admittance runs at 100 kHz, the load taken out |
+| isource, isink | output current with M6 off and with N1 at the tail voltage | VOUT held at its operating point |
+| idd0 | supply current besides M7 | operating point |
+
+The model holds the first stage's slew limit as a tanh of the tail current, the floor of N1 where the mirror leaves saturation, M6 and M8 as square-law devices (M8 leaves triode when N1 falls during a rising step), and the output stage's current limits. Its agreement with the extracted transistors over the corners (`make corners`):
+
+| figure | load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling, model / transistors (ns) | 10 pF | 277 / 287 | 474 / 486 | 284 / 296 | 146 / 156 |
+| settling, model / transistors (ns) | 30 pF | 243 / 265 | 449 / 473 | 215 / 250 | 163 / 173 |
+| settle_error_pct (at most 20) | 10 pF | 3.5 | 2.5 | 4.0 | 6.3 |
+| settle_error_pct (at most 20) | 30 pF | 8.3 | 5.0 | 13.9 | 5.6 |
+| unity-gain frequency, model / transistors (MHz) | 10 pF | 14.5 / 14.7 | 11.4 / 11.4 | 11.7 / 11.9 | 18.5 / 18.9 |
+| unity-gain frequency, model / transistors (MHz) | 30 pF | 6.51 / 6.56 | 4.78 / 4.79 | 5.65 / 5.70 | 9.13 / 9.23 |
+| phase margin, model / transistors (deg) | 10 pF | 87.6 / 91.3 | 89.3 / 92.8 | 91.7 / 95.2 | 82.2 / 86.3 |
+| phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.9 | 72.4 / 73.5 | 64.1 / 65.3 |
+
+The model settles faster than the transistors at 30 pF. The rising step couples through the gate-drain capacitance of M7 into VBP (about 3 mV at ss_hot), and the bias takes some hundreds of nanoseconds to recover, which leaves a slow tail of about 0.1 mV in the transistors that the model does not have. The model has no power-down, no noise and no mismatch.
+
+### Model records
+
+`make model-sweep` fits the model at every corner and then settles it over the load from 10 to 30 pF in 1 pF steps, and over rising and falling steps of 10 mV to 0.5 V at 10 and 30 pF. Every one of the 196 runs settled, and none took longer than 481 ns (ss_cold, 10 pF, 0.5 V falling). The settling time falls as the load grows. At ss_cold it is shortest near 24 pF, and at ff_hot it jumps from 110 ns at 24 pF to 134 ns at 25 pF, where the doublet's tail starts to leave the 0.1% band last.
+
+![Model settling over load and step size](model_sweep.png)
+
+| settling of the model (ns) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.7 V to 1.2 V, 10 pF | 277 | 474 | 284 | 146 |
+| 0.7 V to 1.2 V, 15 pF | 265 | 459 | 269 | 134 |
+| 0.7 V to 1.2 V, 20 pF | 254 | 445 | 251 | 119 |
+| 0.7 V to 1.2 V, 25 pF | 245 | 438 | 231 | 134 |
+| 0.7 V to 1.2 V, 30 pF | 243 | 449 | 215 | 163 |
+| 10 mV rising / falling, 10 pF | 254 / 253 | 415 / 414 | 267 / 266 | 133 / 132 |
+| 10 mV rising / falling, 30 pF | 201 / 204 | 261 / 301 | 218 / 218 | 173 / 174 |
+| 0.1 V rising / falling, 10 pF | 262 / 250 | 424 / 413 | 273 / 262 | 139 / 127 |
+| 0.1 V rising / falling, 30 pF | 191 / 211 | 349 / 340 | 173 / 222 | 136 / 179 |
+| 0.5 V rising / falling, 10 pF | 277 / 273 | 474 / 481 | 284 / 273 | 146 / 125 |
+| 0.5 V rising / falling, 30 pF | 243 / 261 | 449 / 443 | 215 / 261 | 163 / 197 |
+
+`make model-sweep` prints the whole table, every pF and every step size.
+
+## Layout
+
+The core is 140 um by 58.5 um. Its ports are Metal4 pins with labels (VDD, VSS, VIN, VFB, VOUT, NZ, VBP, VBN). NZ goes to the PLUS plate of Cc, VBP and VBN to the bias. It is clean in the kit's KLayout DRC deck and matches its schematic in LVS.
+
+![Core layout](core_layout.png)
