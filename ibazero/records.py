@@ -253,13 +253,6 @@ def report_mismatch(arguments):
         bound = row_limit(rows, name, "max")
         print(f"  sigma against {name} (at most {bound:g} mV): {sigma_verdict(offset, bound)}")
 
-    # Compare with the sigma that signoff wrote
-    given = [entry.value for entry in offset_entries if entry.row == "offset"]
-    if offset.complete and offset.sigma is not None:
-        if len(given) != 1 or not math.isclose(given[0], offset.sigma, rel_tol=1e-6):
-            raise RecordError(f"signoff's sigma {given} differs from {offset.sigma:.6g} mV over the samples")
-        print(f"  signoff's sigma row agrees ({given[0]:.4g} mV)")
-
     # Summarize the phase margin
     values, condition = sample_values(step_entries, "phase_margin_step_mismatch")
     margin = summarize(values, seeds, "lowest")

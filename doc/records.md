@@ -21,7 +21,7 @@ The chain was first checked with `--samples 20` on both benches (27 s and 58 s).
 | input offset, offset.vos_mv | 500 of 500 | -0.021 mV | 0.730 mV | 2.12 mV (452) | sigma meets the row (at most 2 mV) and the stretch row (at most 1 mV) |
 | small-step phase margin at 10 pF, smallstep.pm_deg | 500 of 500 | 64.3 deg | 2.13 deg | 56.7 deg (425) | 500 of 500 samples (100%) at or above 55 deg |
 
-signoff's own sigma row agrees with the 0.730 mV that records.py computes from the samples. Two of the 500 samples lie beyond 2 mV and 85 beyond 1 mV. Without mismatch the small-step margin is 64.4 deg, and 11 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.49 mV (replica_offset_spread, stretch, at most 3 mV).
+Two of the 500 samples lie beyond 2 mV and 85 beyond 1 mV. Without mismatch the small-step margin is 64.4 deg, and 11 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.49 mV (replica_offset_spread, stretch, at most 3 mV).
 
 The worst margin, 56.7 deg at seed 425 with 11.7% overshoot, comes with k = 7.58. That sample is the only one of the 500 above 7.26, the upper bound of the rz_tracking row, which is judged without mismatch. Over all samples k lies between 5.64 and 7.58 (sigma 0.28).
 
