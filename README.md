@@ -134,11 +134,11 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of this revision on an 8-core machine it took 3 min 59 s, of which the rows of signoff/ibazero.toml on the extracted core took 172 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 23 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note on an 8-core machine it took 4 min 17 s, of which the rows of signoff/ibazero.toml on the extracted core, the model bench among them, took 193 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 19 s. Both configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN, and no release is made.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, power-down for now, and no release is made while it holds one.
 
 Each configuration plants its faults in a copy of the project and checks that a passing item then fails:
 
