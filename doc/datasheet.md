@@ -68,7 +68,7 @@ Noise is a .noise estimate at the operating point, with the 1 kOhm source left o
 
 ## Curves
 
-Each curve is written by `make plots` from runs at tt on the extracted core, unless its title says otherwise.
+Each curve is written by `make plots` from runs at tt on the extracted core, unless its title or its section says otherwise.
 
 ### Loop gain at 10 and 30 pF
 
