@@ -8,7 +8,7 @@ Vsrc vsrc 0 pwl(0 1.2 30u 1.2 30.005u 0.7 40u 0.7 40.005u 1.2)
 Rsrc vsrc vin 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout ibazero
+xdut vdd 0 vin vout vout 0 ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

@@ -9,7 +9,7 @@ Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
 * buffer, injection at VFB
-xdut vdd 0 vin vfb vout ibazero
+xdut vdd 0 vin vfb vout 0 ibazero
 Vinj vfb vout dc 0 ac 1
 
 * load

@@ -9,7 +9,7 @@ Vsrc vsrc 0 dc 1.2 ac 1
 Rsrc vsrc vin 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout ibazero
+xdut vdd 0 vin vout vout 0 ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

@@ -9,7 +9,7 @@ Rsrc vsrc vin 1k
 Vstop stop 0 {tramp+50u}
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout ibazero
+xdut vdd 0 vin vout vout 0 ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

@@ -8,7 +8,7 @@
 * Core numbers at tt: K = 8, Rs = 11.8 kOhm, 5 uA per branch. The pair bulk is at
 * VSS, so I = UT ln(K) / Rs to first order (I Rs is 59 mV against 54 mV ideal,
 * because XMN1 sits at the edge of moderate inversion).
-.subckt bias VDD VSS VBP VBN
+.subckt bias VDD VSS VBP VBN PD
 
 * Mirror the core to VBP
 XMP1 VBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ; VBP diode, 1.25 uA/um
@@ -41,9 +41,21 @@ XMN5 VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u ; VBN diode, 1.25 uA/um
 * At ss_cold the leakage alone never starts the core, while an operating point
 * still finds the running state. Only a ramped transient shows a missing start-up.
 * XMP4 takes its gate from the cascode node, so its current drops once the core runs.
-XMP4 start cascode VDD VDD sg13_hv_pmos w=0.5u l=50u ; weak pull-up, 0.2 uA at tt
+XMP4 start cascode pullup VDD sg13_hv_pmos w=0.5u l=50u ; weak pull-up, 0.2 uA at tt
 XMN6 start gate VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; sense, half of XMN1, outsinks XMP4
 XMN7 VBP start gate VSS sg13_hv_nmos w=1u l=1u ; kick, off in steady state
+
+* Power down
+* PD high turns every branch off. Each switch is a single minimum-length device, as
+* it carries no current once its node has settled. XMP5 opens the pull-up, which with
+* the core off would draw 0.7 uA through XMN9 (its gate falls with the cascode node).
+XMI1 PDB PD VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter, drives XMP6 only
+XMI2 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; inverter, threshold near VDD / 2
+XMP5 pullup PD VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens XMP4, far below its 50u length
+XMN8 gate PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the core gate at 0 V
+XMN9 start PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the kick XMN7 off
+XMN10 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; turns M13 off
+XMP6 VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; turns every VBP source off, 4 pF in tens of ns
 
 * Add estimated wire loads
 CW1 VBP VSS 20f
@@ -52,5 +64,7 @@ CW3 gate VSS 10f
 CW4 cascode VSS 10f
 CW5 drain VSS 10f
 CW6 degen VSS 5f
+CW7 PDB VSS 5f
+CW8 pullup VSS 2f
 
 .ends bias

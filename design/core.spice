@@ -1,6 +1,6 @@
 * ibazero amplifier core
 
-.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN
+.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD
 
 * Tail
 * Every current source on VBP (M5, M7, M12, M14) is built from fingers of one 5u/4u
@@ -61,5 +61,13 @@ XRC8  RC7  VSS VSS  rppd w=0.5u l=83.5u                 $ piece 8 of 8
 * Gate of M8
 XM10  G    G   NB   NB   sg13_hv_pmos w=8.8u l=0.5u ng=2 $ moderate inversion, gm/ID 11
 XM13  G    VBN VSS  VSS  sg13_hv_nmos w=5u   l=4u ng=1   $ 6.25 uA from VBN, equal to M14
+
+* Power down
+* PD high holds every gate of the core and shorts Cc, so that NZ and M8's well follow
+* VOUT to 0 V. M8 itself is off once G is at 0 V and cannot hold NZ. The N1 switch is
+* the narrowest device, as its drain junction loads N1.
+XMS1  N1   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ N1 to 0 V, turns M6 off
+XMS2  G    PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ defines M8's gate
+XMS3  NZ   PD   VOUT VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ across Cc, 2 kOhm against 4.5 pF
 
 .ends core

@@ -3,10 +3,10 @@
 .include bias.spice
 .include core.spice
 
-.subckt ibazero VDD VSS VIN VFB VOUT
+.subckt ibazero VDD VSS VIN VFB VOUT PD
 
-XBIAS VDD VSS VBP VBN bias
-XCORE VDD VSS VIN VFB VOUT NZ VBP VBN core
+XBIAS VDD VSS VBP VBN PD bias
+XCORE VDD VSS VIN VFB VOUT NZ VBP VBN PD core
 
 * Miller capacitor
 * MINUS is the bottom plate (Metal5) and goes to VOUT, the low-impedance node, so its
@@ -21,5 +21,6 @@ CW3 VIN  VSS 10f
 CW4 VFB  VSS 10f
 CW5 VBP  VSS 10f
 CW6 VBN  VSS 10f
+CW7 PD   VSS 10f
 
 .ends ibazero

@@ -11,9 +11,11 @@ OUT = ROOT / "build" / "corners"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE = re.compile(r"([a-z]\w*) = (\S+)")
 GROUPS = {
-    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model"), ("cload=10p,30p",)),
-    "startup": (("startup",), ("tramp=1u,1m",)),
-    "supply": (("supply",), ()),
+    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model", "wakeup", "longpd", "modes"),
+               ("cload=10p,30p",), "signoff/ibazero.toml"),
+    "startup": (("startup",), ("tramp=1u,1m",), "signoff/ibazero.toml"),
+    "supply": (("supply", "pdlevels"), (), "signoff/ibazero.toml"),
+    "held": (("pdhold",), (), "bench/records.toml"),
 }
 
 # Figures of the table: bench, figure, what, unit, source, conditions (run folder suffixes)
@@ -39,6 +41,37 @@ ROWS = (
     ("loopgain", "k", "k = Rz gm6", "", "extracted", ("cload_10p",)),
     ("startup", "time_us", "start-up after a 1 us supply ramp", "us", "extracted", ("tramp_1u",)),
     ("startup", "time_us", "start-up after a 1 ms supply ramp", "us", "extracted", ("tramp_1m",)),
+    ("wakeup", "t_wake_us", "wake-up to 0.1% of 1.2 V after 30 us of power-down", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("longpd", "t_wake_us", "wake-up to 0.1% of 1.2 V after a long power-down", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("modes", "t_ramp_us", "wake-up after a supply ramp in power-down", "us", "extracted", ("cload_10p", "cload_30p")),
+    ("modes", "t_fall_us", "wake-up after power-down during a falling step", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("modes", "t_rise_us", "wake-up after power-down during a rising step", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("modes", "t_retry_us", "wake-up after PD asserted again during a wake-up", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("wakeup", "idd_pd_na", "supply current in power-down, 26 us to 30 us after entry", "nA", "extracted",
+     ("cload_10p",)),
+    ("longpd", "idd_pd_na", "supply current in power-down, operating point", "nA", "extracted", ("cload_10p",)),
+    ("modes", "idd_ramp_pd_na", "supply current in power-down, 8 us to 10 us after a supply ramp", "nA",
+     "extracted", ("cload_10p",)),
+    ("wakeup", "m8_forward_mv", "forward bias of M8's junctions, power-down and wake-up", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("longpd", "m8_forward_mv", "forward bias of M8's junctions, wake-up after a long power-down", "mV",
+     "extracted", ("cload_10p", "cload_30p")),
+    ("modes", "m8_forward_mv", "forward bias of M8's junctions, mode changes", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("wakeup", "nz_min_v", "lowest V(NZ), power-down and wake-up", "V", "extracted", ("cload_10p", "cload_30p")),
+    ("wakeup", "vout_peak_v", "peak of VOUT, power-down and wake-up", "V", "extracted", ("cload_10p", "cload_30p")),
+    ("modes", "vout_peak_v", "peak of VOUT, mode changes", "V", "extracted", ("cload_10p", "cload_30p")),
+    ("pdlevels", "pd_low_v", "PD level that first moves VOUT by 0.1 mV or IDD by 1%", "V", "extracted", ("",)),
+    ("pdlevels", "pd_off_v", "PD level above which IDD stays under 100 nA", "V", "extracted", ("",)),
+    ("pdlevels", "pd_inverter_v", "threshold of the PD inverter", "V", "extracted", ("",)),
+    ("pdlevels", "cin_pd_ff", "PD input capacitance, buffer on", "fF", "extracted", ("",)),
+    ("pdhold", "iout_0v6_ua", "VOUT held at 0.6 V in power-down, current drawn", "uA", "extracted", ("",)),
+    ("pdhold", "iout_1v2_ua", "VOUT held at 1.2 V in power-down, current drawn", "uA", "extracted", ("",)),
     ("model", "t_settle_model_ns", "settling to 0.1%, 0.7 V to 1.2 V", "ns", "model", ("cload_10p", "cload_30p")),
     ("model", "settle_error_pct", "model against transistors, settling", "%", "model", ("cload_10p", "cload_30p")),
     ("model", "ugf_model_mhz", "unity-gain frequency", "MHz", "model", ("cload_10p", "cload_30p")),
@@ -51,9 +84,9 @@ PARAMETERS = ("gm1_us", "go1_ns", "c1_ff", "fpair_mhz", "itail_ua", "vsat4_mv", 
 
 
 def simulate(group, jobs):
-    benches, settings = GROUPS[group]
+    benches, settings, config = GROUPS[group]
     out = OUT / group
-    command = ["signoff", "sim", "signoff/ibazero.toml", *benches, "--corner", ",".join(CORNERS), "--samples", "0",
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
                "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     for setting in settings:
         command += ["--at", setting]
@@ -79,7 +112,7 @@ def figures(folder):
 
 
 def value(bench, corner, condition, name):
-    group = next(name for name, (benches, _) in GROUPS.items() if bench in benches)
+    group = next(name for name, (benches, _, _) in GROUPS.items() if bench in benches)
     folder = OUT / group / "spec" / bench / (f"{corner}_{condition}" if condition else corner)
     cells = folder / "cells.spice"
     if not cells.is_file() or "* core, extracted" not in cells.read_text():

@@ -120,7 +120,7 @@ def operating_point(simulator):
 Vdd vdd 0 {{vdd}}
 Vsrc vsrc 0 dc {STEP_HIGH} ac 0
 Rsrc vsrc vin 1k
-xdut vdd 0 vin vfb vout ibazero
+xdut vdd 0 vin vfb vout 0 ibazero
 {LOAD}
 * loop closed at DC only
 Lfb vfb vout 1e9
@@ -209,7 +209,7 @@ Vdd vdd 0 {{vdd}}
 Vin vin 0 {STEP_HIGH}
 Vfb vfb 0 {vfb0:.9g}
 Vout vout 0 {point["vout0"]:.9g}
-xdut vdd 0 vin vfb vout ibazero
+xdut vdd 0 vin vfb vout 0 ibazero
 Vn1 xdut.xcore.n1 0 {point["vn10"]:.9g}
 Vnz xdut.nz 0 {point["vn10"]:.9g}
 
@@ -379,7 +379,7 @@ def compare(simulator, cload):
     model = simulator.model(card)
     transistors = simulator.transistors()
     model_instance = "Nbuf vdd 0 vin {feedback} vout buffer"
-    transistor_instance = "xdut vdd 0 vin {feedback} vout ibazero"
+    transistor_instance = "xdut vdd 0 vin {feedback} vout 0 ibazero"
 
     # Settle the rising step on both
     t_model = settle(simulator, "step_model", step_deck(model, model_instance.format(feedback="vout"), cload))

@@ -35,6 +35,7 @@ SIMULATIONS = {
     "supply": (("supply",), ("tt",), (f"temp={TEMPERATURE_LIST}",)),
     "temperature": (("loopgain",), ("tt",), ("cload=10p", f"temp={TEMPERATURE_LIST}")),
     "model": (("model",), ("tt",), ("cload=10p,30p",)),
+    "wakeup": (("wakeup",), CORNERS, ("cload=10p,30p",)),
 }
 
 
@@ -196,6 +197,41 @@ def plot_startup():
     save(figure, "startup.png")
 
 
+def plot_wakeup():
+    wake = 32.0
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.5))
+
+    # Show the whole run at tt
+    for load in LOADS:
+        plot = raw("wakeup", "wakeup", f"tt_cload_{load}", "tran")
+        whole.plot(plot.scale * 1e6, plot.vector("v(vout)"), label=f"VOUT, {load}F")
+    plot = raw("wakeup", "wakeup", "tt_cload_10p", "tran")
+    whole.plot(plot.scale * 1e6, plot.vector("v(pd)") / 3.3 * 0.5, ":", color="grey", label="PD, scaled")
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("V(VOUT) (V)")
+    whole.set_title("Power-down and wake-up at tt", fontsize=10)
+    whole.grid(True, linewidth=0.3)
+    whole.legend(fontsize=8)
+
+    # Show each corner from PD's falling edge
+    for corner in CORNERS:
+        for load, style in zip(LOADS, ("-", "--")):
+            where = f"{corner}_cload_{load}"
+            plot = raw("wakeup", "wakeup", where, "tran")
+            time = plot.scale * 1e6 - wake
+            shown = (time >= -0.2) & (time <= 4.0)
+            t_wake = figure_value("wakeup", "wakeup", where, "t_wake_us")
+            zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, linewidth=1,
+                      label=f"{corner} {load}F, {t_wake:.2f} us")
+    zoom.axhline(1.2, color="grey", linewidth=0.5)
+    zoom.set_xlabel("time from PD's falling edge (us)")
+    zoom.set_title("Wake-up to 0.1% of 1.2 V", fontsize=10)
+    zoom.grid(True, linewidth=0.3)
+    zoom.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"Wake-up, 100 kOhm load, {NETLIST}", fontsize=10)
+    save(figure, "wakeup.png")
+
+
 def noise_density(where):
     path = run_folder("tt", "noise", where) / "noise.raw"
     plots = [plot for plot in read_raw(path) if not plot.is_complex and plot.variables[0].lower() == "frequency"]
@@ -286,6 +322,7 @@ def main(argv=None):
     plot_noise()
     plot_large_steps()
     plot_model_steps()
+    plot_wakeup()
     return 0
 
 

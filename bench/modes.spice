@@ -1,0 +1,51 @@
+* ibazero power-down mode changes
+.include ../design/ibazero.spice
+.param cload=10p
+
+* supply ramp in 1 us with PD asserted
+Vdd vdd 0 pwl(0 0 1u {vdd})
+
+* reference: falling step at 18 us, rising step at 35 us
+Vsrc vsrc 0 pwl(0 1.2 18u 1.2 18.005u 0.7 35u 0.7 35.005u 1.2)
+Rsrc vsrc vin 1k
+
+* PD from a CMOS driver on VDD
+* high through the ramp, low at 11 us
+* high 150 ns into each step, low 10 us later
+* high at 52 us, low at 62 us, high again at 62.8 us before the wake-up ends, low at 72 us
+Vpd pdsrc 0 pwl(0 0 1u {vdd} 11u {vdd} 11.01u 0
++ 18.15u 0 18.16u {vdd} 28u {vdd} 28.01u 0
++ 35.15u 0 35.16u {vdd} 45u {vdd} 45.01u 0
++ 52u 0 52.01u {vdd} 62u {vdd} 62.01u 0 62.8u 0 62.81u {vdd} 72u {vdd} 72.01u 0)
+Rpd pdsrc pd 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout pd ibazero
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+
+.control
+set num_threads=1
+tran 2n 80u 0 10n
+write modes.raw v(vout) v(vin) v(pd)
+
+* supply current in power down after the ramp
+meas tran idd_pd avg i(vdd) from=9u to=11u
+let idd_ramp_pd_na = -1e9*idd_pd
+
+* nulling device junctions, whole run
+let nz = v(xdut.nz)
+let drain = v(xdut.xcore.n1) - nz
+let well = -nz
+let nz_min_v = vecmin(nz)
+let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
+
+* output peak
+meas tran vout_peak_v max v(vout) from=0 to=80u
+echo "idd_ramp_pd_na = $&idd_ramp_pd_na"
+echo "nz_min_v = $&nz_min_v"
+echo "m8_forward_mv = $&m8_forward_mv"
+.endc
+.end

@@ -1,0 +1,46 @@
+* ibazero wake-up
+.include ../design/ibazero.spice
+.param cload=10p
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Vsrc vsrc 0 1.2
+Rsrc vsrc vin 1k
+
+* PD from a CMOS driver on VDD: high at 2 us, low at 32 us
+Vpd pdsrc 0 pwl(0 0 2u 0 2.01u {vdd} 32u {vdd} 32.01u 0)
+Rpd pdsrc pd 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout pd ibazero
+
+* load
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+
+.control
+set num_threads=1
+tran 2n 40u 0 10n
+write wakeup.raw v(vout) v(pd)
+
+* supply current in power down, last 4 us
+meas tran idd_pd avg i(vdd) from=28u to=32u
+let idd_pd_na = -1e9*idd_pd
+
+* nulling device junctions, whole run
+let nz = v(xdut.nz)
+let drain = v(xdut.xcore.n1) - nz
+let well = -nz
+let nz_min_v = vecmin(nz)
+let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
+
+* output at entry and at wake-up
+meas tran vout_entry_max max v(vout) from=2u to=32u
+meas tran vout_wake_max max v(vout) from=32u to=40u
+let vout_peak_v = max(vout_entry_max, vout_wake_max)
+echo "idd_pd_na = $&idd_pd_na"
+echo "nz_min_v = $&nz_min_v"
+echo "m8_forward_mv = $&m8_forward_mv"
+echo "vout_peak_v = $&vout_peak_v"
+.endc
+.end
