@@ -93,7 +93,7 @@ bias-bench: venv
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: venv
-	signoff sim bench/crossings.toml loopgain smallstep settle startup --corner $(CROSSINGS) --samples 0
+	signoff sim bench/crossings.toml loopgain smallstep settle startup wakeup --corner $(CROSSINGS) --samples 0
 
 # drawn core
 layout: venv

@@ -44,7 +44,9 @@ let drain = v(xdut.xcore.n1) - nz
 let well = -nz
 let nz_min_v = vecmin(nz)
 let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
-meas tran vout_peak_v max v(vout) from=1u to=8u
+meas tran vout_max max v(vout) from=1u to=8u
+let vout_peak_v = vout_max
+echo "vout_peak_v = $&vout_peak_v"
 echo "nz_min_v = $&nz_min_v"
 echo "m8_forward_mv = $&m8_forward_mv"
 .endc

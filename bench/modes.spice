@@ -41,11 +41,22 @@ let drain = v(xdut.xcore.n1) - nz
 let well = -nz
 let nz_min_v = vecmin(nz)
 let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
+meas tran drain_ramp max drain from=0 to=11u
+meas tran drain_steps max drain from=11u to=52u
+meas tran drain_retry max drain from=52u to=80u
+let m8_ramp_mv = 1000*drain_ramp
+let m8_steps_mv = 1000*drain_steps
+let m8_retry_mv = 1000*drain_retry
 
 * output peak
-meas tran vout_peak_v max v(vout) from=0 to=80u
+meas tran vout_max max v(vout) from=0 to=80u
+let vout_peak_v = vout_max
+echo "vout_peak_v = $&vout_peak_v"
 echo "idd_ramp_pd_na = $&idd_ramp_pd_na"
 echo "nz_min_v = $&nz_min_v"
 echo "m8_forward_mv = $&m8_forward_mv"
+echo "m8_ramp_mv = $&m8_ramp_mv"
+echo "m8_steps_mv = $&m8_steps_mv"
+echo "m8_retry_mv = $&m8_retry_mv"
 .endc
 .end

@@ -36,12 +36,20 @@ let idd = -i(vdd)
 let idd_on = idd[0]
 write pdlevels.raw v(vout) vout_error idd v(xdut.xbias.pdb)
 let vout_shift = abs(vout_error)
-meas dc pd_out_v when vout_shift=1e-4 rise=1
-meas dc pd_idd_v when idd=0.99*idd_on fall=1
-meas dc pd_off_v when idd=1e-7 fall=last
-meas dc pd_inverter_v when v(xdut.xbias.pdb)=$half fall=1
+meas dc out_moved when vout_shift=1e-4 rise=1
+meas dc idd_moved when idd=0.99*idd_on fall=1
+meas dc idd_off when idd=1e-7 fall=last
+meas dc inverter when v(xdut.xbias.pdb)=$half fall=1
+let pd_out_v = out_moved
+let pd_idd_v = idd_moved
+let pd_off_v = idd_off
+let pd_inverter_v = inverter
 let pd_low_v = min(pd_out_v, pd_idd_v)
 let pd_high_margin_v = $top - pd_off_v
+echo "pd_out_v = $&pd_out_v"
+echo "pd_idd_v = $&pd_idd_v"
+echo "pd_off_v = $&pd_off_v"
+echo "pd_inverter_v = $&pd_inverter_v"
 echo "pd_low_v = $&pd_low_v"
 echo "pd_high_margin_v = $&pd_high_margin_v"
 .endc

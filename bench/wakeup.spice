@@ -35,12 +35,16 @@ let nz_min_v = vecmin(nz)
 let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
 
 * output at entry and at wake-up
-meas tran vout_entry_max max v(vout) from=2u to=32u
-meas tran vout_wake_max max v(vout) from=32u to=40u
-let vout_peak_v = max(vout_entry_max, vout_wake_max)
+meas tran entry_max max v(vout) from=2u to=32u
+meas tran wake_max max v(vout) from=32u to=40u
+let vout_entry_v = entry_max
+let vout_wake_v = wake_max
+let vout_peak_v = max(vout_entry_v, vout_wake_v)
 echo "idd_pd_na = $&idd_pd_na"
 echo "nz_min_v = $&nz_min_v"
 echo "m8_forward_mv = $&m8_forward_mv"
+echo "vout_entry_v = $&vout_entry_v"
+echo "vout_wake_v = $&vout_wake_v"
 echo "vout_peak_v = $&vout_peak_v"
 .endc
 .end

@@ -60,7 +60,7 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - SR1
      - Unity-gain frequency, phase margin and settling are specified on the extracted layout, while the plan judges them only on the schematic.
      - high
-     - The core is drawn, and signoff/ibazero.toml gives it its layout with ``parasitics = "c"``, so every bench of every row runs on the extracted core at every corner and load. N1 was given a wiring budget of about 50 fF beyond the schematic's 15 fF, and came out at 37.9 fF.
+     - The core is drawn, and signoff/ibazero.toml gives it its layout with ``parasitics = "c"``, so every bench of every row runs on the extracted core at every corner and load. N1 was given a wiring budget of about 50 fF beyond the schematic's 15 fF, and came out at 37.9 fF, and at 38.4 fF once the power-down switch of N1 was drawn.
      - ``signoff run signoff/ibazero.toml`` on the extracted core: unity-gain frequency 4.79 MHz at ss_cold and 30 pF, loop-gain margin 65.3 deg worst (ff_hot, 30 pF), small-step margin 64.4 deg worst (ss_cold, 10 pF), settling 486 ns worst (ss_cold, 10 pF), and 59.5 deg in the worst of 20 mismatch samples at ss_cold and 10 pF. ``make crossings`` on the extracted core: every crossing meets its rows (doc/crossings.md).
    * - SR2
      - Replica mismatch moves Rz by about 20 to 30%, while phase margin was checked only without mismatch.
@@ -72,3 +72,14 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - high
      - The rppd copy XRC of the load current on NB (see DR9).
      - Row ``rz_tracking`` gates k within 20% of typical at every corner (see DR1).
+   * - PD1
+     - The start-up pull-up XMP4 draws several times the power-down current budget. At tt and 3.3 V with PD high, the core's gate is at 0 V, the diode XMN3 pulls XMP4's gate down to a few hundred millivolts, and the start switch holds its drain at 0 V, so XMP4 draws about 0.7 uA against 100 nA.
+     - high
+     - XMP5, a PMOS in series with XMP4's source and gated by PD, opens the pull-up in power-down. The start switch XMN9 stays and holds the kick XMN7 off.
+     - Bench wakeup prints the supply current 26 to 30 us after entry into power-down at every corner and both loads, on the extracted core: 0.12 nA at tt and 8.9 nA at ff_hot (rows ``power_down_current_typical``, 100 nA at tt, and ``power_down_current``, 1 uA at every corner). The planted fault tests/faults/pullup_switch_bypassed.patch gives XMP4 its source on VDD again and fails row ``power_down_current_typical`` (FAULT_PD1).
+   * - PD2
+     - Pulling G to 0 V turns M8 off, so NZ floats, M8's well is driven below VSS, and Cc stays out of the loop during the wake-up rise. Entry at tt and 10 pF leaves Cc at about -0.45 V, NZ then follows VOUT down to about -0.45 V, and the wake-up at ss_cold peaks near 1.45 V.
+     - high
+     - XMS3, an NMOS from NZ to VOUT across Cc, is on in power-down, so Cc holds 0 V and NZ follows VOUT down to 0 V. XMS2 holds G and XMS1 holds N1 at VSS. All three sit in the drawn core.
+     - Bench wakeup enters power-down from the settled 1.2 V, holds it 30 us and wakes up, at every corner and both loads, on the extracted core (``make corners``): the lowest V(NZ) is -4.4 mV, M8's largest forward bias 29 mV, and VOUT peaks at 1.216 V at most on the wake-up (ff_hot, 10 pF), against about 1.45 V in the failing case. Rows ``power_down_junction``, ``long_power_down_junction`` and ``mode_change_junction`` hold M8's forward bias under 300 mV through the wake-up, a long power-down and the mode changes (worst 214 mV, during a supply ramp with PD high), and the wake-up rows hold every wake-up within 3 us (worst 2.38 us, ss_hot).
+

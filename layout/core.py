@@ -436,6 +436,44 @@ def build(schematic, masters_path, output):
     core.riser(x_vbn, m13.gate_pad(x_vbn, "VBN"), y_vbn, "VBN")
     core.track(x_vbn, right_edge, y_vbn, "VBN")
 
+    # power-down switches
+    # MS1 sits over the mirror with its drain on the N1 riser of M4A, so N1 gains only a via
+    # stack and the switch junction.
+    x_n1_riser = m4a.stripe(1)
+    ms1 = mos("XMS1", x_n1_riser - 0.15, y_d + m4a.finger + 1.0)
+    ms2 = mos("XMS2", m13.x + width("XM13") + 1.5, y_d)
+    ms3 = mos("XMS3", ms2.x + width("XMS2") + 2.5, y_d)
+
+    # join N1 and take MS1's source to the upper VSS rail
+    y_ms1 = strap([ms1], 0, 0.5, "N1")
+    strap([ms1], 1, 0.5, "VSS")
+    core.via2(x_n1_riser, y_ms1, "N1")
+    core.riser(ms1.stripe(1), y_ms1, y_vss_high, "VSS")
+
+    # hold G at VSS
+    y_ms2 = strap([ms2], 0, 0.5, "VSS")
+    strap([ms2], 1, 0.5, "G")
+    core.riser(ms2.stripe(0), y_ms2, y_vss_low, "VSS")
+    core.riser(ms2.stripe(1), y_ms2, y_gate, "G")
+    core.track(m13.stripe(1), ms2.stripe(1), y_gate, "G")
+
+    # short NZ to VOUT, with VOUT taken up to the M7 strap
+    y_nz_s3 = strap([ms3], 0, 0.25, "NZ")
+    y_out_s3 = strap([ms3], 1, 0.75, "VOUT")
+    core.riser(ms3.stripe(0), y_nz_s3, y_nz, "NZ")
+    core.jumper(ms3.stripe(1), y_out_s3, y_out_a, "VOUT")
+
+    # gather the gates on one PD track
+    pads = []
+    for device in (ms1, ms2, ms3):
+        device.gate_bar("PD", extend_right=1.3)
+        x = device.x + device.width + 0.7
+        pads.append((x, device.gate_pad(x, "PD")))
+    y_pd = pads[0][1]
+    for x, y in pads:
+        core.riser(x, y, y_pd, "PD")
+    core.track(pads[0][0], right_edge, y_pd, "PD")
+
     # load copy in rppd, serpentine
     x_piece = centre - piece_length / 2
     ends = []
@@ -460,7 +498,7 @@ def build(schematic, masters_path, output):
     # ports
     ports = {"VDD": (left_edge + 3.0, y_vdd_top), "VSS": (left_edge, y_vss_low), "VIN": (left_edge, y_vin),
              "VFB": (left_edge, y_vfb), "VOUT": (left_edge, y_vout), "VBP": (left_edge, y_vbp),
-             "NZ": (right_edge, y_nz), "VBN": (right_edge, y_vbn)}
+             "NZ": (right_edge, y_nz), "VBN": (right_edge, y_vbn), "PD": (right_edge, y_pd)}
     pin, text = PIN
     for net, (x, y) in ports.items():
         core.cell.add(gdstk.rectangle((x - 0.18, y - 0.18), (x + 0.18, y + 0.18), layer=pin[0], datatype=pin[1]))

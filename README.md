@@ -1,6 +1,6 @@
 # ibazero
 
-ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed. The datasheet, with every figure over the corners and the Verilog-A model, is doc/datasheet.md.
+ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and its inverter is the only logic in the buffer. The datasheet, with every figure over the corners and the Verilog-A model, is doc/datasheet.md.
 
 ```
  VDD ──┬──────────────────────────────────────────────────────────┐
@@ -25,6 +25,7 @@ ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for
 | VIN | input | reference voltage, 1.2 V in use |
 | VFB | input | inverting input, tied to VOUT at the load as a sense connection |
 | VOUT | output | buffered reference |
+| PD | input | power-down, active high, on the VDD domain |
 
 ## Results
 
@@ -93,19 +94,21 @@ The core is 140 um by 58.5 um. The rows are, from the top:
 | current sources | XMD5, M7 (28 units), XMD6 | 5 um by 4 um units, in the VDD well |
 | current sources | XMD7, M5 (4 units), M12 (7 units), M14 (1 unit), XMD8 | one poly bar and one VBP track for all four |
 | input pair | XMD1, M1A, M2A, M2B, M1B, XMD2 | ABBA row, both sides share one centroid, every unit in the same orientation |
-| mirror, second stage, nulling device | M6 and M11, XMD3, M3A, M4A, M4B, M3B, XMD4, M8, M10, M13 | M8 in its own well on NZ, M10 in its own well on NB |
+| mirror, second stage, nulling device | M6 and M11, XMD3, M3A, M4A, M4B, M3B, XMD4, M8, M10, M13, MS2, MS3 | M8 in its own well on NZ, M10 in its own well on NB, the power-down switches of G and Cc at the right end |
+| N1 switch | MS1 | just above M4A, its drain on the Metal3 drop of N1 from M4A |
 | load copy | XRC1 to XRC8 | eight straight rppd pieces of 83.5 um in series |
 
 Metal1 stays inside the devices, Metal2 straps the sources, drains and gates of each row, Metal3 runs vertically between rows and Metal4 carries the nets across. Substrate tie strips run above and below the NMOS row, and well tie strips along both edges of the VDD well. The worst LU.b distance is 4.75 um.
 
-The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 had a budget of about 50 fF of wiring beyond the 15 fF that the schematic estimated. N1 is kept short by placing M2A and M2B in the middle of the pair row, M4A and M4B in the middle of the mirror, and M6 and M8 on either side of the mirror, joined by one Metal4 track. The extracted wiring capacitance of the four nodes that matter most is:
+The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 had a budget of about 50 fF of wiring beyond the 15 fF that the schematic estimated. N1 is kept short by placing M2A and M2B in the middle of the pair row, M4A and M4B in the middle of the mirror, and M6 and M8 on either side of the mirror, joined by one Metal4 track. The extracted wiring capacitance of the nodes that matter most is:
 
 | node | extracted wiring capacitance | schematic estimate |
 |---|---|---|
-| N1 | 37.9 fF (13.6 fF to VSS, 7.0 fF to TAIL, 6.9 fF to VIN) | 15 fF |
-| NZ | 9.8 fF | 10 fF |
-| MIR | 33.4 fF | 10 fF |
+| N1 | 38.4 fF (13.9 fF to VSS, 7.0 fF to TAIL, 6.9 fF to VIN) | 15 fF |
+| NZ | 10.4 fF | 10 fF |
+| MIR | 33.5 fF | 10 fF |
 | TAIL | 38.2 fF | 15 fF |
+| PD | 8.0 fF | 10 fF, at the top level |
 
 The small-step margin at ss_cold and 10 pF came out at 64.4 deg on the extracted core against 63.9 deg on the schematic, and the worst of 20 mismatch samples at 59.5 deg against 58.9 deg.
 
@@ -138,7 +141,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, power-down for now, and no release is made while it holds one.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no item.
 
 Each configuration plants its faults in a copy of the project and checks that a passing item then fails:
 

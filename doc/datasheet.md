@@ -1,6 +1,6 @@
 # ibazero datasheet
 
-ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim and no logic, and its offset is stated untrimmed.
+ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim, and its offset is stated untrimmed. Its only logic is the inverter of its power-down input PD.
 
 The core is delivered as a drawn layout. The bias and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) are delivered as schematics in design/bias.spice and design/ibazero.spice, and you place them next to the core.
 
@@ -13,6 +13,7 @@ The core is delivered as a drawn layout. The bias and the Miller capacitor Cc (c
 | VIN | input | 1.2 V in use, 0.7 to 1.2 V tested | non-inverting input, the bandgap output |
 | VFB | input | equal to VOUT | inverting input. Tie it to VOUT at the load as a sense connection |
 | VOUT | output | equal to VIN | buffered reference |
+| PD | input | 0 or VDD | power-down, active high. Drive it from a CMOS output on VDD, or tie it to VSS |
 
 ## Operating conditions
 
@@ -33,24 +34,24 @@ The transistor figures come from the drawn core, extracted by Magic with its wir
 | open-loop DC gain | 100 kOhm load | 83.7 | 86.1 | 86.1 | dB | extracted |
 | unity-gain frequency | 10 pF | 11.4 | 14.7 | 18.9 | MHz | extracted |
 | unity-gain frequency | 30 pF | 4.79 | 6.56 | 9.23 | MHz | extracted |
-| phase margin, loop gain | 10 pF | 86.3 | 91.3 | 95.2 | deg | extracted |
+| phase margin, loop gain | 10 pF | 86.2 | 91.2 | 95.2 | deg | extracted |
 | phase margin, loop gain | 30 pF | 65.3 | 74.0 | 78.9 | deg | extracted |
-| phase margin from a 10 mV step | 10 pF | 64.4 | 66.4 | 72.5 | deg | extracted |
+| phase margin from a 10 mV step | 10 pF | 64.3 | 66.3 | 72.5 | deg | extracted |
 | phase margin from a 10 mV step | 30 pF | 66.9 | 73.7 | 76.4 | deg | extracted |
 | settling to 0.1%, 0.7 V to 1.2 V | 10 pF | 156 | 287 | 486 | ns | extracted |
 | settling to 0.1%, 0.7 V to 1.2 V | 30 pF | 173 | 265 | 473 | ns | extracted |
 | settling to 0.1%, 1.2 V to 0.7 V | 10 pF | 117 | 252 | 431 | ns | extracted |
 | settling to 0.1%, 1.2 V to 0.7 V | 30 pF | 199 | 270 | 452 | ns | extracted |
-| slew rate, rising, 20% to 80% | 10 pF | 2.69 | 6.28 | 28.8 | V/us | extracted |
+| slew rate, rising, 20% to 80% | 10 pF | 2.69 | 6.28 | 28.9 | V/us | extracted |
 | slew rate, rising, 20% to 80% | 30 pF | 2.34 | 4.78 | 11.7 | V/us | extracted |
 | slew rate, falling, 20% to 80% | 10 pF | 2.62 | 5.45 | 12.4 | V/us | extracted |
 | slew rate, falling, 20% to 80% | 30 pF | 2.34 | 4.53 | 9.43 | V/us | extracted |
 | overshoot of a 0.5 V rising step | 10 pF | 0.04 | 0.05 | 0.05 | mV | extracted |
-| overshoot of a 0.5 V rising step | 30 pF | 0.07 | 0.11 | 0.84 | mV | extracted |
+| overshoot of a 0.5 V rising step | 30 pF | 0.07 | 0.11 | 0.85 | mV | extracted |
 | overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.07 | mV | extracted |
 | overshoot of a 0.5 V falling step | 30 pF | 13.8 | 25.8 | 57.5 | mV | extracted |
 | input offset, sigma, untrimmed | tt, 50 samples | | 0.77 | | mV | extracted, sign-off run |
-| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.73 | | mV | extracted, `make mismatch` |
+| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.75 | | mV | extracted, `make mismatch` |
 | PSRR+ at 100 kHz | 10 and 30 pF | 73.1 | 75.3 | 76.1 | dB | extracted |
 | supply current | 1.2 V in, 10 pF | 138 | 264 | 615 | uA | extracted |
 | input noise density | 1 kHz | 63.4 | 70.6 | 86.9 | nV/rtHz | extracted, .noise estimate |
@@ -64,7 +65,72 @@ The supply current is specified at typical (at most 300 uA). It rises with tempe
 
 The falling step at 30 pF undershoots by 26 mV at tt and 58 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
 
-Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.57 uV rms from 10 Hz to 1 MHz at tt (1.96 to 3.49 over the corners), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.58 uV rms from 10 Hz to 1 MHz at tt (1.96 to 3.50 over the corners), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+
+## Power-down
+
+With PD high, the bias, every branch of the core and the start-up are off, and VOUT is released: the buffer stops driving it and your 100 kOhm load discharges it. When PD falls, the start-up restarts the bias, and the output rises to VIN and settles. Drive PD from a CMOS output on the VDD domain. It has no pull-up or pull-down of its own, so do not leave it open.
+
+| state in power-down | how | reason |
+|---|---|---|
+| bias core, start-up | gate of the core and the start node held at VSS, the start-up pull-up XMP4 opened by a PMOS in series | no branch draws current, and XMP4 does not draw its 0.7 uA into the start switch |
+| VBP, VBN | VBP pulled to VDD, VBN to VSS | every current source of the core is off |
+| N1, G | held at VSS by NMOS switches in the core | M6 is off and M8's gate is defined |
+| Cc | shorted by an NMOS switch from NZ to VOUT | NZ and M8's well follow VOUT down to 0 V, and Cc holds no charge into the wake-up |
+| VOUT | released | the load discharges it, and the reference network sees no current from the buffer |
+
+### PD input
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| low level, buffer unaffected | | | | 0.3 | V | rows pd_input_low and pd_input_high |
+| high level, buffer off | | VDD - 0.25 | | | V | rows pd_input_low and pd_input_high |
+| PD level that first moves VOUT by 0.1 mV or IDD by 1% | DC sweep up | 0.40 | 0.56 | 0.67 | V | extracted |
+| PD level above which IDD stays under 100 nA | DC sweep up | 2.31 | 2.76 | 3.28 | V | extracted |
+| threshold of the PD inverter | | 1.36 | 1.54 | 1.74 | V | extracted |
+| input capacitance | buffer on, 1 MHz | 34.9 | 35.5 | 36.4 | fF | extracted |
+| input current, magnitude | PD high, operating point | | | 0.0001 | nA | extracted |
+
+PD drives only gates, so it draws no current beyond its capacitance. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
+
+### Power-down and wake-up
+
+Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 1.2 mV, 0.1% of VIN = 1.2 V. It is a transistor-level figure: the Verilog-A model has no power-down.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| supply current in power-down | 26 to 30 us after entry from 1.2 V | 0.09 | 0.12 | 8.9 | nA | extracted |
+| supply current in power-down | operating point with PD high | 0.0001 | 0.013 | 9.3 | nA | extracted |
+| supply current in power-down | after a 1 us supply ramp with PD high | 0.40 | 0.49 | 9.8 | nA | extracted |
+| wake-up time, limit | 10 and 30 pF | | | 3 | us | rows wakeup_time and wakeup_time_long |
+| wake-up time after 30 us of power-down | 10 pF | 1.53 | 1.70 | 2.38 | us | extracted |
+| wake-up time after 30 us of power-down | 30 pF | 1.53 | 1.70 | 2.38 | us | extracted |
+| wake-up time after a long power-down | 10 and 30 pF | 1.52 | 1.65 | 2.33 | us | extracted |
+| wake-up time after the mode changes below | 10 and 30 pF | 1.52 | 1.66 to 1.70 | 2.38 | us | extracted |
+| peak of VOUT when PD rises from 1.2 V | 10 pF | 1.220 | 1.235 | 1.252 | V | extracted |
+| peak of VOUT when PD rises from 1.2 V | 30 pF | 1.207 | 1.213 | 1.223 | V | extracted |
+| peak of VOUT on wake-up | 10 pF | 1.203 | 1.207 | 1.216 | V | extracted |
+| peak of VOUT on wake-up | 30 pF | 1.201 | 1.204 | 1.212 | V | extracted |
+| lowest V(NZ) | 10 and 30 pF | -4.4 | | | mV | extracted |
+| forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 31 | mV | extracted |
+| forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 214 | mV | extracted |
+
+The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.9 nA at ff_hot.
+
+A run of the wake-up bench at ss_hot on the schematic, with the inner nodes saved, shows where the time goes. Most of the wake-up is the bias: VBP starts at VDD and falls at the bias core's current into the gates of the current sources on VBP. The output then rises at the slew rate and settles. ss_hot is the slowest corner. The same run shows the bump at entry: when PD rises, N1 falls before VBP reaches VDD, so M7 lifts VOUT, by up to 52 mV at ff_hot and 10 pF, before the load discharges it.
+
+The mode changes of bench modes end in the running state, each within the wake-up limit: a supply ramp of 1 us with PD high and then PD released, PD asserted 150 ns into a falling and into a rising 0.5 V step, and PD released and asserted again 0.8 us later, before the wake-up ends. M8's largest forward bias in that run, 214 mV at ss_cold and 30 pF, comes during the supply ramp with PD high, and the part with the first wake-up and both steps reaches 188 mV (ff_hot, 10 pF), as much as the falling step alone gives in bench settle. `make corners` lists each part.
+
+Keep VOUT near 0 V in power-down. If another source holds VOUT up while PD is high, M8 conducts from NZ into the N1 switch, and the buffer draws current from that source:
+
+| VOUT held at | tt | ss_cold | ss_hot | ff_hot | unit |
+|---|---|---|---|---|---|
+| 0.6 V | 0.99 | 0.017 | 2.6 | 9.1 | uA |
+| 1.2 V | 78 | 59 | 57 | 102 | uA |
+
+These come from bench pdhold in bench/records.toml, run by `make corners`.
+
+![Wake-up](wakeup.png)
 
 ## Curves
 
@@ -88,7 +154,7 @@ The zero sits on the load pole of about 23 pF. One Rz cannot cancel the load pol
 
 ### Offset
 
-The histogram is the 500-sample run of `make mismatch` at ss_cold on the extracted core, with fixed seeds. The offset has a mean of -0.02 mV and a sigma of 0.73 mV, and the worst sample is 2.12 mV (seed 452). In the same 500 samples the small-step phase margin at 10 pF has a mean of 64.3 deg and a sigma of 2.1 deg, and its worst sample is 56.7 deg (seed 425), so all 500 samples hold the 55 deg limit.
+The histogram is the 500-sample run of `make mismatch` at ss_cold on the extracted core, with fixed seeds. The offset has a mean of 0.02 mV and a sigma of 0.75 mV, and the worst sample is 2.32 mV (seed 31). In the same 500 samples the small-step phase margin at 10 pF has a mean of 64.6 deg and a sigma of 2.3 deg, and its worst sample is 56.1 deg (seed 419), so all 500 samples hold the 55 deg limit.
 
 ![Offset histogram](offset_histogram.png)
 
@@ -118,7 +184,7 @@ The bias alone, loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP
 
 ## Verilog-A model
 
-model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the buffer.
+model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the buffer without PD, since the model has no power-down.
 
 Its parameters come from block simulations of the extracted core and the schematic bias at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
 
@@ -141,13 +207,13 @@ The model holds the first stage's slew limit as a tanh of the tail current, the 
 | figure | load | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | settling, model / transistors (ns) | 10 pF | 277 / 287 | 474 / 486 | 284 / 296 | 146 / 156 |
-| settling, model / transistors (ns) | 30 pF | 243 / 265 | 449 / 473 | 215 / 250 | 163 / 173 |
+| settling, model / transistors (ns) | 30 pF | 243 / 265 | 450 / 473 | 215 / 250 | 164 / 173 |
 | settle_error_pct (at most 20) | 10 pF | 3.5 | 2.5 | 4.0 | 6.3 |
 | settle_error_pct (at most 20) | 30 pF | 8.3 | 5.0 | 13.9 | 5.6 |
 | unity-gain frequency, model / transistors (MHz) | 10 pF | 14.5 / 14.7 | 11.4 / 11.4 | 11.7 / 11.9 | 18.5 / 18.9 |
-| unity-gain frequency, model / transistors (MHz) | 30 pF | 6.51 / 6.56 | 4.78 / 4.79 | 5.65 / 5.70 | 9.13 / 9.23 |
-| phase margin, model / transistors (deg) | 10 pF | 87.6 / 91.3 | 89.3 / 92.8 | 91.7 / 95.2 | 82.2 / 86.3 |
-| phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.9 | 72.4 / 73.5 | 64.1 / 65.3 |
+| unity-gain frequency, model / transistors (MHz) | 30 pF | 6.51 / 6.56 | 4.78 / 4.79 | 5.64 / 5.70 | 9.13 / 9.22 |
+| phase margin, model / transistors (deg) | 10 pF | 87.6 / 91.2 | 89.3 / 92.7 | 91.6 / 95.2 | 82.1 / 86.2 |
+| phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.8 | 72.3 / 73.5 | 64.0 / 65.3 |
 
 The model settles faster than the transistors at 30 pF. The rising step couples through the gate-drain capacitance of M7 into VBP (about 3 mV at ss_hot), and the bias takes some hundreds of nanoseconds to recover, which leaves a slow tail of about 0.1 mV in the transistors that the model does not have. The model has no power-down, no noise and no mismatch.
 
@@ -175,6 +241,6 @@ The model settles faster than the transistors at 30 pF. The rising step couples 
 
 ## Layout
 
-The core is 140 um by 58.5 um. Its ports are Metal4 pins with labels (VDD, VSS, VIN, VFB, VOUT, NZ, VBP, VBN). NZ goes to the PLUS plate of Cc, VBP and VBN to the bias. It is clean in the kit's KLayout DRC deck and matches its schematic in LVS.
+The core is 140 um by 58.5 um. Its ports are Metal4 pins with labels (VDD, VSS, VIN, VFB, VOUT, NZ, VBP, VBN, PD). NZ goes to the PLUS plate of Cc, VBP, VBN and PD to the bias. The power-down switches of N1, G and Cc sit in the core. It is clean in the kit's KLayout DRC deck and matches its schematic in LVS.
 
 ![Core layout](core_layout.png)

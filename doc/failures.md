@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing ibazero, with its cause and the fix that is now in the design. Figures come from schematic simulations at the corner named.
+Each entry is a failure met while designing ibazero, with its cause and the fix that is now in the design, or the reason it has none. Figures come from schematic simulations at the corner named.
 
 ## Bias
 
@@ -75,3 +75,12 @@ A single pole fitted to the phase of the VFB transadmittance at 20 MHz (31.5 MHz
 
 ### A tanh mirror floor loaded N1
 The first floor of the mirror multiplied its current by tanh(V(N1)/vsat). At ff_hot, with vsat at 0.42 V and N1 at 1.25 V, its slope at the operating point added 0.7 uS to the 1 uS of go1. The floor now follows the triode share of a square-law channel, which is flat above vsat.
+
+## Power-down
+
+### Output held up in power-down draws current
+With PD high and VOUT held at 1.2 V by another source, the buffer drew 78 uA at tt and 102 uA at ff_hot (bench pdhold, extracted core). The switch across Cc puts NZ at VOUT, and M8, with its gate held at 0 V, conducts from NZ into the N1 switch. Two variants were simulated on copies of the schematic, with the wake-up bench cut to 2 us of power-down:
+- G held at VDD by a PMOS switch stops M8, but it forward-biases the drain junction of M10 in its well on NB. The supply current in power-down rose to 78 uA at tt.
+- NZ held at VSS instead of at VOUT stops the current too, but it leaves Cc charged to the output voltage. At ss_cold and 30 pF the wake-up then forward-biased M8's drain junction by 245 mV, and VOUT peaked at 1.30 V. With the switch across Cc, the same run gave 4 mV and 1.21 V.
+
+There is no fix in the design. The datasheet asks you to let the load discharge VOUT in power-down, and it lists the current drawn when VOUT is held.

@@ -18,16 +18,16 @@ The chain was first checked with `--samples 20` on both benches (27 s and 58 s).
 
 | figure (extracted core, ss_cold) | samples | mean | sigma | worst (seed) | against the rows |
 |---|---|---|---|---|---|
-| input offset, offset.vos_mv | 500 of 500 | -0.021 mV | 0.730 mV | 2.12 mV (452) | sigma meets the row (at most 2 mV) and the stretch row (at most 1 mV) |
-| small-step phase margin at 10 pF, smallstep.pm_deg | 500 of 500 | 64.3 deg | 2.13 deg | 56.7 deg (425) | 500 of 500 samples (100%) at or above 55 deg |
+| input offset, offset.vos_mv | 500 of 500 | 0.024 mV | 0.754 mV | 2.32 mV (31) | sigma meets the row (at most 2 mV) and the stretch row (at most 1 mV) |
+| small-step phase margin at 10 pF, smallstep.pm_deg | 500 of 500 | 64.6 deg | 2.26 deg | 56.1 deg (419) | 500 of 500 samples (100%) at or above 55 deg |
 
-Two of the 500 samples lie beyond 2 mV and 85 beyond 1 mV. Without mismatch the small-step margin is 64.4 deg, and 11 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.49 mV (replica_offset_spread, stretch, at most 3 mV).
+Three of the 500 samples lie beyond 2 mV and 102 beyond 1 mV. Without mismatch the small-step margin is 64.3 deg, and 11 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.60 mV (replica_offset_spread, stretch, at most 3 mV).
 
-The worst margin, 56.7 deg at seed 425 with 11.7% overshoot, comes with k = 7.58. That sample is the only one of the 500 above 7.26, the upper bound of the rz_tracking row, which is judged without mismatch. Over all samples k lies between 5.64 and 7.58 (sigma 0.28).
+The worst margin, 56.1 deg at seed 419 with 12.2% overshoot, comes with k = 7.67, the highest k of the 500. Four samples lie above 7.26, the upper bound of the rz_tracking row, which is judged without mismatch. Over all samples k lies between 5.62 and 7.67 (sigma 0.29).
 
 ![Offset histogram, extracted core, ss_cold, 500 samples](offset_histogram.png)
 
-The offset bench took 9 min 57 s and the small-step bench 23 min 25 s, 33 min 24 s for the whole target. No run failed, and all 1000 runs gave their figures.
+The offset bench took about 12 min and the small-step bench about 26 min, 39 min for the whole target, while other simulations shared the machine. No run failed, and all 1000 runs gave their figures.
 
 ## Start-up after slow ramps
 
@@ -54,7 +54,7 @@ One 10 ms run takes about 16 minutes. The tt run alone, checked first, took 16 m
 | spread over VDD 3.0 to 3.6 V, ibias_vdd_pct | 0.22% | 0.23% | 0.22% | 0.24% |
 | unit current at -40 C, ibias_cold_ua | 4.13 uA | 3.26 uA | 3.26 uA | 5.64 uA |
 | unit current at 125 C, ibias_hot_ua | 10.6 uA | 8.32 uA | 8.32 uA | 14.5 uA |
-| start-up after a 1 us ramp, bias_start_us | 1.98 us | 2.26 us | 2.28 us | 1.60 us |
+| start-up after a 1 us ramp, bias_start_us | 1.98 us | 2.27 us | 2.28 us | 1.61 us |
 
 The current rises with temperature, by a factor of 2.56 from -40 C to 125 C at tt. Over the four corners it spans 3.26 uA to 14.5 uA, a ratio of 4.45, and ss_cold gives 0.52 of the typical current. ss_cold and ss_hot differ only in temperature, so their two sweeps are the same. The temperature sweep was checked once at tt against operating points run at -40 C and 125 C, which gave the same currents to five digits.
 
