@@ -214,14 +214,14 @@ def plot_wakeup():
     whole.legend(fontsize=8)
 
     # Show each corner from PD's falling edge
-    for corner in CORNERS:
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2", "C3")):
         for load, style in zip(LOADS, ("-", "--")):
             where = f"{corner}_cload_{load}"
             plot = raw("wakeup", "wakeup", where, "tran")
             time = plot.scale * 1e6 - wake
             shown = (time >= -0.2) & (time <= 4.0)
             t_wake = figure_value("wakeup", "wakeup", where, "t_wake_us")
-            zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, linewidth=1,
+            zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, color=color, linewidth=1,
                       label=f"{corner} {load}F, {t_wake:.2f} us")
     zoom.axhline(1.2, color="grey", linewidth=0.5)
     zoom.set_xlabel("time from PD's falling edge (us)")

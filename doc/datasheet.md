@@ -226,16 +226,16 @@ The model settles faster than the transistors at 30 pF. The rising step couples 
 | settling of the model (ns) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | 0.7 V to 1.2 V, 10 pF | 277 | 474 | 284 | 146 |
-| 0.7 V to 1.2 V, 15 pF | 265 | 459 | 269 | 134 |
+| 0.7 V to 1.2 V, 15 pF | 265 | 460 | 269 | 134 |
 | 0.7 V to 1.2 V, 20 pF | 254 | 445 | 251 | 119 |
 | 0.7 V to 1.2 V, 25 pF | 245 | 438 | 231 | 134 |
-| 0.7 V to 1.2 V, 30 pF | 243 | 449 | 215 | 163 |
-| 10 mV rising / falling, 10 pF | 254 / 253 | 415 / 414 | 267 / 266 | 133 / 132 |
+| 0.7 V to 1.2 V, 30 pF | 243 | 450 | 215 | 164 |
+| 10 mV rising / falling, 10 pF | 254 / 253 | 415 / 414 | 267 / 265 | 133 / 132 |
 | 10 mV rising / falling, 30 pF | 201 / 204 | 261 / 301 | 218 / 218 | 173 / 174 |
-| 0.1 V rising / falling, 10 pF | 262 / 250 | 424 / 413 | 273 / 262 | 139 / 127 |
+| 0.1 V rising / falling, 10 pF | 262 / 250 | 424 / 413 | 273 / 261 | 139 / 127 |
 | 0.1 V rising / falling, 30 pF | 191 / 211 | 349 / 340 | 173 / 222 | 136 / 179 |
 | 0.5 V rising / falling, 10 pF | 277 / 273 | 474 / 481 | 284 / 273 | 146 / 125 |
-| 0.5 V rising / falling, 30 pF | 243 / 261 | 449 / 443 | 215 / 261 | 163 / 197 |
+| 0.5 V rising / falling, 30 pF | 243 / 261 | 450 / 443 | 215 / 261 | 164 / 197 |
 
 `make model-sweep` prints the whole table, every pF and every step size.
 

@@ -36,13 +36,13 @@ The offset bench took about 12 min and the small-step bench about 26 min, 39 min
 | time from the ramp's end (extracted core) | 1 us ramp | 1 ms ramp | 10 ms ramp |
 |---|---|---|---|
 | tt | 1.23 us | 0 | 0 |
-| ss_cold | 1.43 us | 0 | 0 |
+| ss_cold | 1.44 us | 0 | 0 |
 | ss_hot | 1.63 us | 0 | 0 |
 | ff_hot | 1.00 us | 0 | 0 |
 
 Every run meets the start-up row (at most 20 us). With the 1 ms and 10 ms ramps the output is within 3 mV of the input well before the ramp ends. Read from the raw files, it enters that band for the last time when VDD reaches 1.49 V to 1.77 V on the 1 ms ramp and 1.38 V to 1.73 V on the 10 ms ramp (lowest at ff_hot, highest at ss_cold).
 
-One 10 ms run takes about 16 minutes. The tt run alone, checked first, took 16 min 18 s, and the four in the full run took 948 s to 965 s each. One 1 ms run takes 102 s to 109 s and one 1 us run 5 s to 7 s. The target took 33 min 54 s. A 10 ms run uses about half of signoff's 30-minute limit for one run, and a run stopped at that limit would leave out all twelve values of the row. No run failed, and all 12 runs gave their figures.
+One 10 ms run takes about 16 minutes, one 1 ms run about 100 s and one 1 us run 5 s to 7 s (timed on the core before its power-down switches were drawn, 948 s to 965 s for each 10 ms run). On this revision the target took about 37 min, while other simulations shared the machine. A 10 ms run uses about half of signoff's 30-minute limit for one run, and a run stopped at that limit would leave out all twelve values of the row. No run failed, and all 12 runs gave their figures.
 
 ## Bias cell alone
 
