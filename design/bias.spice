@@ -51,11 +51,11 @@ XMN7 VBP start gate VSS sg13_hv_nmos w=1u l=1u ; kick, off in steady state
 * the core off would draw 0.7 uA through XMN9 (its gate falls with the cascode node).
 XMI1 PDB PD VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter, drives XMP6 only
 XMI2 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; inverter, threshold near VDD / 2
-XMP5 pullup PD VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens XMP4, far below its 50u length
+XMP5 pullup PD VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens XMP4, negligible in series with its 50u length
 XMN8 gate PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the core gate at 0 V
 XMN9 start PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the kick XMN7 off
 XMN10 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; turns M13 off
-XMP6 VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; turns every VBP source off, 4 pF in tens of ns
+XMP6 VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; VBP to VDD, every VBP source off
 
 * Add estimated wire loads
 CW1 VBP VSS 20f

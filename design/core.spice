@@ -68,6 +68,6 @@ XM13  G    VBN VSS  VSS  sg13_hv_nmos w=5u   l=4u ng=1   $ 6.25 uA from VBN, equ
 * the narrowest device, as its drain junction loads N1.
 XMS1  N1   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ N1 to 0 V, turns M6 off
 XMS2  G    PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ defines M8's gate
-XMS3  NZ   PD   VOUT VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ across Cc, 2 kOhm against 4.5 pF
+XMS3  NZ   PD   VOUT VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ across Cc, a few kOhm against 4.5 pF
 
 .ends core

@@ -56,17 +56,17 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - NB sits off N1 when M11 ignores the load current, and an M11 of 0.8 um2 has about 8 mV of mismatch.
      - high
      - M11 is one finger of M6 (6.5 um by 1.5 um, 9.75 um2, a little under the plan's 10 um2, because the drawn ratio must be a whole number of fingers). XM12 feeds it at I7 / 4, and the rppd resistor XRC draws a quarter of the load current, scaled by V(NB) / 1.2 V.
-     - V(NB) - V(N1) is printed at every corner (-4.5 to 3.1 mV on the schematic). Its sigma in the 50-sample mismatch run on the extracted core is 2.58 mV (stretch row ``replica_offset_spread``).
+     - V(NB) - V(N1) is printed at every corner (-4.5 to 3.1 mV on the schematic). Its sigma in the 50-sample mismatch run on the extracted core is 2.23 mV (stretch row ``replica_offset_spread``).
    * - SR1
      - Unity-gain frequency, phase margin and settling are specified on the extracted layout, while the plan judges them only on the schematic.
      - high
      - The core is drawn, and signoff/ibazero.toml gives it its layout with ``parasitics = "c"``, so every bench of every row runs on the extracted core at every corner and load. N1 was given a wiring budget of about 50 fF beyond the schematic's 15 fF, and came out at 37.9 fF, and at 38.4 fF once the power-down switch of N1 was drawn.
-     - ``signoff run signoff/ibazero.toml`` on the extracted core: unity-gain frequency 4.79 MHz at ss_cold and 30 pF, loop-gain margin 65.3 deg worst (ff_hot, 30 pF), small-step margin 64.4 deg worst (ss_cold, 10 pF), settling 486 ns worst (ss_cold, 10 pF), and 59.5 deg in the worst of 20 mismatch samples at ss_cold and 10 pF. ``make crossings`` on the extracted core: every crossing meets its rows (doc/crossings.md).
+     - ``signoff run signoff/ibazero.toml`` on the extracted core: unity-gain frequency 4.79 MHz at ss_cold and 30 pF, loop-gain margin 65.3 deg worst (ff_hot, 30 pF), small-step margin 64.3 deg worst (ss_cold, 10 pF), settling 486 ns worst (ss_cold, 10 pF), and 61.7 deg in the worst of 20 mismatch samples at ss_cold and 10 pF. ``make crossings`` on the extracted core: every crossing meets its rows (doc/crossings.md).
    * - SR2
      - Replica mismatch moves Rz by about 20 to 30%, while phase margin was checked only without mismatch.
      - high
      - None needed on the present sizes. The ring at 10 pF is the figure that replica mismatch moves most, so it is checked under mismatch as well.
-     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every loop-gain margin at least 55 deg (worst 64.0 deg at ff_hot and 30 pF on the schematic, 64.6 deg on the extracted core). Row ``phase_margin_step_mismatch``: 20 samples at ss_cold and 10 pF, every small-step margin at least 55 deg (worst 58.9 deg on the schematic, 59.5 deg on the extracted core).
+     - Row ``phase_margin_mismatch``: 20 fixed-seed samples at ss_cold and ff_hot, both loads, every loop-gain margin at least 55 deg (worst 64.0 deg at ff_hot and 30 pF on the schematic before the power-down devices were added, 64.5 deg on the extracted core). Row ``phase_margin_step_mismatch``: 20 samples at ss_cold and 10 pF, every small-step margin at least 55 deg (worst 58.9 deg on the schematic before the power-down devices were added, 61.7 deg on the extracted core, where the same seeds gave 59.5 deg before them).
    * - SR3
      - A fixed mirror ratio into M11 ignores the load current, which is 7% of I7 at tt but 12% at ss_cold, so k drifts by up to 1.5 and 0.6 of typical.
      - high
@@ -76,7 +76,7 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - The start-up pull-up XMP4 draws several times the power-down current budget. At tt and 3.3 V with PD high, the core's gate is at 0 V, the diode XMN3 pulls XMP4's gate down to a few hundred millivolts, and the start switch holds its drain at 0 V, so XMP4 draws about 0.7 uA against 100 nA.
      - high
      - XMP5, a PMOS in series with XMP4's source and gated by PD, opens the pull-up in power-down. The start switch XMN9 stays and holds the kick XMN7 off.
-     - Bench wakeup prints the supply current 26 to 30 us after entry into power-down at every corner and both loads, on the extracted core: 0.12 nA at tt and 8.9 nA at ff_hot (rows ``power_down_current_typical``, 100 nA at tt, and ``power_down_current``, 1 uA at every corner). The planted fault tests/faults/pullup_switch_bypassed.patch gives XMP4 its source on VDD again and fails row ``power_down_current_typical`` (FAULT_PD1).
+     - Bench wakeup prints the supply current 26 to 30 us after entry into power-down at every corner and both loads, on the extracted core: 0.12 to 0.16 nA at tt and 8.9 nA at ff_hot (rows ``power_down_current_typical``, 100 nA at tt, and ``power_down_current``, 1 uA at every corner). The planted fault tests/faults/pullup_switch_bypassed.patch gives XMP4 its source on VDD again and fails row ``power_down_current_typical`` with 742 nA at tt in the sign-off run.
    * - PD2
      - Pulling G to 0 V turns M8 off, so NZ floats, M8's well is driven below VSS, and Cc stays out of the loop during the wake-up rise. Entry at tt and 10 pF leaves Cc at about -0.45 V, NZ then follows VOUT down to about -0.45 V, and the wake-up at ss_cold peaks near 1.45 V.
      - high

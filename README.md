@@ -35,8 +35,8 @@ Every figure below comes from `signoff run signoff/ibazero.toml` on this revisio
 |---|---|---|---|---|
 | open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted core |
 | unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted core |
-| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.3 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
-| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.4 / 73.7 deg | 64.4 deg (ss_cold, 10 pF) | extracted core |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.2 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.3 / 73.7 deg | 64.3 deg (ss_cold, 10 pF) | extracted core |
 | settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 287 / 265 ns | 486 ns (ss_cold, 10 pF) | extracted core |
 | input offset sigma, 50 samples | at most 2 mV | 0.77 mV | | extracted core |
 | PSRR+ at 100 kHz | at least 28 dB | 75.3 dB | 73.1 dB (ss_cold) | extracted core |
@@ -52,10 +52,15 @@ The project adds rows of its own, listed in the table below. The loop-gain margi
 | own row | limit | result |
 |---|---|---|
 | k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.40 (ss_cold) |
-| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.6 deg |
-| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.5 deg |
+| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.5 deg |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 61.7 deg |
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
-| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.58 mV |
+| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.23 mV |
+| wake-up to 0.1% of 1.2 V after 30 us of power-down, and after a long power-down, 10 / 30 pF | at most 3 us | 1.70 / 1.70 us at tt, worst 2.38 us (ss_hot) |
+| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.38 us (ss_hot) |
+| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.12 / 0.16 nA at tt, worst 8.9 nA (ff_hot) |
+| forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 214 mV (mode changes, ss_cold, 30 pF) |
+| PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.40 V and 0.32 V (ff_hot) |
 
 The drawn core is judged on its own in signoff/core.toml, of kind analog. `signoff run signoff/core.toml` gives SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match in Magic and netgen, and the DC gain of the extracted core at 83.7 dB worst (ff_hot) against 66 dB. `make lvs` runs the kit's KLayout LVS deck as well, and `make rules` measures LU.b and the wide-metal spacing rules with the project's own script. Both run in CI.
 
@@ -78,6 +83,8 @@ The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One R
 The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the kit sweep (`make tables`) and the budgets above. The script carries the rules of the second design pass, and the sizes in design/ lie within a few percent of what it prints after tuning in simulation. doc/failures.md says why each larger change was made.
 
 The replica node NB must equal N1 at every corner. M11 is one finger of M6 and is fed at a quarter of I7 by XM12, seven of the 28 units of M7. The rppd copy XRC draws a quarter of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14, one unit, returns the current of the M8 gate sink XM13 to NB.
+
+PD high turns the buffer off with eight switches and one inverter, all single sg13_hv devices. In the bias, the gate of the constant-gm core, the start node and VBN go to VSS, VBP goes to VDD, and a PMOS in series opens the start-up pull-up XMP4, which would otherwise draw about 0.7 uA. In the core, N1 and G go to VSS, and an NMOS across Cc lets NZ and M8's well follow VOUT down as the load discharges it. When PD falls, the start-up kicks the bias again, and the wake-up is set mostly by VBP, which falls from VDD at the bias core's current. The datasheet's power-down section gives the states, levels and wake-up times.
 
 The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the extracted core has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
 
@@ -110,7 +117,7 @@ The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 ha
 | TAIL | 38.2 fF | 15 fF |
 | PD | 8.0 fF | 10 fF, at the top level |
 
-The small-step margin at ss_cold and 10 pF came out at 64.4 deg on the extracted core against 63.9 deg on the schematic, and the worst of 20 mismatch samples at 59.5 deg against 58.9 deg.
+The small-step margin at ss_cold and 10 pF came out at 64.3 deg on the extracted core, against 63.9 deg on the schematic before the power-down devices were added. The worst of its 20 mismatch samples is 61.7 deg. With the same seeds it was 59.5 deg on the extracted core before the power-down devices were added, and 58.9 deg on that schematic.
 
 ## Building and testing
 
@@ -137,7 +144,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note on an 8-core machine it took 4 min 17 s, of which the rows of signoff/ibazero.toml on the extracted core, the model bench among them, took 193 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 19 s. Both configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note on an 8-core machine it took 4 min 29 s, of which the rows of signoff/ibazero.toml on the extracted core, the model and power-down benches among them, took 206 s, its three faults 11 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 20 s. Both configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
@@ -149,6 +156,7 @@ Each configuration plants its faults in a copy of the project and checks that a 
 |---|---|---|
 | the replica diode M11 drawn with two fingers of M6 | tests/faults/replica_two_fingers.patch | row rz_tracking in ibazero.toml (k falls to 2.7 to 3.4) |
 | the tail M5 entered with two units instead of four | tests/faults/tail_half_width.patch | row ugf in ibazero.toml (2.80 MHz at ss_cold and 30 pF) |
+| the start-up pull-up XMP4 wired to VDD past its power-down switch XMP5 | tests/faults/pullup_switch_bypassed.patch | row power_down_current_typical in ibazero.toml (742 nA at tt) |
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
 
 The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.

@@ -76,6 +76,7 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 | bias core, start-up | gate of the core and the start node held at VSS, the start-up pull-up XMP4 opened by a PMOS in series | no branch draws current, and XMP4 does not draw its 0.7 uA into the start switch |
 | VBP, VBN | VBP pulled to VDD, VBN to VSS | every current source of the core is off |
 | N1, G | held at VSS by NMOS switches in the core | M6 is off and M8's gate is defined |
+| NB | pulled to VSS by the load copy XRC | M10's well and M11's gate are defined |
 | Cc | shorted by an NMOS switch from NZ to VOUT | NZ and M8's well follow VOUT down to 0 V, and Cc holds no charge into the wake-up |
 | VOUT | released | the load discharges it, and the reference network sees no current from the buffer |
 
@@ -91,7 +92,7 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 | input capacitance | buffer on, 1 MHz | 34.9 | 35.5 | 36.4 | fF | extracted |
 | input current, magnitude | PD high, operating point | | | 0.0001 | nA | extracted |
 
-PD drives only gates, so it draws no current beyond its capacitance. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
+PD drives only gates, so it draws no current beyond its capacitance. On the way up, the bias core loses its running state at once, between 0.720 V and 0.725 V at tt, where the supply current drops from 186 uA to 3.7 uA in one 5 mV step of the sweep. ngspice solves that point with its transient fallback at tt and ss_cold, which the sign-off run notes for bench pdlevels. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
 
 ### Power-down and wake-up
 
@@ -99,7 +100,7 @@ Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| supply current in power-down | 26 to 30 us after entry from 1.2 V | 0.09 | 0.12 | 8.9 | nA | extracted |
+| supply current in power-down | 26 to 30 us after entry from 1.2 V, 10 and 30 pF | 0.09 | 0.12 to 0.16 | 8.9 | nA | extracted |
 | supply current in power-down | operating point with PD high | 0.0001 | 0.013 | 9.3 | nA | extracted |
 | supply current in power-down | after a 1 us supply ramp with PD high | 0.40 | 0.49 | 9.8 | nA | extracted |
 | wake-up time, limit | 10 and 30 pF | | | 3 | us | rows wakeup_time and wakeup_time_long |
@@ -115,7 +116,7 @@ Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to
 | forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 31 | mV | extracted |
 | forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 214 | mV | extracted |
 
-The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.9 nA at ff_hot.
+The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.9 nA at ff_hot, at 10 pF.
 
 A run of the wake-up bench at ss_hot on the schematic, with the inner nodes saved, shows where the time goes. Most of the wake-up is the bias: VBP starts at VDD and falls at the bias core's current into the gates of the current sources on VBP. The output then rises at the slew rate and settles. ss_hot is the slowest corner. The same run shows the bump at entry: when PD rises, N1 falls before VBP reaches VDD, so M7 lifts VOUT, by up to 52 mV at ff_hot and 10 pF, before the load discharges it.
 
