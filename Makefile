@@ -52,8 +52,8 @@ tables: venv
 sizing: tables
 	$(PY) -m ibazero.sizing
 
-# every bench at tt
-results: venv model
+# every bench at tt, on the drawn macro
+results: venv model layout
 	signoff sim signoff/ibazero.toml $(LOADED) --corner tt --at cload=10p,30p
 	signoff sim signoff/ibazero.toml $(PLAIN) --corner tt
 
@@ -72,41 +72,53 @@ corners: venv model layout
 # recorded runs, outside CI
 RECORDS := build/records
 
-# offset and small-step mismatch at ss_cold, extracted core
+# offset and small-step mismatch at ss_cold, extracted macro
 mismatch: venv
-	@test -f build/gds/core.gds || $(MAKE) layout
+	@test -f build/gds/ibazero.gds || $(MAKE) layout
 	-signoff sim bench/records.toml offset --corner ss_cold --samples 500 -j 3 --out $(RECORDS)/mismatch/offset
 	-signoff sim bench/records.toml smallstep --corner ss_cold --samples 500 --at cload=10p -j 3 --out $(RECORDS)/mismatch/smallstep
 	$(PY) -m ibazero.records mismatch --offset $(RECORDS)/mismatch/offset --smallstep $(RECORDS)/mismatch/smallstep --samples 500 --histogram doc/offset_histogram.png
 
-# start-up at every corner after 1 us, 1 ms and 10 ms supply ramps, extracted core
+# start-up at every corner after 1 us, 1 ms and 10 ms supply ramps, extracted macro
 startup-ramps: venv
-	@test -f build/gds/core.gds || $(MAKE) layout
+	@test -f build/gds/ibazero.gds || $(MAKE) layout
 	-signoff sim bench/records.toml startup --corner tt,ss_cold,ss_hot,ff_hot --at tramp=1u,1m,10m -j 3 --out $(RECORDS)/startup
 	$(PY) -m ibazero.records startup $(RECORDS)/startup --ramps 1u,1m,10m
 
-# bias cell alone at every corner, schematic
+# bias cell alone at every corner, extracted
 bias-bench: venv
-	-signoff sim bench/records.toml bias -j 3 --out $(RECORDS)/bias
-	$(PY) -m ibazero.records bias $(RECORDS)/bias --plot doc/bias.png
+	@test -f build/gds/bias.gds || $(MAKE) layout
+	-signoff sim bench/bias_records.toml bias -j 3 --out $(RECORDS)/bias
+	$(PY) -m ibazero.records bias $(RECORDS)/bias --config bench/bias_records.toml --plot doc/bias.png
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: venv
 	signoff sim bench/crossings.toml loopgain smallstep settle startup wakeup --corner $(CROSSINGS) --samples 0
 
-# drawn core
+# drawn cells, the macro and its abstract
+CELLS := core bias ibazero
+
 layout: venv
 	$(PY) layout/core.py
+	$(PY) layout/bias.py
+	$(PY) layout/top.py
+	$(PY) layout/lef.py build/gds/ibazero.gds --out build/lef/ibazero.lef
 
 lvs: layout
-	$(PY) layout/lvs.py
+	@for cell in $(CELLS); do \
+		$(PY) layout/lvs.py --gds build/gds/$$cell.gds --schematic design/$$cell.spice --cell $$cell \
+			--out build/lvs/$$cell || exit 1; \
+	done
 
 rules: layout
-	$(PY) layout/rules.py build/gds/core.gds
+	@for cell in $(CELLS); do \
+		$(PY) layout/rules.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-plot: layout
 	$(PY) layout/plot.py build/gds/core.gds --out doc/core_layout.png
+	$(PY) layout/plot.py build/gds/ibazero.gds --out doc/macro_layout.png
 
 # checks of CI
 test: pytest lvs rules signoff

@@ -6,7 +6,7 @@
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
 * bias cell alone
-xbias vdd 0 vbp vbn 0 bias
+xbias vdd 0 vbp vbn 0 gate pdb bias
 
 * VBP load, one monitor unit held at 1.2 V and the other 39 units of the core at VDD/2
 Xmonitor monitor vbp vdd vdd sg13_hv_pmos w=5u l=4u ng=1

@@ -29,7 +29,7 @@ set num_threads=1
 op
 let idd_pd_na = -1e9*i(vdd)
 let pd_input_na = -1e9*i(vpd)
-let gate_pd_mv = 1000*v(xdut.xbias.gate)
+let gate_pd_mv = 1000*v(xdut.gate)
 let vbp_pd_v = v(xdut.vbp)
 echo "idd_pd_na = $&idd_pd_na"
 echo "pd_input_na = $&pd_input_na"
@@ -40,7 +40,7 @@ echo "vbp_pd_v = $&vbp_pd_v"
 tran 2n 8u 0 10n
 write longpd.raw v(vout) v(pd)
 let nz = v(xdut.nz)
-let drain = v(xdut.xcore.n1) - nz
+let drain = v(xdut.n1) - nz
 let well = -nz
 let nz_min_v = vecmin(nz)
 let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))

@@ -37,7 +37,7 @@ let idd_ramp_pd_na = -1e9*idd_pd
 
 * nulling device junctions, whole run
 let nz = v(xdut.nz)
-let drain = v(xdut.xcore.n1) - nz
+let drain = v(xdut.n1) - nz
 let well = -nz
 let nz_min_v = vecmin(nz)
 let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))

@@ -49,17 +49,16 @@ let power = integ(inoise_spectrum^2 - (onoise_rsrc/gain)^2)
 let noise_wide_uv = 1e6*sqrt(power[length(power)-1])
 echo "noise_wide_uv = $&noise_wide_uv"
 
-* Integrate each resistor's own share over the same band, at the input
+* Integrate the source's and the load's shares over the same band, at the input
 * These are the device totals of the density listing. The integrated listing of ngspice
-* gives wrong totals for the kit's resistors, which are Verilog-A devices.
+* gives wrong totals for the kit's resistors, which are Verilog-A devices. Devices of the
+* macro lose their names in the flat extraction, so the share of the bias resistor is a
+* schematic record (bench noiseshare).
 let source = integ((onoise_rsrc/gain)^2)
-let bias = integ((onoise_n.xdut.xbias.xrs.nr1/gain)^2)
 let load = integ((onoise_n.xrl.nr1/gain)^2)
 let noise_source_wide_uv = 1e6*sqrt(source[length(source)-1])
-let noise_rs_wide_uv = 1e6*sqrt(bias[length(bias)-1])
 let noise_load_wide_uv = 1e6*sqrt(load[length(load)-1])
 echo "noise_source_wide_uv = $&noise_source_wide_uv"
-echo "noise_rs_wide_uv = $&noise_rs_wide_uv"
 echo "noise_load_wide_uv = $&noise_load_wide_uv"
 
 * Write the input-referred densities in V/sqrt(Hz)
@@ -68,8 +67,7 @@ setplot previous
 let gain = onoise_spectrum/inoise_spectrum
 let input = sqrt(inoise_spectrum^2 - (onoise_rsrc/gain)^2)
 let source = onoise_rsrc/gain
-let bias = onoise_n.xdut.xbias.xrs.nr1/gain
 let load = onoise_n.xrl.nr1/gain
-write noise.raw input source bias load
+write noise.raw input source load
 .endc
 .end

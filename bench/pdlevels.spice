@@ -34,12 +34,12 @@ dc vpd 0 $top 5m
 let vout_error = v(vout) - v(vout)[0]
 let idd = -i(vdd)
 let idd_on = idd[0]
-write pdlevels.raw v(vout) vout_error idd v(xdut.xbias.pdb)
+write pdlevels.raw v(vout) vout_error idd v(xdut.pdb)
 let vout_shift = abs(vout_error)
 meas dc out_moved when vout_shift=1e-4 rise=1
 meas dc idd_moved when idd=0.99*idd_on fall=1
 meas dc idd_off when idd=1e-7 fall=last
-meas dc inverter when v(xdut.xbias.pdb)=$half fall=1
+meas dc inverter when v(xdut.pdb)=$half fall=1
 let pd_out_v = out_moved
 let pd_idd_v = idd_moved
 let pd_off_v = idd_off

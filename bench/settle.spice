@@ -20,8 +20,8 @@ tran 1n 7u 0 1n
 write settle.raw v(vout)
 
 * nulling device junctions
-let n1 = v(xdut.xcore.n1)
-let forward = v(xdut.xcore.n1) - v(xdut.nz)
+let n1 = v(xdut.n1)
+let forward = v(xdut.n1) - v(xdut.nz)
 let n1_min_v = vecmin(n1)
 let m8_forward_mv = 1000*vecmax(forward)
 echo "n1_min_v = $&n1_min_v"

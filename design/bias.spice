@@ -8,7 +8,7 @@
 * Core numbers at tt: K = 8, Rs = 11.8 kOhm, 5 uA per branch. The pair bulk is at
 * VSS, so I = UT ln(K) / Rs to first order (I Rs is 59 mV against 54 mV ideal,
 * because XMN1 sits at the edge of moderate inversion).
-.subckt bias VDD VSS VBP VBN PD
+.subckt bias VDD VSS VBP VBN PD GATE PDB
 
 * Mirror the core to VBP
 XMP1 VBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ; VBP diode, 1.25 uA/um
@@ -56,15 +56,5 @@ XMN8 gate PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the core gate at 0 V
 XMN9 start PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds the kick XMN7 off
 XMN10 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ; turns M13 off
 XMP6 VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; VBP to VDD, every VBP source off
-
-* Add estimated wire loads
-CW1 VBP VSS 20f
-CW2 VBN VSS 20f
-CW3 gate VSS 10f
-CW4 cascode VSS 10f
-CW5 drain VSS 10f
-CW6 degen VSS 5f
-CW7 PDB VSS 5f
-CW8 pullup VSS 2f
 
 .ends bias

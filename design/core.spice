@@ -1,6 +1,6 @@
 * ibazero amplifier core
 
-.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD
+.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD N1 NB G TAIL
 
 * Tail
 * Every current source on VBP (M5, M7, M12, M14) is built from fingers of one 5u/4u

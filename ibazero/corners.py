@@ -16,7 +16,11 @@ GROUPS = {
     "startup": (("startup",), ("tramp=1u,1m",), "signoff/ibazero.toml"),
     "supply": (("supply", "pdlevels"), (), "signoff/ibazero.toml"),
     "held": (("pdhold",), (), "bench/records.toml"),
+    "share": (("noiseshare",), ("cload=10p",), "bench/records.toml"),
 }
+
+# Groups run on the schematic
+SCHEMATIC = ("share",)
 
 # Figures of the table: bench, figure, what, unit, source, conditions (run folder suffixes)
 ROWS = (
@@ -35,7 +39,8 @@ ROWS = (
     ("noise", "noise_1k_nv", "input noise at 1 kHz (.noise estimate)", "nV/rtHz", "extracted", ("cload_10p",)),
     ("noise", "noise_lf_uv", "input noise, 0.1 Hz to 10 Hz (.noise estimate)", "uV rms", "extracted", ("cload_10p",)),
     ("noise", "noise_wide_uv", "input noise, 10 Hz to 1 MHz (.noise estimate)", "uV rms", "extracted", ("cload_10p",)),
-    ("noise", "noise_rs_wide_uv", "share of the bias rhigh XRS, 10 Hz to 1 MHz", "uV rms", "extracted", ("cload_10p",)),
+    ("noiseshare", "noise_rs_wide_uv", "share of the bias rhigh XRS, 10 Hz to 1 MHz", "uV rms", "schematic",
+     ("cload_10p",)),
     ("noise", "noise_load_wide_uv", "share of the rppd load, 10 Hz to 1 MHz", "uV rms", "extracted", ("cload_10p",)),
     ("supply", "idd_ua", "supply current", "uA", "extracted", ("",)),
     ("loopgain", "k", "k = Rz gm6", "", "extracted", ("cload_10p",)),
@@ -95,6 +100,8 @@ def simulate(group, jobs):
     out = OUT / group
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
                "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+    if group in SCHEMATIC:
+        command.append("--schematic")
     for setting in settings:
         command += ["--at", setting]
     print("corners: " + " ".join(command), flush=True)
@@ -122,8 +129,10 @@ def value(bench, corner, condition, name):
     group = next(name for name, (benches, _, _) in GROUPS.items() if bench in benches)
     folder = OUT / group / "spec" / bench / (f"{corner}_{condition}" if condition else corner)
     cells = folder / "cells.spice"
-    if not cells.is_file() or "* core, extracted" not in cells.read_text():
-        raise SystemExit(f"corners: {folder} holds no run on the extracted core")
+    if not cells.is_file():
+        raise SystemExit(f"corners: {folder} holds no run")
+    if ("* ibazero, extracted" in cells.read_text()) == (group in SCHEMATIC):
+        raise SystemExit(f"corners: {folder} does not hold the netlist that its source names")
     found = figures(folder)
     if name not in found:
         raise SystemExit(f"corners: {folder} printed no {name}")
@@ -138,8 +147,8 @@ def table(commands):
     lines = ["# ibazero characteristics over the corners", "",
              "This file is written by `make corners` (ibazero/corners.py), which ran:", ""]
     lines += [f"    {command}" for command in commands]
-    lines += ["", "Every transistor figure comes from the drawn core, extracted with its wiring capacitance, "
-              "with the bias as a schematic. Model figures come from the Verilog-A model with its parameters "
+    lines += ["", "Every transistor figure comes from the whole drawn macro, extracted flat with its wiring "
+              "capacitance, except the rows marked schematic. Model figures come from the Verilog-A model with its parameters "
               "fitted at the same corner. No mismatch is applied. Run folders are under build/corners/.", "",
               "| figure | load | source | " + " | ".join(CORNERS) + " | min | max | unit |",
               "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
@@ -152,7 +161,7 @@ def table(commands):
             lines.append(f"| {what} | {load} | {source} | " + " | ".join(number(v) for v in values)
                          + f" | {number(min(values))} | {number(max(values))} | {unit} |")
     lines += ["", "## Model parameters", "",
-              "Fitted by the model bench from block simulations of the extracted core at each corner.", "",
+              "Fitted by the model bench from block simulations of the extracted macro at each corner.", "",
               "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name in PARAMETERS:
         values = [value("model", corner, "cload_10p", name) for corner in CORNERS]

@@ -15,13 +15,12 @@ from ibazero.rawfile import MeasurementError, parse_number, read_plot, read_raw
 from ibazero.settling import settling_time
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "design" / "ibazero.spice"
 OSDI = ROOT / "build" / "model" / "ibazero.osdi"
 
 # Admittance runs, at a frequency where the capacitances stand well clear of rounding
 TEST_HZ = 100e3
 NODES = ("n1", "nz", "out")
-PROBES = {"n1": "v(xdut.xcore.n1)", "nz": "v(xdut.nz)", "out": "v(vout)", "in": "v(vin)", "fb": "v(vfb)",
+PROBES = {"n1": "v(xdut.n1)", "nz": "v(xdut.nz)", "out": "v(vout)", "in": "v(vin)", "fb": "v(vfb)",
           "load": "i(vload)"}
 RUNS = {"itn1": "n1", "itnz": "nz", "itout": "out", "vsrc": "in", "vfbac": "fb"}
 
@@ -47,15 +46,6 @@ Xrl load 0 0 rppd w=1u l=389u
 """
 
 
-def top_subcircuit():
-    """Return the ibazero subcircuit of the top-level schematic, without its includes."""
-    text = TOP.read_text()
-    match = re.search(r"^\.subckt ibazero .*?^\.ends ibazero\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise MeasurementError(f"{TOP}: no subcircuit ibazero")
-    return match.group(0) + "\n"
-
-
 class Simulator:
     """Runs ngspice decks in one folder and reads what they print."""
 
@@ -71,7 +61,10 @@ class Simulator:
     def transistors(self):
         if not self.netlist:
             raise MeasurementError("no netlist of the cells was given")
-        return f".include {self.header}\n.include {self.netlist}\n{top_subcircuit()}"
+        text = self.netlist.read_text()
+        if not re.search(r"^\.subckt\s+ibazero\s", text, re.MULTILINE | re.IGNORECASE):
+            raise MeasurementError(f"{self.netlist}: no subcircuit ibazero")
+        return f".include {self.header}\n.include {self.netlist}\n"
 
     def model(self, card):
         if not OSDI.is_file():
@@ -128,14 +121,14 @@ Cfb vfb fbac 1
 Vfbac fbac 0 dc 0 ac 0
 
 * test currents
-Itn1 0 xdut.xcore.n1 dc 0 ac 0
+Itn1 0 xdut.n1 dc 0 ac 0
 Itnz 0 xdut.nz dc 0 ac 0
 Itout 0 vout dc 0 ac 0
 
 .control
 set num_threads=1
 op
-write operating_point.raw v(vin) v(vfb) v(xdut.xcore.n1) v(vout) v(xdut.xcore.tail) i(vload) i(vdd)
+write operating_point.raw v(vin) v(vfb) v(xdut.n1) v(vout) v(xdut.tail) i(vload) i(vdd)
 {controls}
 .endc
 .end
@@ -150,7 +143,7 @@ write operating_point.raw v(vin) v(vfb) v(xdut.xcore.n1) v(vout) v(xdut.xcore.ta
         "vid0": value("v(vin)") - value("v(vfb)"),
         "vn10": value(PROBES["n1"]),
         "vout0": value("v(vout)"),
-        "vtail0": value("v(xdut.xcore.tail)"),
+        "vtail0": value("v(xdut.tail)"),
         "iout0": value("i(vload)"),
         "idd": -value("i(vdd)"),
     }
@@ -210,7 +203,7 @@ Vin vin 0 {STEP_HIGH}
 Vfb vfb 0 {vfb0:.9g}
 Vout vout 0 {point["vout0"]:.9g}
 xdut vdd 0 vin vfb vout 0 ibazero
-Vn1 xdut.xcore.n1 0 {point["vn10"]:.9g}
+Vn1 xdut.n1 0 {point["vn10"]:.9g}
 Vnz xdut.nz 0 {point["vn10"]:.9g}
 
 .control
@@ -427,7 +420,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="bias and core netlist (default $SIGNOFF_NETLIST)")
+                        help="netlist of the macro ibazero (default $SIGNOFF_NETLIST)")
     parser.add_argument("--cload", default=os.environ.get("SIGNOFF_CLOAD", "10p"), help="load capacitance")
     arguments = parser.parse_args(argv)
 

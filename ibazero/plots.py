@@ -21,7 +21,7 @@ DOC = ROOT / "doc"
 LOADS = ("10p", "30p")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TEMPERATURES = (-40, 0, 27, 85, 125)
-NETLIST = "extracted core (bias schematic)"
+NETLIST = "extracted macro"
 SIZE = (6, 3.5)
 FIGURE = re.compile(r"(\w+) = (\S+)")
 PRINTED = re.compile(r"\w+=\S+")
@@ -36,13 +36,19 @@ SIMULATIONS = {
     "temperature": (("loopgain",), ("tt",), ("cload=10p", f"temp={TEMPERATURE_LIST}")),
     "model": (("model",), ("tt",), ("cload=10p,30p",)),
     "wakeup": (("wakeup",), CORNERS, ("cload=10p,30p",)),
+    "share": (("noiseshare",), ("tt",), ("cload=10p",)),
 }
+
+# Groups run on the schematic, from the records configuration
+SCHEMATIC = {"share": "bench/records.toml"}
 
 
 def simulate(group, config, jobs):
     benches, corners, settings = SIMULATIONS[group]
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", "0",
-               "--out", str((RUNS / group).relative_to(ROOT))]
+    command = ["signoff", "sim", SCHEMATIC.get(group, config), *benches, "--corner", ",".join(corners),
+               "--samples", "0", "--out", str((RUNS / group).relative_to(ROOT))]
+    if group in SCHEMATIC:
+        command.append("--schematic")
     for setting in settings:
         command += ["--at", setting]
     if jobs:
@@ -61,13 +67,14 @@ def simulate(group, config, jobs):
 
 
 def run_folder(group, bench, where):
-    """Folder of one run, checked to hold the extracted core."""
+    """Folder of one run, checked to hold the netlist that its titles name."""
     folder = RUNS / group / "spec" / bench / where
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"plots: {cells} is missing")
-    if "* core, extracted" not in cells.read_text():
-        raise SystemExit(f"plots: {cells} does not hold the extracted core, so the titles would be wrong")
+    extracted = "* ibazero, extracted" in cells.read_text()
+    if extracted == (group in SCHEMATIC):
+        raise SystemExit(f"plots: {cells} does not hold the netlist that the titles name")
     return folder
 
 
@@ -232,8 +239,8 @@ def plot_wakeup():
     save(figure, "wakeup.png")
 
 
-def noise_density(where):
-    path = run_folder("tt", "noise", where) / "noise.raw"
+def noise_density(where, group="tt", bench="noise"):
+    path = run_folder(group, bench, where) / f"{bench}.raw"
     plots = [plot for plot in read_raw(path) if not plot.is_complex and plot.variables[0].lower() == "frequency"]
     if len(plots) != 1:
         raise SystemExit(f"plots: {path} holds {len(plots)} noise plots, expected one")
@@ -247,8 +254,9 @@ def plot_noise():
         spot = figure_value("tt", "noise", f"tt_cload_{load}", "noise_1k_nv")
         axis.loglog(plot.scale, plot.vector("input") * 1e9, label=f"buffer, {load}F, {spot:.0f} nV at 1 kHz")
     plot = noise_density("tt_cload_10p")
-    axis.loglog(plot.scale, plot.vector("bias") * 1e9, ":", color="grey", label="Rs of the bias, 10pF")
     axis.loglog(plot.scale, plot.vector("source") * 1e9, "--", color="grey", label="1 kOhm source, not included")
+    share = noise_density("tt_cload_10p", "share", "noiseshare")
+    axis.loglog(share.scale, share.vector("bias") * 1e9, ":", color="grey", label="Rs of the bias, 10pF, schematic")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/sqrt(Hz))")
     axis.set_title(f"Input-referred noise at tt, {NETLIST}", fontsize=10)

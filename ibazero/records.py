@@ -239,14 +239,14 @@ def report_mismatch(arguments):
     print(f"records: reading {arguments.offset} and {arguments.smallstep}", flush=True)
     offset_entries = read_values(Path(arguments.offset) / "spec" / "values.csv")
     step_entries = read_values(Path(arguments.smallstep) / "spec" / "values.csv")
-    offset_core = netlist_kind(arguments.offset, "offset", "core")
-    step_core = netlist_kind(arguments.smallstep, "smallstep", "core")
+    offset_netlist = netlist_kind(arguments.offset, "offset", "ibazero")
+    step_netlist = netlist_kind(arguments.smallstep, "smallstep", "ibazero")
 
     # Summarize the offset
     values, offset_condition = sample_values(offset_entries, "offset_samples")
     offset = summarize(values, seeds, "magnitude")
     complete &= offset.complete
-    print(f"offset.vos_mv, {offset_core} core, {offset_condition or 'no condition'}, "
+    print(f"offset.vos_mv, {offset_netlist} macro, {offset_condition or 'no condition'}, "
           f"{offset.measured} of {offset.expected} samples")
     print_statistics(offset, "mV")
     for name in ("offset", "offset_stretch"):
@@ -259,14 +259,14 @@ def report_mismatch(arguments):
     complete &= margin.complete
     bound = row_limit(rows, "phase_margin_step_mismatch", "min")
     passed = count_at_least(margin, bound)
-    print(f"smallstep.pm_deg, {step_core} core, {condition or 'no condition'}, "
+    print(f"smallstep.pm_deg, {step_netlist} macro, {condition or 'no condition'}, "
           f"{margin.measured} of {margin.expected} samples")
     print_statistics(margin, "deg")
     print(f"  at or above {bound:g} deg: {passed} of {margin.expected} "
           f"({100 * passed / margin.expected:.1f}%), failed or missing samples count as below")
 
     if arguments.histogram:
-        plot_histogram(offset, f"{offset_core} core, {offset_condition}", arguments.histogram)
+        plot_histogram(offset, f"{offset_netlist} macro, {offset_condition}", arguments.histogram)
     return complete
 
 
@@ -291,7 +291,7 @@ def report_startup(arguments):
     for folder in arguments.folders:
         print(f"records: reading {folder}", flush=True)
         entries = read_values(Path(folder) / "spec" / "values.csv")
-        netlists.add(netlist_kind(folder, "startup", "core"))
+        netlists.add(netlist_kind(folder, "startup", "ibazero"))
         for key, value in startup_times(entries, "startup", corners, ramps).items():
             if value is not None:
                 if times.get(key) is not None:
@@ -299,7 +299,7 @@ def report_startup(arguments):
                 times[key] = value
 
     # Print the table
-    print(f"startup.time_us, {' and '.join(sorted(netlists))} core, at most {bound:g} us")
+    print(f"startup.time_us, {' and '.join(sorted(netlists))} macro, at most {bound:g} us")
     print("  " + "corner".ljust(10) + "".join(f"tramp={ramp}".rjust(14) for ramp in ramps))
     failed = 0
     for corner in corners:
@@ -324,7 +324,7 @@ BIAS_ROWS = (
     ("bias_supply_spread", "spread over VDD 3.0 to 3.6 V", "%"),
     ("bias_cold", "unit current at -40 C", "uA"),
     ("bias_hot", "unit current at 125 C", "uA"),
-    ("bias_start", "start-up after a 1 us ramp", "us"),
+    ("bias_startup", "start-up after a 1 us ramp", "us"),
 )
 
 

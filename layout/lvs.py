@@ -1,4 +1,4 @@
-"""KLayout LVS of the drawn core"""
+"""KLayout LVS of a drawn cell"""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ DEVICE_ELEMENT = {
     "rppd": "R",
     "rhigh": "R",
     "rsil": "R",
+    "cap_cmim": "C",
 }
 
 
@@ -34,6 +35,24 @@ def logical_lines(text):
         elif line and not line.startswith("*"):
             lines.append((number, line))
     return lines
+
+
+def inline(path, seen=()):
+    """Schematic text with every .include replaced by the file it names."""
+    if path in seen:
+        raise LvsError(f"{path} includes itself")
+    if not path.is_file():
+        raise LvsError(f"missing {path}")
+    out = []
+    for raw in path.read_text().splitlines():
+        fields = raw.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise LvsError(f"{path}: cannot read '{raw.strip()}'")
+            out.append(inline((path.parent / fields[1].strip("'\"")).resolve(), seen + (path,)))
+        else:
+            out.append(raw)
+    return "\n".join(out)
 
 
 def convert(text):
@@ -225,7 +244,7 @@ def compare_pair(fields, layouts, schematics, unit):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="KLayout LVS of the drawn core")
+    parser = argparse.ArgumentParser(description="KLayout LVS of a drawn cell")
     parser.add_argument("--gds", type=Path, default=Path("build/gds/core.gds"))
     parser.add_argument("--schematic", type=Path, default=Path("design/core.spice"))
     parser.add_argument("--cell", default="core")
@@ -244,7 +263,7 @@ def main():
 
         # write the deck's copy of the schematic
         print(f"lvs: converting {args.schematic}")
-        text, dropped = convert(args.schematic.read_text())
+        text, dropped = convert(inline(args.schematic.resolve()))
         if dropped:
             print(f"lvs: dropped {dropped} C lines (estimated wire loads)")
         args.out.mkdir(parents=True, exist_ok=True)

@@ -10,8 +10,8 @@ from ibazero.records import (Entry, RecordError, count_at_least, main, read_valu
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def write_run(folder, bench, lines, cell="core"):
-    """A signoff --out folder with a values.csv and one run whose core is extracted."""
+def write_run(folder, bench, lines, cell="ibazero"):
+    """A signoff --out folder with a values.csv and one run whose macro is extracted."""
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
     run = folder / "spec" / bench / "ss_cold_sample_1"
