@@ -13,6 +13,8 @@
 * Mirror the core to VBP
 XMP1 VBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ; VBP diode, 1.25 uA/um
 XMP2 cascode VBP VDD VDD sg13_hv_pmos w=4u l=4u ; mirror unit, 1.25 uA/um
+XMD9 VDD VDD VDD VDD sg13_hv_pmos w=4u l=4u ; end dummy of the XMP1 to XMP3 row
+XMD10 VDD VDD VDD VDD sg13_hv_pmos w=4u l=4u ; end dummy of the XMP1 to XMP3 row
 
 * Set the current with the weak-inversion pair
 XMN1 gate gate VSS VSS sg13_hv_nmos w=80u l=1u ng=8 ; W/L 80, gm/ID 24 at 5 uA
@@ -25,6 +27,17 @@ XMN2F drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 6 of 8
 XMN2G drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 7 of 8
 XMN2H drain gate degen VSS sg13_hv_nmos w=80u l=1u ng=8 ; K unit 8 of 8
 XRS degen VSS VSS rhigh w=2u l=16.5u ; Rs 11.8 kOhm, 59 mV at 5 uA
+
+* Ring of dummies around the pair array
+* The top and bottom rows continue the gate pitch of the array with short fingers.
+XMD1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD3 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD4 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD5 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD6 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ; side dummy, one finger of the unit
+XMD7 VSS VSS VSS VSS sg13_hv_nmos w=30u l=1u ng=30 ; bottom row of the ring
+XMD8 VSS VSS VSS VSS sg13_hv_nmos w=30u l=1u ng=30 ; top row of the ring
 
 * Hold both pair drains at one VGS
 * The diode XMN3 places the drain of XMN2 one VGS below its own gate, where the

@@ -27,7 +27,7 @@ class LvsError(Exception):
 def logical_lines(text):
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
-        line = re.sub(r"(^|\s)\$.*", "", raw).strip()
+        line = re.sub(r"(^|\s)[$;].*", "", raw).strip()
         if line.startswith("+"):
             if not lines:
                 raise LvsError(f"line {number}: continuation without a line before it")
