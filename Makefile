@@ -89,7 +89,7 @@ startup-ramps: venv
 bias-bench: venv
 	@test -f build/gds/bias.gds || $(MAKE) layout
 	-signoff sim bench/bias_records.toml bias -j 3 --out $(RECORDS)/bias
-	$(PY) -m ibazero.records bias $(RECORDS)/bias --config bench/bias_records.toml --plot doc/bias.png
+	$(PY) -m ibazero.records --config bench/bias_records.toml bias $(RECORDS)/bias --plot doc/bias.png
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot

@@ -495,12 +495,24 @@ def build(schematic, masters_path, output):
     core.riser(x_vss_end, ends[-1], y_vss_low, "VSS")
     core.link(right_edge - 1.0, y_nb_b, y_nb, "NB")
 
+    # stub TAIL up to Metal4 on its jumper
+    x_tail = m5.stripe(1)
+    core.via3(x_tail, y_tail_b, "TAIL")
+
+    # take VOUT from the M7 strap to the top edge, under Cc
+    x_out_top = m7.stripe(m7.ng - 1)
+    y_out_top = y_top + 0.3
+    core.riser(x_out_top, y_out_a, y_out_top, "VOUT")
+    core.box(METAL4, x_out_top - 0.3, y_out_top - 0.3, x_out_top + 0.3, y_top + 0.8, "VOUT")
+
     # ports
-    ports = {"VDD": (left_edge + 3.0, y_vdd_top), "VSS": (left_edge, y_vss_low), "VIN": (left_edge, y_vin),
-             "VFB": (left_edge, y_vfb), "VOUT": (left_edge, y_vout), "VBP": (left_edge, y_vbp),
-             "NZ": (right_edge, y_nz), "VBN": (right_edge, y_vbn), "PD": (right_edge, y_pd)}
+    ports = [("VDD", left_edge + 3.0, y_vdd_top), ("VSS", left_edge, y_vss_low), ("VIN", left_edge, y_vin),
+             ("VFB", left_edge, y_vfb), ("VOUT", left_edge, y_vout), ("VOUT", x_out_top, y_top + 0.5),
+             ("VBP", left_edge, y_vbp), ("NZ", right_edge, y_nz), ("VBN", right_edge, y_vbn),
+             ("PD", right_edge, y_pd), ("N1", x_n1_6, y_n1), ("NB", x_nb_end, y_nb), ("G", x_g8, y_gate),
+             ("TAIL", x_tail, y_tail_b)]
     pin, text = PIN
-    for net, (x, y) in ports.items():
+    for net, x, y in ports:
         core.cell.add(gdstk.rectangle((x - 0.18, y - 0.18), (x + 0.18, y + 0.18), layer=pin[0], datatype=pin[1]))
         core.cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
 

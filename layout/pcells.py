@@ -1,6 +1,8 @@
-# Kit PCells for the core
+# Kit PCells of a drawn cell
 
 import json
+import os
+import sys
 
 import pya
 
@@ -16,7 +18,10 @@ tap_texts = [layout.layer(63, 0), layout.layer(40, 0), layout.layer(31, 0)]
 for device in devices:
     variant = layout.create_cell(device["pcell"], "SG13_dev", device["params"])
     if variant is None:
-        raise SystemExit(f"PCell {device['pcell']} not found in SG13_dev")
+        # KLayout's script runner turns SystemExit into exit code 0, so leave at once.
+        sys.stderr.write(f"PCell {device['pcell']} not found in SG13_dev\n")
+        sys.stderr.flush()
+        os._exit(1)
     cell = layout.create_cell(device["name"])
     cell.copy_tree(variant)
     if device["pcell"] in ("ntap1", "ptap1"):

@@ -1,4 +1,4 @@
-"""Core layout plot"""
+"""Layout plot of a drawn cell"""
 
 import argparse
 from pathlib import Path
@@ -21,6 +21,9 @@ LAYERS = [
     ((10, 0), "Metal2", "#e69138"),
     ((30, 0), "Metal3", "#674ea7"),
     ((50, 0), "Metal4", "#38761d"),
+    ((67, 0), "Metal5", "#c27ba0"),
+    ((36, 0), "MIM", "#76a5af"),
+    ((126, 0), "TopMetal1", "#bf9000"),
 ]
 
 
@@ -39,19 +42,24 @@ def main():
     cell = top[0].copy("flat").flatten()
     print(f"plot: {len(cell.polygons)} polygons in {top[0].name}")
 
-    # draw each layer
-    figure, axes = plt.subplots(figsize=(10, 4.6), dpi=100)
-    for (layer, datatype), name, colour in LAYERS:
-        shapes = [polygon.points for polygon in cell.polygons
-                  if polygon.layer == layer and polygon.datatype == datatype]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, alpha=0.45,
-                                           linewidths=0.2, label=name))
-    for label in cell.labels:
-        if label.texttype == 25:
-            axes.annotate(label.text, label.origin, fontsize=8, ha="left", va="center", weight="bold")
+    # size the figure for the cell's aspect, with room for the legend
     (x0, y0), (x1, y1) = cell.bounding_box()
     if arguments.window:
         x0, y0, x1, y1 = arguments.window
+    figure, axes = plt.subplots(figsize=(10, max(4.6, 7.8 * (y1 - y0) / (x1 - x0) + 1.0)), dpi=100)
+
+    # draw each layer
+    for (layer, datatype), name, colour in LAYERS:
+        shapes = [polygon.points for polygon in cell.polygons
+                  if polygon.layer == layer and polygon.datatype == datatype]
+        if not shapes:
+            continue
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, alpha=0.45,
+                                           linewidths=0.2, label=name))
+    # Label only the top cell's own pins, since a macro would repeat every port of its blocks
+    for label in top[0].labels:
+        if label.texttype == 25:
+            axes.annotate(label.text, label.origin, fontsize=8, ha="left", va="center", weight="bold")
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
