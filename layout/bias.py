@@ -1,16 +1,14 @@
 """ibazero bias layout"""
 
 import argparse
-import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import METAL1, METAL2, METAL4, NWELL, PIN, TGO, VIA1, Core, Mos, parse_value, pcell_width  # noqa: E402
+from core import (METAL1, METAL2, METAL4, NWELL, PIN, TGO, VIA1, Core, Mos, make_pcells, parse_value,  # noqa: E402
+                  pcell_width)
 
 PREFIX = "bias_"
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -474,20 +472,7 @@ def make_masters(schematic, folder, floorplan):
     for name, pcell in (("PTAP", "ptap1"), ("NTAP", "ntap1")):
         length = floorplan[name.lower()]
         request.append({"name": PREFIX + name, "pcell": pcell, "params": {"w": f"{length:.2f}u", "l": "1u"}})
-    folder.mkdir(parents=True, exist_ok=True)
-    request_path = folder / "pcells.json"
-    request_path.write_text(json.dumps(request, indent=1))
-    masters_path = folder / "pcells.gds"
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    command = ["klayout", "-zz", "-rd", f"request={request_path}", "-rd", f"output={masters_path}",
-               "-r", str(Path(__file__).with_name("pcells.py"))]
-    print("layout: making", len(request), "bias PCells in KLayout")
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or not masters_path.exists():
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit("layout: KLayout PCell run failed")
-    return masters_path
+    return make_pcells(request, folder, "bias")
 
 
 def main():

@@ -537,7 +537,6 @@ def place_ntap(core, x, y, master):
     core.place(master, x, y)
 
 
-
 def make_masters(schematic, folder):
     """Ask KLayout for every PCell the floorplan places."""
     devices = read_schematic(schematic)
@@ -553,15 +552,27 @@ def make_masters(schematic, folder):
                             "params": {"w": params["w"], "l": params["l"], "b": "0"}})
     for name, pcell, params in TAPS:
         request.append({"name": name, "pcell": pcell, "params": params})
+    return make_pcells(request, folder, "core")
+
+
+def make_pcells(request, folder, what):
+    """Run the KLayout PCell script on a request and return the GDS of its masters."""
     folder.mkdir(parents=True, exist_ok=True)
     request_path = folder / "pcells.json"
     request_path.write_text(json.dumps(request, indent=1))
     masters_path = folder / "pcells.gds"
-    environment = dict(os.environ)
+    masters_path.unlink(missing_ok=True)
+
+    # The kit's PCell library writes preprocessed modules under fixed names in the temporary
+    # folder, so two KLayout runs at once (the fault builds of a sign-off run) share files
+    # and one fails. Each run gets a temporary folder of its own.
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, TMPDIR=str(scratch.resolve()))
     environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     command = ["klayout", "-zz", "-rd", f"request={request_path}", "-rd", f"output={masters_path}",
                "-r", str(Path(__file__).with_name("pcells.py"))]
-    print("layout: making", len(request), "PCells in KLayout")
+    print(f"layout: making {len(request)} {what} PCells in KLayout")
     result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not masters_path.exists():
         sys.stderr.write(result.stdout + result.stderr)

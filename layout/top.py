@@ -1,16 +1,13 @@
 """ibazero macro layout"""
 
 import argparse
-import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import METAL4, PIN  # noqa: E402
+from core import METAL4, PIN, make_pcells  # noqa: E402
 
 # layers
 VIA4 = (66, 0)
@@ -46,23 +43,8 @@ def read_capacitor(schematic):
 def make_capacitor(width, length, folder):
     """Ask KLayout for the cmim PCell of Cc."""
     request = [{"name": "top_XCC", "pcell": "cmim", "params": {"w": width, "l": length}}]
-    folder.mkdir(parents=True, exist_ok=True)
-    request_path = folder / "pcells.json"
-    request_path.write_text(json.dumps(request, indent=1))
-    masters_path = folder / "pcells.gds"
-    # Remove the old masters first, because KLayout exits with 0 and writes nothing when a PCell
-    # name is unknown
-    masters_path.unlink(missing_ok=True)
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    command = ["klayout", "-zz", "-rd", f"request={request_path}", "-rd", f"output={masters_path}",
-               "-r", str(Path(__file__).with_name("pcells.py"))]
-    print(f"top: making Cc ({width} x {length}) in KLayout")
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or not masters_path.exists():
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit("top: KLayout PCell run failed")
-    return masters_path
+    print(f"top: making Cc ({width} x {length})")
+    return make_pcells(request, folder, "Cc")
 
 
 def read_block(path, name):

@@ -84,3 +84,20 @@ With PD high and VOUT held at 1.2 V by another source, the buffer drew 78 uA at 
 - NZ held at VSS instead of at VOUT stops the current too, but it leaves Cc charged to the output voltage. At ss_cold and 30 pF the wake-up then forward-biased M8's drain junction by 245 mV, and VOUT peaked at 1.30 V. With the switch across Cc, the same run gave 4 mV and 1.21 V.
 
 There is no fix in the design. The datasheet asks you to let the load discharge VOUT in power-down, and it lists the current drawn when VOUT is held.
+
+## Drawn macro
+
+### The extracted bias lost its operating point at ss_cold
+The first sign-off run of the drawn bias alone failed row bias_startup at ss_cold. ngspice did not converge on the operating point of the extracted bias within its default 100 Newton steps, fell back to a transient operating point and landed on a wrong state (a unit current of -85.6 uA instead of 3.26 uA). The 1% band of the start-up was then centred on the wrong current, and the bench printed no time. The schematic converged, and so did the extraction with its dummy fingers removed. signoff/bias.toml now allows 500 Newton steps (`itl1=500`), which finds 3.26 uA and changes no result that converged before.
+
+### The kit's LVS saw no Rs under the thick-gate oxide
+The first drawing of the bias covered the rhigh resistor XRS with the ThickGateOx box of the transistors. Magic and netgen matched it, but the kit's KLayout LVS extracts no poly resistor under that layer and reported XRS missing. The oxide box is now cut back around XRS, and the top cell puts no oxide over XRS or over the core's rppd XRC.
+
+### A missing PCell went unnoticed
+layout/pcells.py stopped with SystemExit when the kit had no PCell of a requested name, and KLayout's script runner turned that into exit code 0 with no message. The core's script caught it only because it checks that its output file exists. pcells.py now writes the error and leaves with exit code 1.
+
+### The LVS copy of the schematic read a comment as a device
+design/bias.spice ends its device lines with `;` comments, and the converter of layout/lvs.py removed only `$` comments. `make lvs` on the bias and the macro stopped with an unknown model. The converter now removes both, and it inlines the `.include` lines of design/ibazero.spice.
+
+### NZ picked up the PD riser
+The first routing of the top cell ran the PD and VBN risers beside the NZ riser under Cc, which put 1.6 fF from NZ to PD. A PD edge then couples into the zero node. Both risers were moved about 4.6 um away, which leaves 0.7 fF. NZ has 24.8 fF of wiring in all, against its budget of 30 fF.
