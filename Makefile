@@ -71,29 +71,31 @@ corners: venv model layout
 
 # recorded runs, outside CI
 RECORDS := build/records
+JOBS ?= 3
 
 # offset and small-step mismatch at ss_cold, extracted macro
 mismatch: venv
 	@test -f build/gds/ibazero.gds || $(MAKE) layout
-	-signoff sim bench/records.toml offset --corner ss_cold --samples 500 -j 3 --out $(RECORDS)/mismatch/offset
-	-signoff sim bench/records.toml smallstep --corner ss_cold --samples 500 --at cload=10p -j 3 --out $(RECORDS)/mismatch/smallstep
+	-signoff sim bench/records.toml offset --corner ss_cold --samples 500 -j $(JOBS) --out $(RECORDS)/mismatch/offset
+	-signoff sim bench/records.toml smallstep --corner ss_cold --samples 500 --at cload=10p -j $(JOBS) --out $(RECORDS)/mismatch/smallstep
 	$(PY) -m ibazero.records mismatch --offset $(RECORDS)/mismatch/offset --smallstep $(RECORDS)/mismatch/smallstep --samples 500 --histogram doc/offset_histogram.png
 
 # start-up at every corner after 1 us, 1 ms and 10 ms supply ramps, extracted macro
 startup-ramps: venv
 	@test -f build/gds/ibazero.gds || $(MAKE) layout
-	-signoff sim bench/records.toml startup --corner tt,ss_cold,ss_hot,ff_hot --at tramp=1u,1m,10m -j 3 --out $(RECORDS)/startup
+	-signoff sim bench/records.toml startup --corner tt,ss_cold,ss_hot,ff_hot --at tramp=1u,1m,10m -j $(JOBS) --out $(RECORDS)/startup
 	$(PY) -m ibazero.records startup $(RECORDS)/startup --ramps 1u,1m,10m
 
 # bias cell alone at every corner, extracted
 bias-bench: venv
 	@test -f build/gds/bias.gds || $(MAKE) layout
-	-signoff sim bench/bias_records.toml bias -j 3 --out $(RECORDS)/bias
+	-signoff sim bench/bias_records.toml bias -j $(JOBS) --out $(RECORDS)/bias
 	$(PY) -m ibazero.records --config bench/bias_records.toml bias $(RECORDS)/bias --plot doc/bias.png
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: venv
+	@test -f build/gds/ibazero.gds || $(MAKE) layout
 	signoff sim bench/crossings.toml loopgain smallstep settle startup wakeup --corner $(CROSSINGS) --samples 0
 
 # drawn cells, the macro and its abstract

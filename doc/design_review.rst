@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ibazero was reviewed before design work, and a second reading of the plan and the specification added three cases (SR1 to SR3). Each finding below has its failing case, its severity, the fix in the design, and the test or run that covers it. Figures are from simulations with the sign-off tool (``signoff run signoff/ibazero.toml``, or ``make sensitivity`` where stated). Where a row names the extracted core, the core is the drawn layout extracted by Magic with wiring capacitance, and the bias is the schematic. The other figures are from the schematic, taken before the core was drawn.
+The plan of ibazero was reviewed before design work, and a second reading of the plan and the specification added three cases (SR1 to SR3). Each finding below has its failing case, its severity, the fix in the design, and the test or run that covers it. Figures are from simulations with the sign-off tool (``signoff run signoff/ibazero.toml``, or ``make sensitivity`` where stated). Where a row names the extracted core, the core is the drawn layout extracted by Magic with wiring capacitance, and the bias is the schematic. Where it names the extracted macro, the whole buffer (bias, core and Cc) is drawn and extracted flat. The other figures are from the schematic, taken before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -76,10 +76,19 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - The start-up pull-up XMP4 draws several times the power-down current budget. At tt and 3.3 V with PD high, the core's gate is at 0 V, the diode XMN3 pulls XMP4's gate down to a few hundred millivolts, and the start switch holds its drain at 0 V, so XMP4 draws about 0.7 uA against 100 nA.
      - high
      - XMP5, a PMOS in series with XMP4's source and gated by PD, opens the pull-up in power-down. The start switch XMN9 stays and holds the kick XMN7 off.
-     - Bench wakeup prints the supply current 26 to 30 us after entry into power-down at every corner and both loads, on the extracted core: 0.12 to 0.16 nA at tt and 8.9 nA at ff_hot (rows ``power_down_current_typical``, 100 nA at tt, and ``power_down_current``, 1 uA at every corner). The planted fault tests/faults/pullup_switch_bypassed.patch gives XMP4 its source on VDD again and fails row ``power_down_current_typical`` with 742 nA at tt in the sign-off run.
+     - Bench wakeup prints the supply current 26 to 30 us after entry into power-down at every corner and both loads, on the extracted core: 0.12 to 0.16 nA at tt and 8.9 nA at ff_hot (rows ``power_down_current_typical``, 100 nA at tt, and ``power_down_current``, 1 uA at every corner). The planted fault tests/faults/pullup_switch_bypassed.patch gives XMP4 its source on VDD again and fails row ``power_down_current_typical`` with 742 nA at tt in the sign-off run on the extracted core, and with 740 nA on the extracted macro, where it patches the drawing of the bias as well (MR2).
    * - PD2
      - Pulling G to 0 V turns M8 off, so NZ floats, M8's well is driven below VSS, and Cc stays out of the loop during the wake-up rise. Entry at tt and 10 pF leaves Cc at about -0.45 V, NZ then follows VOUT down to about -0.45 V, and the wake-up at ss_cold peaks near 1.45 V.
      - high
      - XMS3, an NMOS from NZ to VOUT across Cc, is on in power-down, so Cc holds 0 V and NZ follows VOUT down to 0 V. XMS2 holds G and XMS1 holds N1 at VSS. All three sit in the drawn core.
      - Bench wakeup enters power-down from the settled 1.2 V, holds it 30 us and wakes up, at every corner and both loads, on the extracted core (``make corners``): the lowest V(NZ) is -4.4 mV, M8's largest forward bias 29 mV, and VOUT peaks at 1.216 V at most on the wake-up (ff_hot, 10 pF), against about 1.45 V in the failing case. Rows ``power_down_junction``, ``long_power_down_junction`` and ``mode_change_junction`` hold M8's forward bias under 300 mV through the wake-up, a long power-down and the mode changes (worst 214 mV, during a supply ramp with PD high), and the wake-up rows hold every wake-up within 3 us (worst 2.38 us, ss_hot).
-
+   * - MR1
+     - Once the macro is the listed cell, its extraction is flat, so a net inside a cell is renamed (xcore.n1 becomes xcore_n1) and device names are lost. The benches read N1, NB, G and TAIL of the core and the gate node and PDB of the bias through the hierarchy, the noise bench reads the bias resistor XRS by name, and the model bench added the schematic top level beside the netlist, so every row on those benches fails at every corner.
+     - high
+     - N1, NB, G and TAIL are ports of the core, GATE and PDB ports of the bias, and all six are nets of the top level, labelled on Metal4 in their cell's layout. Every bench reads them as xdut.n1 and so on. The model bench includes the listed ibazero of $SIGNOFF_NETLIST as it is and checks that it holds the subcircuit. The share of XRS in the noise became a schematic record (bench noiseshare in bench/records.toml, ``make corners``).
+     - ``signoff run signoff/ibazero.toml`` with ibazero as its one listed cell, extracted flat: 30 of 30 rows met at every corner, the model row among them (13.9% worst, ss_hot and 30 pF). ``signoff extract signoff/macro.toml ibazero`` names the probed nets n1, nb, g, tail, gate, pdb and nz. tests/test_probe_names.py finds no name through two instances in bench/ or ibazero/, outside the schematic-only record bench/noiseshare.spice, and checks that this deck is in no sign-off configuration.
+   * - MR2
+     - A fault that patches only the bias schematic no longer reaches the simulated circuit once the bias is drawn, so the pull-up fault of PD1 would either break the extraction's match or leave the power-down current at about 0.1 nA, and the faults check would fail.
+     - medium
+     - The pull-up fault patches design/bias.spice and layout/bias.py together: XMP4's source is written and drawn on VDD. ``make layout`` draws every cell, and every fault builds with it.
+     - The faults check of ``signoff run signoff/ibazero.toml`` catches tests/faults/pullup_switch_bypassed.patch on the extracted macro with 740 nA at tt (row ``power_down_current_typical``, at most 100 nA). The extraction of the patched copy still matches its patched schematic.

@@ -1,80 +1,114 @@
 # ibazero
 
-ibazero is a unity-gain reference buffer, delivered as hard IP on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and its inverter is the only logic in the buffer. The datasheet, with every figure over the corners and the Verilog-A model, is doc/datasheet.md.
+ibazero is a unity-gain reference buffer, delivered as one hard macro on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and its inverter is the only logic in the buffer.
+
+The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its top cell ibazero, written by `make layout` from the scripts in layout/, its LEF abstract build/lef/ibazero.lef, the SPICE netlists in design/, and the Verilog-A model model/ibazero.va. The datasheet, with every figure over the corners, is doc/datasheet.md.
 
 ```
- VDD ──┬──────────────────────────────────────────────────────────┐
-  ┌────┴─────────────┐ VBP, VBN  ┌──────────────────────────────────┴───────────┐
-  │ bias             ├──────────►│ core                                         │
-  │ constant gm      │           │  M5 tail        M7 PMOS load                 │
-  │ rhigh Rs         │   VIN ───►│  M1/M2 PMOS pair ──N1──► M6 NMOS CS ──┬──────┼──► VOUT
-  │ start-up         │   VFB ───►│  M3/M4 NMOS mirror  │                 │      │
-  └────┬─────────────┘           │              M8 PMOS triode (Rz)      │      │
-       │                         │  replica M10 to M14, XRC ─► M8 gate   │      │
-       │                         └─────────────────────┼─────────────────┼──────┘
-       │                                               NZ ──── Cc ───────┘
- VSS ──┴──────────────────────────────────────────────────────────────────────
+ ┌ ibazero macro ─────────────────────────────────────────────────────────────────┐
+ │ VDD ──┬──────────────────────────────────────────────────────────┐             │
+ │  ┌────┴─────────────┐ VBP, VBN  ┌─────────────────────────────────┴──────────┐  │
+ │  │ bias             ├──────────►│ core                                       │  │
+ │  │ constant gm      │           │  M5 tail        M7 PMOS load               │  │
+ │  │ rhigh Rs         │   VIN ───►│  M1/M2 PMOS pair ──N1──► M6 NMOS CS ──┬────┼──┼─► VOUT
+ │  │ start-up         │   VFB ───►│  M3/M4 NMOS mirror  │                 │    │  │
+ │  │ PD inverter      │           │              M8 PMOS triode (Rz)      │    │  │
+ │  └────┬───────▲─────┘           │  replica M10 to M14, XRC ─► M8 gate   │    │  │
+ │       │  PD ──┴────────────────►│  power-down switches                  │    │  │
+ │       │                         └─────────────────────┼─────────────────┼────┘  │
+ │       │                                               NZ ──── Cc ───────┘       │
+ │ VSS ──┴─────────────────────────────────────────────────────────────────────    │
+ └────────────────────────────────────────────────────────────────────────────────┘
 ```
-
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| VDD | supply | 3.0 to 3.6 V |
-| VSS | supply | ground |
-| VIN | input | reference voltage, 1.2 V in use |
-| VFB | input | inverting input, tied to VOUT at the load as a sense connection |
-| VOUT | output | buffered reference |
-| PD | input | power-down, active high, on the VDD domain |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ibazero.toml` on this revision, as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The core is the drawn layout, extracted by Magic with wiring capacitance (marked extracted). The bias and Cc stay schematic, with junction areas and estimated wire loads, and the sign-off table prints these rows as met on the schematic for that reason. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted core, with the extracted transistors.
+Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on this revision as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted core |
-| unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted core |
-| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.2 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
-| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.3 / 73.7 deg | 64.3 deg (ss_cold, 10 pF) | extracted core |
-| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 287 / 265 ns | 486 ns (ss_cold, 10 pF) | extracted core |
-| input offset sigma, 50 samples | at most 2 mV | 0.77 mV | | extracted core |
-| PSRR+ at 100 kHz | at least 28 dB | 75.3 dB | 73.1 dB (ss_cold) | extracted core |
-| supply current | at most 300 uA at tt | 264 uA | | extracted core |
-| tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted core |
-| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.23 us | 1.63 us (ss_hot) | extracted core |
-| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.5 / 8.3% | 13.9% (ss_hot, 30 pF) | model against extracted core |
-| stretch: offset sigma | at most 1 mV | 0.77 mV | | extracted core |
-| stretch: phase margin, every corner | at least 60 deg | 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted core |
+| open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted macro |
+| unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted macro |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.2 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted macro |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.3 / 73.7 deg | 64.3 deg (ss_cold, 10 pF) | extracted macro |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 287 / 265 ns | 486 ns (ss_cold, 10 pF) | extracted macro |
+| input offset sigma, 50 samples | at most 2 mV | 0.73 mV | | extracted macro |
+| PSRR+ at 100 kHz | at least 28 dB | 75.6 dB | 73.7 dB (ss_cold, 30 pF) | extracted macro |
+| supply current | at most 300 uA at tt | 264 uA | | extracted macro |
+| tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted macro |
+| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.26 us | 1.70 us (ss_hot) | extracted macro |
+| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.5 / 8.3% | 13.9% (ss_hot, 30 pF) | model against extracted macro |
+| stretch: offset sigma | at most 1 mV | 0.73 mV | | extracted macro |
+| stretch: phase margin, every corner | at least 60 deg | 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted macro |
 
 The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the phase lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
 
-| own row | limit | result |
+| own row | limit | result, extracted macro |
 |---|---|---|
 | k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.40 (ss_cold) |
-| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.5 deg |
-| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 61.7 deg |
+| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.0 deg |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.5 deg |
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
-| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.23 mV |
-| wake-up to 0.1% of 1.2 V after 30 us of power-down, and after a long power-down, 10 / 30 pF | at most 3 us | 1.70 / 1.70 us at tt, worst 2.38 us (ss_hot) |
-| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.38 us (ss_hot) |
-| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.12 / 0.16 nA at tt, worst 8.9 nA (ff_hot) |
+| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.21 mV |
+| input noise from 10 Hz to 1 MHz, .noise estimate, 10 / 30 pF | at most 25 uV rms | 14.4 uV at tt, worst 17.4 uV (ss_hot) |
+| wake-up to 0.1% of 1.2 V after 30 us of power-down, and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.42 us (ss_hot) |
+| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.41 us (ss_hot) |
+| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.12 / 0.17 nA at tt, worst 8.8 nA (ff_hot) |
 | forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 214 mV (mode changes, ss_cold, 30 pF) |
 | PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.40 V and 0.32 V (ff_hot) |
 
-The drawn core is judged on its own in signoff/core.toml, of kind analog. `signoff run signoff/core.toml` gives SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match in Magic and netgen, and the DC gain of the extracted core at 83.7 dB worst (ff_hot) against 66 dB. `make lvs` runs the kit's KLayout LVS deck as well, and `make rules` measures LU.b and the wide-metal spacing rules with the project's own script. Both run in CI.
+The noise row is the project's own. 25 uV rms is about a tenth of an LSB of a 12-bit converter on the 1.2 V reference. Its figure is a .noise estimate at the operating point, without the 1 kOhm source, and the share of the bias resistor XRS is a schematic record (`make corners`), because device names do not survive the flat extraction.
 
-PSRR+ is far above a first estimate of 32 to 35 dB, because every current source (M5, M7, M12) takes its gate from VBP, which the bias holds one VSG below VDD. A transient with 100 mV of 100 kHz ripple on VDD at tt gave the same 75.4 dB as the AC run of the first-cut sizes.
+Each drawn cell is also judged on its own, in a configuration of kind analog with zero errors in the kit's KLayout DRC deck and an LVS match in Magic and netgen:
 
-The shortest testbenches were also run once at the nine crossings of the specification's ranges on the extracted core (`make crossings`, outside CI). All of them meet their rows, and doc/crossings.md lists the figures.
+| configuration | cell | row on the extracted cell | result |
+|---|---|---|---|
+| signoff/core.toml | core | DC gain at least 66 dB | 83.7 dB (ff_hot) |
+| signoff/bias.toml | bias | start-up after a 1 us supply ramp, at most 20 us | 2.34 us (ss_hot) |
+| signoff/macro.toml | ibazero, with its LEF | settling to 0.1%, 10 / 30 pF, at most 1000 ns | 486 ns (ss_cold, 10 pF) |
 
-Open items, with their reasons, are in signoff/pending, which `make test` prints after the sign-off run.
+`make lvs` runs the kit's KLayout LVS deck on the core, the bias and the macro, and `make rules` measures LU.b and the wide-metal spacing rules on all three with the project's own script. Both run in CI.
+
+## Layout
+
+![Macro layout](doc/macro_layout.png)
+
+The core sits at the bottom, and the bias and Cc above it, with a routing channel between them. Every port of the macro is a Metal4 pin on its boundary. VFB and VOUT are separate pins, so you tie VFB to VOUT at the load as a sense connection.
+
+| pin | direction | Metal4 rectangle (um) | function |
+|---|---|---|---|
+| VDD | supply | (0, 56.90) to (1.00, 57.90) | 3.0 to 3.6 V |
+| VSS | supply | (0, 17.70) to (1.00, 18.70) | ground and substrate |
+| VIN | input | (0, 43.12) to (1.00, 43.48) | reference voltage, 1.2 V in use |
+| VFB | input | (0, 42.42) to (1.00, 42.78) | inverting input |
+| VOUT | output | (0, 27.12) to (1.00, 27.48) | buffered reference |
+| PD | input | (139.40, 24.53) to (140.40, 24.89) | power-down, active high, on the VDD domain |
+
+The LEF gives the size, these pins, an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1 (on Metal4 everywhere but the pins), and the gate area behind each input for antenna repair: 192 um2 on VIN and on VFB, 5.7 um2 on PD.
+
+| block | drawn by | size | contents |
+|---|---|---|---|
+| core | layout/core.py | 140.4 x 59.5 um | input pair, mirror, second stage, nulling device and replica, power-down switches of N1, G and Cc |
+| bias | layout/bias.py | 53.5 x 52.3 um | the K = 8 pair as a 3 x 3 common-centroid array with XMN1 in the centre and a ring of dummies, the mirrors XMP1 to XMP3 with end dummies, XMN3 beside XMN4, Rs as one straight rhigh piece, the start-up, the PD inverter and its switches |
+| Cc | layout/top.py | 56.2 x 56.2 um | one cap_cmim of 55 um by 55 um, top plate on NZ, bottom plate (Metal5) on VOUT |
+
+Each script takes every device size from its schematic in design/, so the schematic and the drawing cannot drift apart. VDD and VSS enter on 1 um of Metal4, which at the hot corner's 615 uA carries 0.62 mA/um, against 2 mA/um for Metal4 in the SG13G2 process specification (section "Maximum Current Densities", rated at 105 C). The extracted wiring capacitance of the nodes that matter most is:
+
+| node | extracted macro | core alone |
+|---|---|---|
+| N1 | 38.4 fF | 38.4 fF |
+| NZ | 24.8 fF (budget 30 fF) | 10.4 fF |
+| MIR | 33.5 fF | 33.5 fF |
+| TAIL | 38.2 fF | 38.2 fF |
+| VOUT | 68.2 fF | |
+
+NZ gains 14.4 fF at the top level, mostly to VSS from the edge of Cc's top plate and its Metal5 riser, and 3.6 fF to VOUT in parallel with Cc. The worst LU.b distance in the macro is 19.25 um, in the bias array.
 
 ## Design notes
 
 The bias is one constant-gm core in weak inversion with an rhigh source resistor. Its current follows T/Rs, so the input pair in weak inversion keeps gm proportional to 1/Rs, and at ss_cold the current falls only to 0.525 of typical. A second, strong-inversion branch for M6 would have held k flatter, but its current falls to 0.32 at ss_cold, and it would also break the fixed density ratio between the mirror M3/M4 and M6 that keeps the systematic offset low. The drift of k that a single weak core leaves (about 25% with M10 in weak inversion) is cancelled instead by running M10 in moderate inversion, where its gm/ID falls as its current rises.
 
-The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, the loop crosses near 15 MHz, and a slow closed-loop pole carries part of the step. There the ring's damping is set by the crossover, gm1 (k - 1) / CL, against the pole Rz C1 on N1 and the mirror pole, which is why k is kept low and M6 short. At 30 pF the zero lies above the load pole, and a larger k would help. The figures below show the loop gain and the small step at both loads, from the extracted core at tt (`make plots`).
+The zero sits on the load pole of about 23 pF (k = 6.05 with Cc = 4.5 pF). One Rz cannot cancel the load pole at both 10 and 30 pF, so a doublet remains at either load. At 10 pF the zero lies below the load pole, the loop crosses near 15 MHz, and a slow closed-loop pole carries part of the step. There the ring's damping is set by the crossover, gm1 (k - 1) / CL, against the pole Rz C1 on N1 and the mirror pole, which is why k is kept low and M6 short. At 30 pF the zero lies above the load pole, and a larger k would help. The figures below show the loop gain and the small step at both loads, from the extracted macro at tt (`make plots`).
 
 ![Loop gain at 10 and 30 pF, tt](doc/loopgain.png)
 
@@ -86,15 +120,17 @@ The replica node NB must equal N1 at every corner. M11 is one finger of M6 and i
 
 PD high turns the buffer off with eight switches and one inverter, all single sg13_hv devices. In the bias, the gate of the constant-gm core, the start node and VBN go to VSS, VBP goes to VDD, and a PMOS in series opens the start-up pull-up XMP4, which would otherwise draw about 0.7 uA. In the core, N1 and G go to VSS, and an NMOS across Cc lets NZ and M8's well follow VOUT down as the load discharges it. When PD falls, the start-up kicks the bias again, and the wake-up is set mostly by VBP, which falls from VDD at the bias core's current. The datasheet's power-down section gives the states, levels and wake-up times.
 
-The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the extracted core has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
+The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the flat extraction has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
 
-## Layout
+## Drawing the cells
 
-The core is drawn by layout/core.py, which places the kit's PCells (made one at a time by KLayout from layout/pcells.py) and draws every wire at explicit coordinates with gdstk. It reads every device size from design/core.spice, so the schematic and the drawing cannot drift apart. `make layout` writes build/gds/core.gds, which is not committed, and `make layout-plot` writes the picture below.
+Each cell is drawn by its own script in layout/, which places the kit's PCells (made by KLayout from layout/pcells.py, each script in a folder of its own) and draws every wire at explicit coordinates with gdstk. `make layout` draws the core, the bias and the top cell into build/gds/ and writes the LEF into build/lef/, none of which is committed. The top cell reads the pins of the core and the bias from their GDS labels, so it follows when a cell moves. `make layout-plot` writes the pictures of the core and the macro.
+
+Every node that a testbench or the model bench probes (N1, NB, G and TAIL of the core, GATE and PDB of the bias, NZ and VBP) is a port of its cell and a net of the top level, labelled on Metal4 in the cell's layout. The flat extraction therefore keeps their names, and every bench reads them as xdut.n1, xdut.gate and so on, on the schematic and on the extracted macro alike. tests/test_probe_names.py fails on a name through two instances in bench/ or ibazero/.
 
 ![Core layout](doc/core_layout.png)
 
-The core is 140 um by 58.5 um. The rows are, from the top:
+The core is 140.4 um by 59.5 um. The rows are, from the top:
 
 | row | devices | notes |
 |---|---|---|
@@ -117,7 +153,7 @@ The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 ha
 | TAIL | 38.2 fF | 15 fF |
 | PD | 8.0 fF | 10 fF, at the top level |
 
-The small-step margin at ss_cold and 10 pF came out at 64.3 deg on the extracted core, against 63.9 deg on the schematic before the power-down devices were added. The worst of its 20 mismatch samples is 61.7 deg. With the same seeds it was 59.5 deg on the extracted core before the power-down devices were added, and 58.9 deg on that schematic.
+These are the figures of the core drawn alone, taken before the macro was drawn. The macro's own figures are under Layout above. The small-step margin at ss_cold and 10 pF is 64.3 deg on the extracted macro, as on the extracted core with the bias as a schematic. The worst of its 20 mismatch samples is 59.5 deg on the macro, against 61.7 deg before. The seeds are the same, but the dummies drawn into the bias are devices of the netlist, so each seed now draws different values.
 
 ## Building and testing
 
@@ -131,24 +167,31 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
 | `make crossings` | runs loopgain, smallstep, settle, startup and wakeup at the nine crossings of bench/crossings.toml |
 | `make plots` | simulates the testbenches and the model bench and writes the datasheet's curves in doc/, which are committed |
-| `make layout` | makes the PCells and draws the core into build/gds/core.gds |
-| `make lvs` | runs the kit's KLayout LVS deck on the core against design/core.spice |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the core |
-| `make layout-plot` | writes doc/core_layout.png |
+| `make layout` | makes the PCells and draws the core, the bias and the top cell into build/gds/, and writes build/lef/ibazero.lef |
+| `make lvs` | runs the kit's KLayout LVS deck on the core, the bias and the macro against their schematics |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core, the bias and the macro |
+| `make layout-plot` | writes doc/core_layout.png and doc/macro_layout.png |
 | `make model` | compiles model/ibazero.va with OpenVAF into build/model/ibazero.osdi |
 | `make corners` | runs every testbench and the model at the four corners and writes doc/characteristics.md |
 | `make model-sweep` | fits the model at every corner and sweeps its settling over load and step size, writing doc/model_sweep.png |
 | `make fault-model` | runs the model bench on a copy with tests/faults/tail_half_width.patch applied |
-| `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold, about 35 min |
-| `make startup-ramps` | runs the start-up after 1 us, 1 ms and 10 ms supply ramps at every corner, about 35 min |
-| `make bias-bench` | runs the bias alone at every corner and writes doc/bias.png |
+| `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold (`JOBS=7` for seven at once) |
+| `make startup-ramps` | runs the start-up after 1 us, 1 ms and 10 ms supply ramps at every corner |
+| `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
 CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note on an 8-core machine it took 4 min 29 s, of which the rows of signoff/ibazero.toml on the extracted core, the model and power-down benches among them, took 206 s, its three faults 11 s, the whole of signoff/core.toml with its fault about 20 s, and pytest 20 s. Both configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml and signoff/core.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no item.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists the area goal of the plan and the two modes that are not built yet, as items of the project's own.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/ibazero.toml | models | every row of the specification and the project's own rows, on the whole macro extracted flat |
+| signoff/core.toml | analog | DRC, LVS and the DC gain of the core alone |
+| signoff/bias.toml | analog | DRC, LVS and the start-up of the bias alone |
+| signoff/macro.toml | analog | DRC, LVS, the LEF and the settling of the whole macro |
 
 Each configuration plants its faults in a copy of the project and checks that a passing item then fails:
 
@@ -156,8 +199,9 @@ Each configuration plants its faults in a copy of the project and checks that a 
 |---|---|---|
 | the replica diode M11 drawn with two fingers of M6 | tests/faults/replica_two_fingers.patch | row rz_tracking in ibazero.toml (k falls to 2.7 to 3.4) |
 | the tail M5 entered with two units instead of four | tests/faults/tail_half_width.patch | row ugf in ibazero.toml (2.80 MHz at ss_cold and 30 pF) |
-| the start-up pull-up XMP4 wired to VDD past its power-down switch XMP5 | tests/faults/pullup_switch_bypassed.patch | row power_down_current_typical in ibazero.toml (742 nA at tt) |
+| the start-up pull-up XMP4 wired to VDD past its power-down switch XMP5, in the schematic and the drawing of the bias | tests/faults/pullup_switch_bypassed.patch | row power_down_current_typical in ibazero.toml (740 nA at tt, extracted macro) |
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
+| Cc drawn with its plates swapped, the bottom plate on NZ | tests/faults/cc_plates_swapped.patch | LVS in macro.toml |
 
 The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.
 
@@ -170,6 +214,6 @@ The half-width tail also moves the model. `make fault-model` applies its patch t
 | ibazero/ | extractors, the model's bench and sweeps, kit sweep, sizing, sensitivity and plot scripts |
 | model/ | ibazero.va, the Verilog-A model |
 | tests/ | pytest cases; tests/cases/make_cases.py simulates their raw-file inputs and tests/cases/make_layouts.py writes the rule check's layouts at test time; tests/faults/ holds the planted faults |
-| layout/ | the core's layout script, its PCell request, KLayout LVS, the own rule check and the layout plot |
-| signoff/ | the sign-off configurations ibazero.toml (kind models) and core.toml (kind analog), the limits copies and the pending list |
+| layout/ | the layout scripts of the core, the bias and the top cell, the PCell request, the LEF writer, KLayout LVS, the own rule check and the layout plot |
+| signoff/ | the sign-off configurations ibazero.toml (kind models), core.toml, bias.toml and macro.toml (kind analog), the limits copies and the pending list |
 | doc/ | datasheet.md, characteristics.md (written by `make corners`), records.md (the runs too long for CI), design_review.rst, crossings.md, failures.md, and the plots written by `make plots`, `make model-sweep` and `make layout-plot` |

@@ -2,7 +2,7 @@
 
 ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim, and its offset is stated untrimmed. Its only logic is the inverter of its power-down input PD.
 
-The core is delivered as a drawn layout. The bias and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) are delivered as schematics in design/bias.spice and design/ibazero.spice, and you place them next to the core.
+ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the top cell ibazero with the bias, the core and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) drawn inside it, its LEF abstract, its SPICE netlists and a Verilog-A model. You place the macro as a block and route to its six Metal4 pins on the boundary. The layout section below gives the pins.
 
 ## Ports
 
@@ -27,7 +27,7 @@ The core is delivered as a drawn layout. The bias and the Miller capacitor Cc (c
 
 ## Electrical characteristics
 
-The transistor figures come from the drawn core, extracted by Magic with its wiring capacitance, with the bias and Cc as schematics with junction areas and estimated wire loads (marked extracted). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C), with the resistor and capacitor corners that go with them. Typ is tt. Unless a row says otherwise, they come from `make corners`, which writes every corner's value into doc/characteristics.md.
+The transistor figures come from the whole drawn macro, extracted flat by Magic with its wiring capacitance (marked extracted). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C), with the resistor and capacitor corners that go with them. Typ is tt. Unless a row says otherwise, they come from `make corners`, which writes every corner's value into doc/characteristics.md.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -242,6 +242,19 @@ The model settles faster than the transistors at 30 pF. The rising step couples 
 
 ## Layout
 
-The core is 140 um by 58.5 um. Its ports are Metal4 pins with labels (VDD, VSS, VIN, VFB, VOUT, NZ, VBP, VBN, PD). NZ goes to the PLUS plate of Cc, VBP, VBN and PD to the bias. The power-down switches of N1, G and Cc sit in the core. It is clean in the kit's KLayout DRC deck and matches its schematic in LVS.
+The macro is 140.4 um by 117.8 um (16,536 um2). The core sits at the bottom, the bias and Cc above it. Every pin is a Metal4 rectangle on the boundary, labelled in the top cell ibazero.
 
-![Core layout](core_layout.png)
+| pin | direction | Metal4 rectangle (um) | gate area behind it |
+|---|---|---|---|
+| VDD | supply | (0, 56.90) to (1.00, 57.90) | |
+| VSS | supply | (0, 17.70) to (1.00, 18.70) | |
+| VIN | input | (0, 43.12) to (1.00, 43.48) | 192 um2 |
+| VFB | input | (0, 42.42) to (1.00, 42.78) | 192 um2 |
+| VOUT | output | (0, 27.12) to (1.00, 27.48) | |
+| PD | input | (139.40, 24.53) to (140.40, 24.89) | 5.7 um2 |
+
+The LEF abstract (build/lef/ibazero.lef, written from the GDS by layout/lef.py) holds the size, these pins with the gate area of each input for antenna repair, and an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1, so your router passes over none of N1, NZ and Cc. On Metal4 the obstruction leaves out only the pins. VDD and VSS each enter on 1 um of Metal4: at 615 uA (ff_hot) that is 0.62 mA/um against 2 mA/um for Metal4 in the SG13G2 process specification (section "Maximum Current Densities", rated at 105 C).
+
+The macro is clean in the kit's KLayout DRC deck and matches design/ibazero.spice in LVS (Magic and netgen, and the kit's KLayout deck). The extracted wiring capacitance is 38.4 fF on N1, 24.8 fF on NZ, 33.5 fF on MIR, 38.2 fF on TAIL and 68.2 fF on VOUT.
+
+![Macro layout](macro_layout.png)
