@@ -78,8 +78,9 @@ def prepare(case, edit):
 
 
 def simulate(folder, bench):
+    # Run the schematic, because an edit of design/core.spice does not reach the drawn macro
     command = ["signoff", "sim", "signoff/ibazero.toml", bench, "--corner", "tt",
-               "--at", "cload=10p,30p", "--samples", "0"]
+               "--at", "cload=10p,30p", "--samples", "0", "--schematic"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
 
     # A missed row exits with 1 and still prints its figures

@@ -164,7 +164,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make` | installs the Python packages and simulates every testbench at tt, printing its figures |
 | `make tables` | sweeps the kit's sg13_hv devices into gm/ID tables in build/gmid |
 | `make sizing` | prints the first-cut sizes of the core from those tables |
-| `make sensitivity` | runs the design-review cases at tt: M8 width ±15%, 50 fF on N1, halved tolerances |
+| `make sensitivity` | runs the design-review cases at tt on the schematic: M8 width ±15%, 50 fF on N1, halved tolerances |
 | `make crossings` | runs loopgain, smallstep, settle, startup and wakeup at the nine crossings of bench/crossings.toml |
 | `make plots` | simulates the testbenches and the model bench and writes the datasheet's curves in doc/, which are committed |
 | `make layout` | makes the PCells and draws the core, the bias and the top cell into build/gds/, and writes build/lef/ibazero.lef |
