@@ -34,7 +34,7 @@ The transistor figures come from the whole drawn macro, extracted flat by Magic 
 | open-loop DC gain | 100 kOhm load | 83.7 | 86.1 | 86.1 | dB | extracted |
 | unity-gain frequency | 10 pF | 11.4 | 14.7 | 18.9 | MHz | extracted |
 | unity-gain frequency | 30 pF | 4.79 | 6.56 | 9.23 | MHz | extracted |
-| phase margin, loop gain | 10 pF | 86.2 | 91.2 | 95.2 | deg | extracted |
+| phase margin, loop gain | 10 pF | 86.3 | 91.3 | 95.2 | deg | extracted |
 | phase margin, loop gain | 30 pF | 65.3 | 74.0 | 78.9 | deg | extracted |
 | phase margin from a 10 mV step | 10 pF | 64.3 | 66.3 | 72.5 | deg | extracted |
 | phase margin from a 10 mV step | 30 pF | 66.9 | 73.7 | 76.4 | deg | extracted |
@@ -42,30 +42,30 @@ The transistor figures come from the whole drawn macro, extracted flat by Magic 
 | settling to 0.1%, 0.7 V to 1.2 V | 30 pF | 173 | 265 | 473 | ns | extracted |
 | settling to 0.1%, 1.2 V to 0.7 V | 10 pF | 117 | 252 | 431 | ns | extracted |
 | settling to 0.1%, 1.2 V to 0.7 V | 30 pF | 199 | 270 | 452 | ns | extracted |
-| slew rate, rising, 20% to 80% | 10 pF | 2.69 | 6.28 | 28.9 | V/us | extracted |
+| slew rate, rising, 20% to 80% | 10 pF | 2.68 | 6.26 | 28.8 | V/us | extracted |
 | slew rate, rising, 20% to 80% | 30 pF | 2.34 | 4.78 | 11.7 | V/us | extracted |
-| slew rate, falling, 20% to 80% | 10 pF | 2.62 | 5.45 | 12.4 | V/us | extracted |
+| slew rate, falling, 20% to 80% | 10 pF | 2.61 | 5.45 | 12.4 | V/us | extracted |
 | slew rate, falling, 20% to 80% | 30 pF | 2.34 | 4.53 | 9.43 | V/us | extracted |
 | overshoot of a 0.5 V rising step | 10 pF | 0.04 | 0.05 | 0.05 | mV | extracted |
 | overshoot of a 0.5 V rising step | 30 pF | 0.07 | 0.11 | 0.85 | mV | extracted |
 | overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.07 | mV | extracted |
-| overshoot of a 0.5 V falling step | 30 pF | 13.8 | 25.8 | 57.5 | mV | extracted |
-| input offset, sigma, untrimmed | tt, 50 samples | | 0.77 | | mV | extracted, sign-off run |
+| overshoot of a 0.5 V falling step | 30 pF | 13.7 | 25.7 | 57.4 | mV | extracted |
+| input offset, sigma, untrimmed | tt, 50 samples | | 0.73 | | mV | extracted, sign-off run |
 | input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.75 | | mV | extracted, `make mismatch` |
-| PSRR+ at 100 kHz | 10 and 30 pF | 73.1 | 75.3 | 76.1 | dB | extracted |
+| PSRR+ at 100 kHz | 10 and 30 pF | 73.7 | 75.6 | 76.3 | dB | extracted |
 | supply current | 1.2 V in, 10 pF | 138 | 264 | 615 | uA | extracted |
 | input noise density | 1 kHz | 63.4 | 70.6 | 86.9 | nV/rtHz | extracted, .noise estimate |
 | input noise | 0.1 Hz to 10 Hz | 5.63 | 6.36 | 7.83 | uV rms | extracted, .noise estimate |
 | input noise | 10 Hz to 1 MHz | 14.1 | 14.4 | 17.4 | uV rms | extracted, .noise estimate |
-| start-up, supply ramp of 1 us | 30 pF, to 3 mV | 1.00 | 1.23 | 1.63 | us | extracted |
+| start-up, supply ramp of 1 us | 30 pF, to 3 mV | 1.04 | 1.26 | 1.70 | us | extracted |
 | start-up, supply ramp of 1 ms or 10 ms | 30 pF, to 3 mV | 0 | 0 | 0 | us | extracted, `make startup-ramps` |
 | k = Rz gm6 | operating point | 5.20 | 6.05 | 6.40 | | extracted |
 
 The supply current is specified at typical (at most 300 uA). It rises with temperature, because the bias current follows T/Rs, and it reaches 353 uA at ss_hot and 615 uA at ff_hot. Plan the supply of the buffer for the hot corners.
 
-The falling step at 30 pF undershoots by 26 mV at tt and 58 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
+The falling step at 30 pF undershoots by 26 mV at tt and 57 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
 
-Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.58 uV rms from 10 Hz to 1 MHz at tt (1.96 to 3.50 over the corners), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.59 uV rms from 10 Hz to 1 MHz at tt (1.97 to 3.52 over the corners, a schematic record, because its device name does not survive the flat extraction), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
 
 ## Power-down
 
@@ -89,7 +89,7 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 | PD level that first moves VOUT by 0.1 mV or IDD by 1% | DC sweep up | 0.40 | 0.56 | 0.67 | V | extracted |
 | PD level above which IDD stays under 100 nA | DC sweep up | 2.31 | 2.76 | 3.28 | V | extracted |
 | threshold of the PD inverter | | 1.36 | 1.54 | 1.74 | V | extracted |
-| input capacitance | buffer on, 1 MHz | 34.9 | 35.5 | 36.4 | fF | extracted |
+| input capacitance | buffer on, 1 MHz | 62.9 | 63.5 | 64.3 | fF | extracted |
 | input current, magnitude | PD high, operating point | | | 0.0001 | nA | extracted |
 
 PD drives only gates, so it draws no current beyond its capacitance. On the way up, the bias core loses its running state at once, between 0.720 V and 0.725 V at tt, where the supply current drops from 186 uA to 3.7 uA in one 5 mV step of the sweep. ngspice solves that point with its transient fallback at tt and ss_cold, which the sign-off run notes for bench pdlevels. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
@@ -100,25 +100,25 @@ Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| supply current in power-down | 26 to 30 us after entry from 1.2 V, 10 and 30 pF | 0.09 | 0.12 to 0.16 | 8.9 | nA | extracted |
-| supply current in power-down | operating point with PD high | 0.0001 | 0.013 | 9.3 | nA | extracted |
-| supply current in power-down | after a 1 us supply ramp with PD high | 0.40 | 0.49 | 9.8 | nA | extracted |
+| supply current in power-down | 26 to 30 us after entry from 1.2 V, 10 and 30 pF | 0.10 | 0.12 to 0.17 | 8.8 | nA | extracted |
+| supply current in power-down | operating point with PD high | 0.0001 | 0.012 | 9.1 | nA | extracted |
+| supply current in power-down | after a 1 us supply ramp with PD high | 0.43 | 0.54 | 9.8 | nA | extracted |
 | wake-up time, limit | 10 and 30 pF | | | 3 | us | rows wakeup_time and wakeup_time_long |
-| wake-up time after 30 us of power-down | 10 pF | 1.53 | 1.70 | 2.38 | us | extracted |
-| wake-up time after 30 us of power-down | 30 pF | 1.53 | 1.70 | 2.38 | us | extracted |
-| wake-up time after a long power-down | 10 and 30 pF | 1.52 | 1.65 | 2.33 | us | extracted |
-| wake-up time after the mode changes below | 10 and 30 pF | 1.52 | 1.66 to 1.70 | 2.38 | us | extracted |
-| peak of VOUT when PD rises from 1.2 V | 10 pF | 1.220 | 1.235 | 1.252 | V | extracted |
-| peak of VOUT when PD rises from 1.2 V | 30 pF | 1.207 | 1.213 | 1.223 | V | extracted |
+| wake-up time after 30 us of power-down | 10 pF | 1.57 | 1.71 | 2.42 | us | extracted |
+| wake-up time after 30 us of power-down | 30 pF | 1.56 | 1.71 | 2.42 | us | extracted |
+| wake-up time after a long power-down | 10 and 30 pF | 1.56 | 1.68 | 2.39 | us | extracted |
+| wake-up time after the mode changes below | 10 and 30 pF | 1.56 | 1.68 to 1.71 | 2.41 | us | extracted |
+| peak of VOUT when PD rises from 1.2 V | 10 pF | 1.221 | 1.237 | 1.256 | V | extracted |
+| peak of VOUT when PD rises from 1.2 V | 30 pF | 1.207 | 1.213 | 1.224 | V | extracted |
 | peak of VOUT on wake-up | 10 pF | 1.203 | 1.207 | 1.216 | V | extracted |
 | peak of VOUT on wake-up | 30 pF | 1.201 | 1.204 | 1.212 | V | extracted |
-| lowest V(NZ) | 10 and 30 pF | -4.4 | | | mV | extracted |
+| lowest V(NZ) | 10 and 30 pF | -5.5 | | | mV | extracted |
 | forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 31 | mV | extracted |
 | forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 214 | mV | extracted |
 
-The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.9 nA at ff_hot, at 10 pF.
+The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.8 nA at ff_hot, at 10 pF.
 
-A run of the wake-up bench at ss_hot on the schematic, with the inner nodes saved, shows where the time goes. Most of the wake-up is the bias: VBP starts at VDD and falls at the bias core's current into the gates of the current sources on VBP. The output then rises at the slew rate and settles. ss_hot is the slowest corner. The same run shows the bump at entry: when PD rises, N1 falls before VBP reaches VDD, so M7 lifts VOUT, by up to 52 mV at ff_hot and 10 pF, before the load discharges it.
+A run of the wake-up bench at ss_hot on the schematic, with the inner nodes saved, shows where the time goes. Most of the wake-up is the bias: VBP starts at VDD and falls at the bias core's current into the gates of the current sources on VBP. The output then rises at the slew rate and settles. ss_hot is the slowest corner. The same run shows the bump at entry: when PD rises, N1 falls before VBP reaches VDD, so M7 lifts VOUT, by up to 56 mV at ff_hot and 10 pF, before the load discharges it.
 
 The mode changes of bench modes end in the running state, each within the wake-up limit: a supply ramp of 1 us with PD high and then PD released, PD asserted 150 ns into a falling and into a rising 0.5 V step, and PD released and asserted again 0.8 us later, before the wake-up ends. M8's largest forward bias in that run, 214 mV at ss_cold and 30 pF, comes during the supply ramp with PD high, and the part with the first wake-up and both steps reaches 188 mV (ff_hot, 10 pF), as much as the falling step alone gives in bench settle. `make corners` lists each part.
 
@@ -135,7 +135,7 @@ These come from bench pdhold in bench/records.toml, run by `make corners`.
 
 ## Curves
 
-Each curve is written by `make plots` from runs at tt on the extracted core, unless its title or its section says otherwise.
+Each curve is written by `make plots` from runs at tt on the extracted macro, unless its title or its section says otherwise.
 
 ### Loop gain at 10 and 30 pF
 
@@ -143,7 +143,7 @@ Each curve is written by `make plots` from runs at tt on the extracted core, unl
 
 ### Step response and the doublet
 
-The zero sits on the load pole of about 23 pF. One Rz cannot cancel the load pole at both ends of the load range, so a pole-zero doublet is left in the settling at either load. At 10 pF the zero lies below the load pole and a slow closed-loop pole near the zero carries a small part of the step. At 30 pF the zero lies above the load pole. The error plots show the doublet as the slow tail that enters the 0.1% band (0.5 mV) last. The model is laid over the extracted core.
+The zero sits on the load pole of about 23 pF. One Rz cannot cancel the load pole at both ends of the load range, so a pole-zero doublet is left in the settling at either load. At 10 pF the zero lies below the load pole and a slow closed-loop pole near the zero carries a small part of the step. At 30 pF the zero lies above the load pole. The error plots show the doublet as the slow tail that enters the 0.1% band (0.5 mV) last. The model is laid over the extracted macro.
 
 ![0.7 V to 1.2 V step with the model](model_step.png)
 
@@ -169,13 +169,13 @@ The histogram is the 500-sample run of `make mismatch` at ss_cold on the extract
 
 ### Start-up
 
-The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 10 ms ramps at every corner, because it follows the input from VDD of 1.4 V to 1.8 V on. After a 1 us ramp it takes 1.0 to 1.6 us. doc/records.md lists every corner and ramp.
+The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 10 ms ramps at every corner, because it follows the input from VDD of 1.4 V to 1.8 V on. After a 1 us ramp it takes 1.0 to 1.7 us on the extracted macro. doc/records.md lists every corner and ramp, from a run on the extracted core with the bias as a schematic, before the macro was drawn.
 
 ![Start-up](startup.png)
 
 ### Bias
 
-The bias alone, loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (schematic, `make bias-bench`). Its current moves by 0.24% at most over VDD from 3.0 to 3.6 V and rises 2.56 times from -40 C to 125 C at tt. It starts within 2.3 us of the end of a 1 us supply ramp.
+The drawn bias alone, extracted and loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (`make bias-bench`). Its current moves by 0.24% at most over VDD from 3.0 to 3.6 V and rises 2.56 times from -40 C to 125 C at tt. It starts within 2.4 us of the end of a 1 us supply ramp (row bias_startup of signoff/bias.toml, at most 20 us).
 
 ![Bias alone](bias.png)
 
@@ -187,7 +187,7 @@ The bias alone, loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP
 
 model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the buffer without PD, since the model has no power-down.
 
-Its parameters come from block simulations of the extracted core and the schematic bias at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
+Its parameters come from block simulations of the extracted macro at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
 
 | parameter | meaning | how it is measured |
 |---|---|---|
@@ -210,17 +210,17 @@ The model holds the first stage's slew limit as a tanh of the tail current, the 
 | settling, model / transistors (ns) | 10 pF | 277 / 287 | 474 / 486 | 284 / 296 | 146 / 156 |
 | settling, model / transistors (ns) | 30 pF | 243 / 265 | 450 / 473 | 215 / 250 | 164 / 173 |
 | settle_error_pct (at most 20) | 10 pF | 3.5 | 2.5 | 4.0 | 6.3 |
-| settle_error_pct (at most 20) | 30 pF | 8.3 | 5.0 | 13.9 | 5.6 |
+| settle_error_pct (at most 20) | 30 pF | 8.3 | 5.0 | 13.9 | 5.5 |
 | unity-gain frequency, model / transistors (MHz) | 10 pF | 14.5 / 14.7 | 11.4 / 11.4 | 11.7 / 11.9 | 18.5 / 18.9 |
-| unity-gain frequency, model / transistors (MHz) | 30 pF | 6.51 / 6.56 | 4.78 / 4.79 | 5.64 / 5.70 | 9.13 / 9.22 |
-| phase margin, model / transistors (deg) | 10 pF | 87.6 / 91.2 | 89.3 / 92.7 | 91.6 / 95.2 | 82.1 / 86.2 |
-| phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.8 | 72.3 / 73.5 | 64.0 / 65.3 |
+| unity-gain frequency, model / transistors (MHz) | 30 pF | 6.50 / 6.56 | 4.78 / 4.79 | 5.64 / 5.70 | 9.13 / 9.23 |
+| phase margin, model / transistors (deg) | 10 pF | 87.7 / 91.3 | 89.4 / 92.7 | 91.7 / 95.2 | 82.2 / 86.3 |
+| phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.8 | 72.4 / 73.5 | 64.1 / 65.3 |
 
 The model settles faster than the transistors at 30 pF. The rising step couples through the gate-drain capacitance of M7 into VBP (about 3 mV at ss_hot), and the bias takes some hundreds of nanoseconds to recover, which leaves a slow tail of about 0.1 mV in the transistors that the model does not have. The model has no power-down, no noise and no mismatch.
 
 ### Model records
 
-`make model-sweep` fits the model at every corner and then settles it over the load from 10 to 30 pF in 1 pF steps, and over rising and falling steps of 10 mV to 0.5 V at 10 and 30 pF. Every one of the 196 runs settled, and none took longer than 481 ns (ss_cold, 10 pF, 0.5 V falling). The settling time falls as the load grows. At ss_cold it is shortest near 24 pF, and at ff_hot it jumps from 110 ns at 24 pF to 134 ns at 25 pF, where the doublet's tail starts to leave the 0.1% band last.
+`make model-sweep` fits the model at every corner and then settles it over the load from 10 to 30 pF in 1 pF steps, and over rising and falling steps of 10 mV to 0.5 V at 10 and 30 pF. Every one of the 196 runs settled, and none took longer than 481 ns (ss_cold, 10 pF, 0.5 V falling). The settling time falls as the load grows. At ss_cold it is shortest near 24 pF, and at ff_hot it jumps from 110 ns at 24 pF to 134 ns at 25 pF, where the doublet's tail starts to leave the 0.1% band last. This run was made with the model fitted on the extracted core and the schematic bias, before the macro was drawn, and it has not been repeated on the macro. The fitted parameters moved by under 1.5% since (doc/characteristics.md).
 
 ![Model settling over load and step size](model_sweep.png)
 

@@ -2,7 +2,7 @@
 
 These runs take too long for CI, so their results are recorded here. You repeat each one from the project root with its make target, which runs `signoff sim` and then `python -m ibazero.records` on the values.csv that signoff wrote. Every target uses bench/records.toml. It includes signoff/ibazero.toml and adds the bias testbench and a few stretch rows, which limit nothing and only put figures into values.csv.
 
-In the mismatch and start-up runs the core is the drawn layout build/gds/core.gds, extracted by Magic with wiring capacitance. The bias cell and Cc have no layout, so they are simulated from their schematics with estimated wire loads. For that reason signoff writes "schematic" in the netlist column of values.csv even where the core is extracted. records.py reads the netlist of the core from the cells.spice of each run instead, and prints it beside each figure.
+The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extracted flat by Magic with wiring capacitance. The start-up run was made on the drawn core with the bias and Cc as schematics, before the macro was drawn, and has not been repeated on the macro. signoff writes "configured" or "schematic" in the netlist column of values.csv, so records.py reads the netlist from the cells.spice of each run instead, and prints it beside each figure. The bias target uses bench/bias_records.toml, which includes signoff/bias.toml and runs the drawn bias alone.
 
 ## Failed runs
 
@@ -46,20 +46,22 @@ One 10 ms run takes about 16 minutes, one 1 ms run about 100 s and one 1 us run 
 
 ## Bias cell alone
 
-`make bias-bench` runs bench/bias.spice at tt, ss_cold, ss_hot and ff_hot. The bias cell is simulated from its schematic, alone, and loaded as the core loads it. One 5u/4u sg13_hv_pmos unit on VBP is the current monitor, its drain held at 1.2 V by a source. The other 39 units of M5, M7, M12 and M14 are lumped into one 195u/4u device whose drain an E source holds at VDD/2. VBN drives one 5u/4u sg13_hv_nmos with its drain at 0.5 V, as M13. The deck prints the monitor current at the corner, its spread over a DC sweep of VDD from 3.0 V to 3.6 V (maximum minus minimum, against the current at the corner), its value at both ends of a DC temperature sweep from -40 C to 125 C at the corner's VDD and process, and its start-up. The start-up is the time from the end of a 1 us supply ramp with `uic` until the monitor current last enters 1% of its operating-point value. The deck prints the start-up as failed if the current is not within 1% at the end of the 101 us run. The raw files of both sweeps and of the ramp stay in build/records/bias/spec/bias/CORNER/.
+`make bias-bench` runs bench/bias.spice at tt, ss_cold, ss_hot and ff_hot. The drawn bias cell is simulated from its extraction, alone, and loaded as the core loads it. One 5u/4u sg13_hv_pmos unit on VBP is the current monitor, its drain held at 1.2 V by a source. The other 39 units of M5, M7, M12 and M14 are lumped into one 195u/4u device whose drain an E source holds at VDD/2. VBN drives one 5u/4u sg13_hv_nmos with its drain at 0.5 V, as M13. The deck prints the monitor current at the corner, its spread over a DC sweep of VDD from 3.0 V to 3.6 V (maximum minus minimum, against the current at the corner), its value at both ends of a DC temperature sweep from -40 C to 125 C at the corner's VDD and process, and its start-up. The start-up is the time from the end of a 1 us supply ramp with `uic` until the monitor current last enters 1% of its operating-point value. The deck prints the start-up as failed if the current is not within 1% at the end of the 101 us run. The raw files of both sweeps and of the ramp stay in build/records/bias/spec/bias/CORNER/.
 
-| figure (schematic) | tt | ss_cold | ss_hot | ff_hot |
+| figure (extracted bias) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | unit current, ibias_ua | 6.22 uA | 3.26 uA | 8.32 uA | 14.5 uA |
 | spread over VDD 3.0 to 3.6 V, ibias_vdd_pct | 0.22% | 0.23% | 0.22% | 0.24% |
 | unit current at -40 C, ibias_cold_ua | 4.13 uA | 3.26 uA | 3.26 uA | 5.64 uA |
 | unit current at 125 C, ibias_hot_ua | 10.6 uA | 8.32 uA | 8.32 uA | 14.5 uA |
-| start-up after a 1 us ramp, bias_start_us | 1.98 us | 2.27 us | 2.28 us | 1.61 us |
+| start-up after a 1 us ramp, bias_start_us | 2.01 us | 2.32 us | 2.34 us | 1.65 us |
+
+The currents agree with the schematic to three digits. The start-up is 1% to 2% longer than on the schematic (1.98, 2.27, 2.28 and 1.61 us), where the bias had estimated wire loads instead of its drawn ones.
 
 The current rises with temperature, by a factor of 2.56 from -40 C to 125 C at tt. Over the four corners it spans 3.26 uA to 14.5 uA, a ratio of 4.45, and ss_cold gives 0.52 of the typical current. ss_cold and ss_hot differ only in temperature, so their two sweeps are the same. The temperature sweep was checked once at tt against operating points run at -40 C and 125 C, which gave the same currents to five digits.
 
-![Bias cell alone, schematic](bias.png)
+![Bias cell alone, extracted](bias.png)
 
 While VDD is below 1.2 V early in the ramp, the monitor's drain junction conducts from its 1.2 V source, and the monitor current starts at -360 uA (ss_cold) to -450 uA (ff_hot). The start-up panel of the plot is clipped to the running currents. This happens before the ramp ends and does not enter the start-up time.
 
-The target takes 5 s. No run failed, and all four corners gave every figure.
+The target took 32 s with `-j 3`. No run failed, and all four corners gave every figure.
