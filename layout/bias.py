@@ -77,14 +77,6 @@ class Bias(Core):
         else:
             self.riser(device.stripe(index), y, y_track, net)
 
-    def short(self, device, net):
-        """Tie every terminal of a dummy together in M1."""
-        device.gate_bar(net)
-        self.box(METAL1, device.stripe(0) - 0.08, device.top + 0.20, device.stripe(device.ng) + 0.08, device.top + 0.42)
-        for index in range(device.ng + 1):
-            x = device.stripe(index)
-            self.box(METAL1, x - 0.08, device.top - 0.1, x + 0.08, device.top + 0.3)
-
     def pin(self, net, x0, y0, x1, y1):
         pin, text = PIN
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
@@ -223,7 +215,7 @@ def build(schematic, masters_path, output, floorplan):
     # short the ring to the substrate ties
     for device in (ring_low, ring_high, *(row[ARRAY[k][0]] for k, row in enumerate(rows)),
                    *(row[ARRAY[k][4]] for k, row in enumerate(rows))):
-        bias.short(device, "VSS")
+        device.short("VSS")
     for x in (ring_low.stripe(0), ring_low.stripe(ring_low.ng)):
         bias.box(METAL1, x - 0.08, y_tap_low + 0.5, x + 0.08, y_tap_high + 0.5)
     bias.box(METAL1, ring_low.stripe(0) - 0.08, y_tap_low + 0.8, ring_low.stripe(ring_low.ng) + 0.08, y_tap_low + 1.2)
@@ -358,7 +350,7 @@ def build(schematic, masters_path, output, floorplan):
     # wire the mirror row
     for name in ("XMD9", "XMD10"):
         device = mirror[name]
-        bias.short(device, "VDD")
+        device.short("VDD")
         bias.box(METAL1, device.stripe(0) - 0.08, device.top + 0.20, device.stripe(1) + 0.08, y_ntap + 0.2)
     xmp2.gate_bar("VBP", extend_right=xmp3.x - xmp2.x)
     xmp1.gate_bar("VBP")

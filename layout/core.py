@@ -179,6 +179,14 @@ class Mos:
         self.core.box(METAL1, x0, self.top + 0.20, x1, self.top + 0.42)
         return self.top + 0.31
 
+    def short(self, net):
+        """Tie every terminal of a dummy together in M1."""
+        self.gate_bar(net)
+        self.core.box(METAL1, self.stripe(0) - 0.08, self.top + 0.20, self.stripe(self.ng) + 0.08, self.top + 0.42)
+        for index in range(self.ng + 1):
+            x = self.stripe(index)
+            self.core.box(METAL1, x - 0.08, self.top - 0.1, x + 0.08, self.top + 0.3)
+
     def gate_pad(self, x, net):
         """Via1 on the gate bar, with its M2 landing."""
         y = self.top + 0.31
@@ -221,11 +229,7 @@ def build(schematic, masters_path, output):
 
     def tie_dummy(device, net, y_track):
         """Short a dummy in M1 and take its gate to a rail."""
-        device.gate_bar(net)
-        core.box(METAL1, device.stripe(0) - 0.08, device.top + 0.20, device.stripe(device.ng) + 0.08, device.top + 0.42)
-        for i in range(device.ng + 1):
-            x = device.stripe(i)
-            core.box(METAL1, x - 0.08, device.top - 0.1, x + 0.08, device.top + 0.3)
+        device.short(net)
         x = device.x + 0.34 + 0.75 * device.l
         y = device.gate_pad(x, net)
         core.riser(x, y, y_track, net)
