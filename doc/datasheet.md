@@ -51,7 +51,7 @@ The transistor figures come from the whole drawn macro, extracted flat by Magic 
 | overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.07 | mV | extracted |
 | overshoot of a 0.5 V falling step | 30 pF | 13.7 | 25.7 | 57.4 | mV | extracted |
 | input offset, sigma, untrimmed | tt, 50 samples | | 0.73 | | mV | extracted, sign-off run |
-| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.75 | | mV | extracted, `make mismatch` |
+| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.71 | | mV | extracted, `make mismatch` |
 | PSRR+ at 100 kHz | 10 and 30 pF | 73.7 | 75.6 | 76.3 | dB | extracted |
 | supply current | 1.2 V in, 10 pF | 138 | 264 | 615 | uA | extracted |
 | input noise density | 1 kHz | 63.4 | 70.6 | 86.9 | nV/rtHz | extracted, .noise estimate |
@@ -155,7 +155,7 @@ The zero sits on the load pole of about 23 pF. One Rz cannot cancel the load pol
 
 ### Offset
 
-The histogram is the 500-sample run of `make mismatch` at ss_cold on the extracted core, with fixed seeds. The offset has a mean of 0.02 mV and a sigma of 0.75 mV, and the worst sample is 2.32 mV (seed 31). In the same 500 samples the small-step phase margin at 10 pF has a mean of 64.6 deg and a sigma of 2.3 deg, and its worst sample is 56.1 deg (seed 419), so all 500 samples hold the 55 deg limit.
+The histogram is the 500-sample run of `make mismatch` at ss_cold on the extracted macro, with fixed seeds. The offset has a mean of 0.01 mV and a sigma of 0.71 mV, and the worst sample is -2.62 mV (seed 377). In the same 500 samples the small-step phase margin at 10 pF has a mean of 64.6 deg and a sigma of 2.2 deg, and its worst sample is 57.4 deg (seed 431), so all 500 samples hold the 55 deg limit.
 
 ![Offset histogram](offset_histogram.png)
 

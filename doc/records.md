@@ -8,26 +8,26 @@ The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extr
 
 signoff writes the values of a row to values.csv only when every run of that row gave one. One failed sample (an ngspice error, a time-out, or a figure that the extractor cannot read) therefore leaves out every sample of its row, and only signoff's own output names the run that failed. records.py counts each expected sample, corner or ramp that has no line in values.csv as failed. It prints FAILED and exits with 1. The targets ignore the exit code of `signoff sim` so that this summary always runs, and a missed limit is printed by records.py without stopping the target.
 
-The run times below were taken on an 8-core machine with `-j 3`, while other simulations shared the machine.
+The run times below were taken on an 8-core machine, with the job count that each section names.
 
 ## Mismatch at ss_cold
 
-`make mismatch` runs the offset bench and the small-step bench at 10 pF at ss_cold (ss, 3.0 V, -40 C, wcs passives), 500 samples each, on the extracted core. signoff draws sample n with `.option seed=n` and the kit's mismatch model sections (mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch). Samples 1 to 50 are therefore the draws of the sign-off's offset rows, and samples 1 to 20 those of its phase-margin rows. The sign-off's offset rows write only the sigma to values.csv, so bench/records.toml adds the stretch row offset_samples, which writes the offset of every sample.
+`make mismatch` runs the offset bench and the small-step bench at 10 pF at ss_cold (ss, 3.0 V, -40 C, wcs passives), 500 samples each, on the extracted macro. signoff draws sample n with `.option seed=n` and the kit's mismatch model sections (mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch). Samples 1 to 50 are therefore the draws of the sign-off's offset rows, and samples 1 to 20 those of its phase-margin rows. The sign-off's offset rows write only the sigma to values.csv, so bench/records.toml adds the stretch row offset_samples, which writes the offset of every sample.
 
-The chain was first checked with `--samples 20` on both benches (27 s and 58 s). Those 20 samples are identical to the first 20 of the 500-sample run.
-
-| figure (extracted core, ss_cold) | samples | mean | sigma | worst (seed) | against the rows |
+| figure (extracted macro, ss_cold) | samples | mean | sigma | worst (seed) | against the rows |
 |---|---|---|---|---|---|
-| input offset, offset.vos_mv | 500 of 500 | 0.024 mV | 0.754 mV | 2.32 mV (31) | sigma meets the row (at most 2 mV) and the stretch row (at most 1 mV) |
-| small-step phase margin at 10 pF, smallstep.pm_deg | 500 of 500 | 64.6 deg | 2.26 deg | 56.1 deg (419) | 500 of 500 samples (100%) at or above 55 deg |
+| input offset, offset.vos_mv | 500 of 500 | 0.014 mV | 0.709 mV | -2.62 mV (377) | sigma meets the row (at most 2 mV) and the stretch row (at most 1 mV) |
+| small-step phase margin at 10 pF, smallstep.pm_deg | 500 of 500 | 64.6 deg | 2.24 deg | 57.4 deg (431) | 500 of 500 samples (100%) at or above 55 deg |
 
-Three of the 500 samples lie beyond 2 mV and 102 beyond 1 mV. Without mismatch the small-step margin is 64.3 deg, and 11 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.60 mV (replica_offset_spread, stretch, at most 3 mV).
+One of the 500 samples lies beyond 2 mV and 73 beyond 1 mV. Without mismatch the small-step margin is 64.3 deg, and 10 of the 500 samples are below 60 deg. The sigma of V(NB) - V(N1) in the same runs is 2.51 mV (replica_offset_spread, stretch, at most 3 mV).
 
-The worst margin, 56.1 deg at seed 419 with 12.2% overshoot, comes with k = 7.67, the highest k of the 500. Four samples lie above 7.26, the upper bound of the rz_tracking row, which is judged without mismatch. Over all samples k lies between 5.62 and 7.67 (sigma 0.29).
+The worst margin, 57.4 deg at seed 431 with 11.0% overshoot, comes with k = 7.47, the highest k of the 500. It is the only sample above 7.26, the upper bound of the rz_tracking row, which is judged without mismatch. Over all samples k lies between 5.59 and 7.47 (sigma 0.29).
 
-![Offset histogram, extracted core, ss_cold, 500 samples](offset_histogram.png)
+The draws differ from those of the run on the extracted core before the macro was drawn (worst offset 2.32 mV at seed 31, worst margin 56.1 deg at seed 419), because the dummies drawn into the bias are devices of the netlist, and each seed now draws a different set of values.
 
-The offset bench took about 12 min and the small-step bench about 26 min, 39 min for the whole target, while other simulations shared the machine. No run failed, and all 1000 runs gave their figures.
+![Offset histogram, extracted macro, ss_cold, 500 samples](offset_histogram.png)
+
+The target took 39 min with `JOBS=7` (`make mismatch JOBS=7`), while a fresh-clone `make` shared the machine for part of it. No run failed, and all 1000 runs gave their figures.
 
 ## Start-up after slow ramps
 
