@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import (METAL1, METAL2, METAL4, NWELL, PIN, TGO, VIA1, Core, Mos, make_pcells, parse_value,  # noqa: E402
-                  pcell_width)
+from core import (METAL1, METAL2, METAL4, NWELL, TGO, VIA1, Core, Mos, add_pin, make_pcells, parse_value,  # noqa: E402
+                  pcell_width, read_schematic)
 
 PREFIX = "bias_"
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -27,22 +27,6 @@ SWITCHES = ("XMN8", "XMN9", "XMN10", "XMI2")
 ARRAY = [["XMD1", "XMN2A", "XMN2B", "XMN2C", "XMD2"],
          ["XMD3", "XMN2D", "XMN1", "XMN2E", "XMD4"],
          ["XMD5", "XMN2F", "XMN2G", "XMN2H", "XMD6"]]
-
-
-def read_devices(path):
-    """Devices of the bias subcircuit, by instance name."""
-    devices = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.split(";")[0].strip()
-        if not line.upper().startswith("X"):
-            continue
-        fields = line.split()
-        params = dict(field.split("=") for field in fields if "=" in field)
-        words = [field for field in fields[1:] if "=" not in field]
-        devices[fields[0].upper()] = {"model": words[-1], "nodes": words[:-1], "params": params}
-    if not devices:
-        raise SystemExit(f"no devices read from {path}")
-    return devices
 
 
 class Bias(Core):
@@ -77,11 +61,6 @@ class Bias(Core):
         else:
             self.riser(device.stripe(index), y, y_track, net)
 
-    def pin(self, net, x0, y0, x1, y1):
-        pin, text = PIN
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
-        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
-
 
 def even(device):
     return range(0, device.ng + 1, 2)
@@ -91,8 +70,7 @@ def odd(device):
     return range(1, device.ng + 1, 2)
 
 
-def build(schematic, masters_path, output, floorplan):
-    devices = read_devices(schematic)
+def build(devices, masters_path, output, floorplan):
     masters = {cell.name[len(PREFIX):]: cell for cell in gdstk.read_gds(masters_path).cells
                if cell.name.startswith(PREFIX)}
     bias = Bias(masters)
@@ -412,13 +390,13 @@ def build(schematic, masters_path, output, floorplan):
         bias.vertical(x, y_low, tops[net], net)
         if net in ("VBP", "VBN", "PD", "VDD"):
             bias.box(METAL4, x - 0.205, 0.0, x + 0.205, y_pin + 0.205, net)
-            bias.pin(net, x - 0.205, 0.0, x + 0.205, y_pin + 0.205)
+            add_pin(bias.cell, net, x - 0.205, 0.0, x + 0.205, y_pin + 0.205)
     x_vss_pin = link["VDD"] + 1.7
     bias.box(METAL4, x_vss_pin - RAIL / 2, 0.0, x_vss_pin + RAIL / 2, y_vss_low, "VSS")
-    bias.pin("VSS", x_vss_pin - RAIL / 2, 0.0, x_vss_pin + RAIL / 2, 0.5)
+    add_pin(bias.cell, "VSS", x_vss_pin - RAIL / 2, 0.0, x_vss_pin + RAIL / 2, 0.5)
     x_label = link["VDD"] + 1.0
-    bias.pin("GATE", x_label - 0.18, y_gate_a - 0.18, x_label + 0.18, y_gate_a + 0.18)
-    bias.pin("PDB", x_label - 0.18, y_band["PDB"] - 0.18, x_label + 0.18, y_band["PDB"] + 0.18)
+    add_pin(bias.cell, "GATE", x_label - 0.18, y_gate_a - 0.18, x_label + 0.18, y_gate_a + 0.18)
+    add_pin(bias.cell, "PDB", x_label - 0.18, y_band["PDB"] - 0.18, x_label + 0.18, y_band["PDB"] + 0.18)
 
     # write
     bias.check_shorts()
@@ -435,9 +413,8 @@ def finger_of(devices, name):
     return parse_value(params["w"]) / int(params.get("ng", "1"))
 
 
-def plan(schematic):
+def plan(devices):
     """Columns and tap lengths, which the PCell run needs before the floorplan."""
-    devices = read_devices(schematic)
     x_array = 0.8
     x_right = x_array + pcell_width(devices["XMD7"]["params"]) + 1.5
     x_column = x_right + 3.0
@@ -447,9 +424,8 @@ def plan(schematic):
             "x_ptap": x_array - 0.2, "ptap": x_cell - x_array - 0.1, "x_ntap": x_array + 0.2, "ntap": x_cell - x_array - 2.2}
 
 
-def make_masters(schematic, folder, floorplan):
+def make_masters(devices, folder, floorplan):
     """Ask KLayout for every PCell of the bias, each named with the cell's prefix."""
-    devices = read_devices(schematic)
     request = []
     for name, device in devices.items():
         params = device["params"]
@@ -473,9 +449,10 @@ def main():
     parser.add_argument("--out", default="build/gds/bias.gds")
     arguments = parser.parse_args()
     output = Path(arguments.out)
-    floorplan = plan(arguments.schematic)
-    masters = make_masters(arguments.schematic, output.parent / "pcells_bias", floorplan)
-    build(arguments.schematic, masters, output, floorplan)
+    devices = read_schematic(arguments.schematic)
+    floorplan = plan(devices)
+    masters = make_masters(devices, output.parent / "pcells_bias", floorplan)
+    build(devices, masters, output, floorplan)
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ def pcell_width(params):
 
 
 def read_schematic(path):
-    """Devices of the core subcircuit, by instance name."""
+    """Devices of a schematic file, by instance name."""
     devices = {}
     for line in Path(path).read_text().splitlines():
         line = line.split("$")[0].split(";")[0].strip()
@@ -515,10 +515,8 @@ def build(schematic, masters_path, output):
              ("VBP", left_edge, y_vbp), ("NZ", right_edge, y_nz), ("VBN", right_edge, y_vbn),
              ("PD", right_edge, y_pd), ("N1", x_n1_6, y_n1), ("NB", x_nb_end, y_nb), ("G", x_g8, y_gate),
              ("TAIL", x_tail, y_tail_b)]
-    pin, text = PIN
     for net, x, y in ports:
-        core.cell.add(gdstk.rectangle((x - 0.18, y - 0.18), (x + 0.18, y + 0.18), layer=pin[0], datatype=pin[1]))
-        core.cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
+        add_pin(core.cell, net, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
 
     # write
     core.check_shorts()
@@ -528,6 +526,13 @@ def build(schematic, masters_path, output):
     library.write_gds(output)
     width_um = right_edge - left_edge
     print(f"layout: wrote {output}, {width_um:.1f} x {y_top:.1f} um")
+
+
+def add_pin(cell, net, x0, y0, x1, y1):
+    """Metal4 pin box with its label at the centre."""
+    pin, text = PIN
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
 
 
 def tie_stack(core, x, y, net):

@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import METAL4, PIN, make_pcells  # noqa: E402
+from core import METAL4, PIN, add_pin, make_pcells, read_schematic  # noqa: E402
 
 # layers
 VIA4 = (66, 0)
@@ -27,17 +27,6 @@ CUT_ENCLOSURE = 0.05
 WIDE_SPACE = 0.6
 PIN_DEPTH = 1.0
 MACRO_PINS = ("VDD", "VSS", "VIN", "VFB", "VOUT", "PD")
-
-
-def read_capacitor(schematic):
-    """Nodes and size of the Miller capacitor in the top-level schematic."""
-    for line in Path(schematic).read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0].upper() == "XCC":
-            params = dict(field.split("=") for field in fields if "=" in field)
-            nodes = [field for field in fields[1:] if "=" not in field][:-1]
-            return nodes, params["w"], params["l"]
-    raise SystemExit(f"top: no XCC line in {schematic}")
 
 
 def make_capacitor(width, length, folder):
@@ -119,11 +108,6 @@ class Top:
             self.vias(VIA4, max(x0, lx0), ly0, min(x1, lx1), ly1)
             self.box(METAL5, max(x0, lx0), ly0, min(x1, lx1), ly1, net)
 
-    def label(self, net, x0, y0, x1, y1):
-        pin, text = PIN
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
-        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
-
     def check_shorts(self):
         """Fail on top-level metal of two nets closer than 0.21 um."""
         for index, first in enumerate(self.metal):
@@ -142,8 +126,11 @@ def one(ports, net, block):
 
 
 def build(schematic, core_path, bias_path, output):
-    nodes, cc_w, cc_l = read_capacitor(schematic)
-    plus_net, minus_net = nodes
+    capacitor = read_schematic(schematic).get("XCC")
+    if capacitor is None:
+        raise SystemExit(f"top: no XCC line in {schematic}")
+    plus_net, minus_net = capacitor["nodes"]
+    cc_w, cc_l = capacitor["params"]["w"], capacitor["params"]["l"]
     if (plus_net, minus_net) != ("NZ", "VOUT"):
         raise SystemExit(f"top: XCC joins {plus_net} and {minus_net}, the drawing expects NZ and VOUT")
     core_cell, core_cells = read_block(core_path, "core")
@@ -259,9 +246,9 @@ def build(schematic, core_path, bias_path, output):
             top.box(METAL4, 0.0, y0, x0 + 0.2, y1, net)
             x0 = 0.0
         if x0 < 1e-6:
-            top.label(net, 0.0, y0, PIN_DEPTH, y1)
+            add_pin(top.cell, net, 0.0, y0, PIN_DEPTH, y1)
         else:
-            top.label(net, width - PIN_DEPTH, y0, width, y1)
+            add_pin(top.cell, net, width - PIN_DEPTH, y0, width, y1)
 
     # draw the boundary
     top.box(BOUNDARY, 0.0, 0.0, width, height)

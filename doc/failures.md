@@ -97,7 +97,7 @@ The first drawing of the bias covered the rhigh resistor XRS with the ThickGateO
 layout/pcells.py stopped with SystemExit when the kit had no PCell of a requested name, and KLayout's script runner turned that into exit code 0 with no message. The core's script caught it only because it checks that its output file exists. pcells.py now writes the error and leaves with exit code 1.
 
 ### Two fault builds at once broke on the kit's temporary files
-The first whole sign-off run of the macro failed its faults check: the copy with the half-width tail stopped in `make layout`, with KLayout reporting a missing /tmp/via_stack_code_pre.py. signoff builds its faults side by side, and the kit's PCell library writes preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one KLayout run removed the files of another. Each PCell run now sets TMPDIR to a folder of its own under build/gds/, and the three faults of signoff/ibazero.toml build and are caught.
+The first whole sign-off run of the macro failed its faults check: the copy with the half-width tail stopped in `make layout`, with KLayout reporting that via_stack_code_pre.py was missing from the temporary folder. signoff builds its faults side by side, and the kit's PCell library writes preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one KLayout run removed the files of another. Each PCell run now sets TMPDIR to a folder of its own under build/gds/, and the three faults of signoff/ibazero.toml build and are caught.
 
 ### The LVS copy of the schematic read a comment as a device
 design/bias.spice ends its device lines with `;` comments, and the converter of layout/lvs.py removed only `$` comments. `make lvs` on the bias and the macro stopped with an unknown model. The converter now removes both, and it inlines the `.include` lines of design/ibazero.spice.
