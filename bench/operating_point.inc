@@ -1,7 +1,7 @@
 * ibazero operating-point figures
 
 * Test currents at NZ, N1 and VOUT, zero except in the 10 Hz runs below. They read Rz and
-* gm6 from node voltages alone, so the figures hold on the extracted core, whose devices
+* gm6 from node voltages alone, so the figures hold on the flat extraction, whose devices
 * are renumbered finger by finger.
 Itestz 0 xdut.nz dc 0 ac 0
 Itestn1 0 xdut.n1 dc 0 ac 0
