@@ -1,6 +1,6 @@
 * ibazero amplifier core
 
-.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD N1 NB G TAIL
+.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD PDB N1 NB G GD TAIL
 
 * Tail
 * Every current source on VBP (M5, M7, M12, M14) is built from fingers of one 5u/4u
@@ -59,15 +59,47 @@ XRC7  RC6  RC7 VSS  rppd w=0.5u l=83.5u                 $ piece 7 of 8
 XRC8  RC7  VSS VSS  rppd w=0.5u l=83.5u                 $ piece 8 of 8
 
 * Gate of M8
-XM10  G    G   NB   NB   sg13_hv_pmos w=8.8u l=0.5u ng=2 $ moderate inversion, gm/ID 11
+XM10  GD   G   NB   NB   sg13_hv_pmos w=8.8u l=0.5u ng=2 $ moderate inversion, gm/ID 11
 XM13  G    VBN VSS  VSS  sg13_hv_nmos w=5u   l=4u ng=1   $ 6.25 uA from VBN, equal to M14
 
 * Power down
-* PD high holds every gate of the core and shorts Cc, so that NZ and M8's well follow
-* VOUT to 0 V. M8 itself is off once G is at 0 V and cannot hold NZ. The N1 switch is
-* the narrowest device, as its drain junction loads N1.
-XMS1  N1   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ N1 to 0 V, turns M6 off
-XMS2  G    PD   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ defines M8's gate
+* PD high turns the replica off, joins NZ to VOUT across Cc and G to NZ, so that M8
+* has VSG = 0 at any VOUT. A VOUT held by another source then draws only leakage.
+* XMS9 opens M10's drain from G, so that a held G cannot forward-bias that drain into
+* M10's well on NB. M10 takes its gate from G, so XMS9's drop does not move k.
+* N1 and NB fall through weak switches, after VBP has turned M7 off. XMS14 holds N1
+* while VDD ramps with PD high, when HOLDN is still too low to turn XMS1 on.
+XMS6  NB   PD   VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1  $ NB to 0 V, slower than VBP
+XMS14 N1   PD   NB   VSS  sg13_hv_nmos w=0.5u l=4u ng=1  $ N1 on NB while VDD ramps, weak at entry
 XMS3  NZ   PD   VOUT VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ across Cc, a few kOhm against 4.5 pF
+XMS2  G    PD   NZ   VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1  $ M8's gate on its source
+XMS9  GD   PDB  G    VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ in M10's drain, W/L 3.3
+XMS10 GD   PD   VSS  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1  $ M10's drain to 0 V, pulls G down first
+
+* Hold at wake-up
+* Two delayed copies of PD hold the loop open until the bias has ramped. HOLDN holds
+* N1 on NB, so that M6 mirrors M11 and carries M7's current. XM15 adds 19 uA to NB for
+* that time, so that M6 outweighs M7 at any VOUT (M6 sees less VDS than M11) and VOUT
+* cannot run above a low VIN. HOLDP turns the pair off, as its tail current would
+* otherwise pull N1 below NB through XMS1. HOLDN ends after HOLDP, so the pair is on
+* before N1 is let go, and N1 never floats with the loop open. XMS11 and XMS12 hold NZ
+* on N1 while N1 rises, so that M8's drain junction stays reverse-biased.
+XMS7  TAIL HOLDP VSS  VSS  sg13_hv_nmos w=1u   l=0.6u ng=1  $ pair off, M5 to VSS
+XMS1  N1   HOLDN NB   VSS  sg13_hv_nmos w=1u   l=0.6u ng=1  $ N1 on NB, a few kOhm
+XMS11 NZ   HOLDP NS   VSS  sg13_hv_nmos w=1u   l=0.6u ng=1  $ NZ on N1 while the pair is off
+XMS12 NS   PDB  N1   VSS  sg13_hv_nmos w=1u   l=0.6u ng=1  $ open in power-down, NZ is on VOUT
+XM15  NH   VBP  VDD   VDD  sg13_hv_pmos w=15u  l=4u ng=3    $ 3 units, 19 uA into NB
+XMS8  NB   HOLDN NH   VSS  sg13_hv_nmos w=1u   l=0.6u ng=1  $ joins XM15 to NB in hold
+
+* Delays
+* PDB charges both nodes to VDD at once. On release a 1.25 uA copy of VBN discharges
+* each, so the hold follows the bias. HOLDP releases near 0.6 V, HOLDN near 1.9 V, so
+* HOLDN's capacitor is the larger.
+XMP7  HOLDP PDB  VDD  VDD  sg13_hv_pmos w=0.5u l=0.5u ng=1  $ HOLDP high with PD
+XMN11 HOLDP VBN  VSS  VSS  sg13_hv_nmos w=1u   l=4u ng=1    $ quarter of XMN5, 1.25 uA
+XMC1  VSS  HOLDP VSS  VSS  sg13_hv_nmos w=10u  l=4u ng=1    $ gate capacitor, 40 um2
+XMP9  HOLDN PDB  VDD  VDD  sg13_hv_pmos w=0.5u l=0.5u ng=1  $ HOLDN high with PD
+XMN13 HOLDN VBN  VSS  VSS  sg13_hv_nmos w=1u   l=4u ng=1    $ quarter of XMN5, 1.25 uA
+XMC2  VSS  HOLDN VSS  VSS  sg13_hv_nmos w=10u  l=9u ng=1    $ 90 um2, ends after HOLDP
 
 .ends core

@@ -1,0 +1,55 @@
+* ibazero hand-off from a keep-alive reference
+.include ../design/ibazero.spice
+.param cload=10p
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Vsrc vsrc 0 1.2
+Rsrc vsrc vin 1k
+
+* PD from a CMOS driver on VDD: high at 2 us, low at 32 us
+Vpd pdsrc 0 pwl(0 0 2u 0 2.01u {vdd} 32u {vdd} 32.01u 0)
+Rpd pdsrc pd 1k
+
+* buffer in unity gain
+xdut vdd 0 vin vout vout pd ibazero
+
+* load, and a keeper of 1.2 V through 10 kOhm throughout
+Xrl vout 0 0 rppd w=1u l=389u
+Cl vout 0 {cload}
+Vkeep keep 0 1.2
+Rkeep keep vout 10k
+
+.control
+set num_threads=1
+tran 2n 40u 0 10n
+write handoff.raw v(vout) v(pd)
+
+* held level and power-down current, last 4 us
+meas tran vout_held_v avg v(vout) from=28u to=32u
+meas tran idd_pd avg i(vdd) from=28u to=32u
+let idd_pd_na = -1e9*idd_pd
+
+* junctions of M8 and M10, whole run
+let nz = v(xdut.nz)
+let nz_min_v = vecmin(nz)
+let m8_forward_mv = 1000*max(vecmax(v(xdut.n1) - nz), vecmax(-nz))
+let m10_forward_mv = 1000*max(vecmax(v(xdut.gd) - v(xdut.nb)), vecmax(-v(xdut.nb)))
+
+* peak above VIN, whole run, and lowest VOUT after release
+meas tran vout_max max v(vout) from=0 to=40u
+meas tran vout_dip min v(vout) from=32u to=40u
+meas tran vin_end find v(vsrc) at=39.9u
+let vout_peak_v = vout_max
+let handoff_over_mv = 1000*(vout_max - vin_end)
+let handoff_dip_v = vout_dip
+echo "idd_pd_na = $&idd_pd_na"
+echo "vout_held_v = $&vout_held_v"
+echo "nz_min_v = $&nz_min_v"
+echo "m8_forward_mv = $&m8_forward_mv"
+echo "m10_forward_mv = $&m10_forward_mv"
+echo "vout_peak_v = $&vout_peak_v"
+echo "handoff_over_mv = $&handoff_over_mv"
+echo "handoff_dip_v = $&handoff_dip_v"
+.endc
+.end

@@ -83,7 +83,25 @@ With PD high and VOUT held at 1.2 V by another source, the buffer drew 78 uA at 
 - G held at VDD by a PMOS switch stops M8, but it forward-biases the drain junction of M10 in its well on NB. The supply current in power-down rose to 78 uA at tt.
 - NZ held at VSS instead of at VOUT stops the current too, but it leaves Cc charged to the output voltage. At ss_cold and 30 pF the wake-up then forward-biased M8's drain junction by 245 mV, and VOUT peaked at 1.30 V. With the switch across Cc, the same run gave 4 mV and 1.21 V.
 
-There is no fix in the design. The datasheet asks you to let the load discharge VOUT in power-down, and it lists the current drawn when VOUT is held.
+The fix follows the first variant without its fault. In power-down XMS2 now joins G to NZ instead of VSS, and XMS3 still joins NZ to VOUT, so M8 has VSG = 0 at any held VOUT. XMS9, in series with M10's drain and on only while running, keeps a held G off M10's well on NB, and M10 takes its gate from G so that XMS9's drop does not move k. The held-output sweep (bench pdhold, 0 to 1.3 V, VIN at 1.2 V and at 0 V) draws at most a few nA, and no junction is forward-biased.
+
+### Holding N1 on NB let VOUT run past a low VIN
+The first wake-up sequence held N1 on NB through a delayed copy of PD and left the pair on. With VIN at 0.7 V the output overshot by 30 to 45 mV at every corner (schematic, 10 pF). Two things added up. Until NB passed M11's threshold, M7 drove VOUT with M6 off, and the pair, driven hard by VIN above VOUT, sank its tail current from N1 through the hold switch and took M12's current away from NB. Once held, M6 still carried less than M7, because its VDS at a low VOUT is smaller than M11's, so VOUT ran towards the replica's balance near 1.04 V. A weaker hold made it worse (up to 77 mV). The pair is now turned off for the hold by XMS7, which takes the tail current to VSS, and XM15 adds 19 uA to NB, so that M6 outweighs M7 at any VOUT until the loop closes.
+
+### The released N1 floated with the pair still off
+With both holds on one delayed node, XMS1 let N1 go near 1.9 V on that node while the pair came on only near 0.6 V. In between, N1 floated with the loop open, and with a keeper holding VOUT the output drifted 15 mV above VIN (hand-off, ss_hot, 10 pF, schematic). Releasing the pair first and N1 at the same moment as the pair gave 11 to 15 mV. N1's hold now has its own node, HOLDN, with a larger capacitor, so the pair is on before N1 is let go. The hand-off peak fell to 8 mV.
+
+### NZ at VSS in power-down kicked a held output at wake-up
+A sequence that pulled NZ and G to VSS in power-down also stopped the held-output current, but with a keeper on VOUT, Cc was charged to the held level. When NZ rose with N1 at wake-up, Cc lifted VOUT by 80 to 260 mV and forward-biased M8's drain junction by up to 700 mV (schematic). NZ stays on VOUT in power-down, as the earlier variant had found.
+
+### A held G forward-biased M10's drain at wake-up
+With G on NZ in power-down, G still held VOUT's level when PD fell, and XMS9 closed before anything pulled G down. M10's drain then sat up to 0.91 V above its well on NB (hand-off, schematic). XMS10 (8u/0.6u) pulls M10's drain to VSS in power-down and, while PD falls, discharges G through XMS9 before it opens. The worst forward bias is now about 0.2 V for a few ns.
+
+### N1 outran NZ in the hold
+Held on NB, N1 rose faster than M8, still nearly off, could charge Cc from NZ. M8's drain junction was forward-biased by 370 to 590 mV in the wake-up, long power-down and mode-change runs (schematic). XMS11 and XMS12 hold NZ on N1 while the pair is off, and open in power-down, where NZ is on VOUT. A link on HOLDN instead of HOLDP cost 10 mV more overshoot at ff_hot and 30 pF.
+
+### A strong N1 switch brought back the entry bump
+Pulling NB, or N1, to VSS through a strong switch when PD rises let N1 fall before VBP had turned M7 off, and VOUT rose by 40 to 130 mV at ff_hot and 10 pF. NB is pulled down by a 0.5u/2u switch and N1 is tied to NB by a 0.5u/4u switch, so both follow M11 as VBP rises. The second switch is needed only while VDD ramps with PD high, when HOLDN is still too low to turn XMS1 on. Without it N1 floated up to 0.27 V with NZ at VSS, and M8's drain was forward-biased by 256 mV (bench modes, ss_cold, 30 pF).
 
 ## Drawn macro
 
