@@ -205,6 +205,13 @@ def build(schematic, masters_path, output):
     def width(name):
         return pcell_width(devices[name]["params"])
 
+    def finger(name):
+        params = devices[name]["params"]
+        return parse_value(params["w"]) / int(params.get("ng", "1"))
+
+    def pitch(name):
+        return parse_value(devices[name]["params"]["l"]) + 0.38
+
     def row(names, left, y):
         placed = {}
         x = left
@@ -272,7 +279,11 @@ def build(schematic, masters_path, output):
     y_vout = y_t2 - 0.9
     y_gate = y_t2 - 0.9
     y_vbn = y_t2 - 2.1
+    y_pd = y_t2 - 3.9
+    y_holdp = y_t2 - 4.7
+    y_gd = y_t2 - 5.5
     y_n1 = y_well - 0.3
+    y_pdb = y_ntap_low + 1.6
     y_vfb = y_c + 9.1
     y_vin = y_c + 9.8
     y_vbp = y_a - 1.0
@@ -301,22 +312,26 @@ def build(schematic, masters_path, output):
     core.link(x_vdd_link, y_vdd_low, y_vdd_top, "VDD")
 
     # current sources
+    # XM15 follows M14 in the row of M5, which keeps its origin, so M5, M12 and M14 stay
+    # where they were and XMD8 still ends the row.
     row_a = centred(["XMD5", "XM7", "XMD6"], centre, y_a)
-    row_b = centred(["XMD7", "XM5", "XM12", "XM14", "XMD8"], centre, y_b)
-    m7, m5, m12, m14 = row_a["XM7"], row_b["XM5"], row_b["XM12"], row_b["XM14"]
+    row_b_left = centre - (sum(width(name) for name in ("XMD7", "XM5", "XM12", "XM14", "XMD8")) + 4 * GAP) / 2
+    row_b = row(["XMD7", "XM5", "XM12", "XM14", "XM15", "XMD8"], row_b_left, y_b)
+    m7, m5, m12, m14, m15 = row_a["XM7"], row_b["XM5"], row_b["XM12"], row_b["XM14"], row_b["XM15"]
     y_vdd_a = strap([m7], 0, 0.25, "VDD")
     y_out_a = strap([m7], 1, 0.75, "VOUT")
-    y_vdd_b = strap([m5, m12, m14], 0, 0.25, "VDD")
+    y_vdd_b = strap([m5, m12, m14, m15], 0, 0.25, "VDD")
     y_tail_b = strap([m5], 1, 0.75, "TAIL")
     y_nb_b = strap([m12, m14], 1, 0.75, "NB")
+    y_nh_b = strap([m15], 1, 0.75, "NH")
     for i in range(2, m7.ng + 1, 6):
         core.riser(m7.stripe(i), y_vdd_a, y_vdd_top, "VDD")
     core.track(m5.stripe(0), x_vdd_link, y_vdd_b, "VDD")
-    for device in (m5, m12, m14):
+    for device in (m5, m12, m14, m15):
         core.riser(device.stripe(0), y_vdd_b, y_vdd_b, "VDD")
     core.via3(x_vdd_link, y_vdd_b, "VDD")
     m7.gate_bar("VBP")
-    m5.gate_bar("VBP", extend_right=m14.x + m14.width - m5.x - m5.width)
+    m5.gate_bar("VBP", extend_right=m15.x + m15.width - m5.x - m5.width)
     x_vbp_a = m7.gate_centre(m7.ng // 2)
     core.riser(x_vbp_a, m7.gate_pad(x_vbp_a, "VBP"), y_vbp, "VBP")
     x_vbp_b = m12.gate_centre(3)
@@ -418,18 +433,18 @@ def build(schematic, masters_path, output):
     x_g8 = m8.x + m8.width + 0.7
     core.riser(x_g8, m8.gate_pad(x_g8, "G"), y_gate, "G")
 
-    # gate diode in its own well on NB, and its sink
+    # gate device in its own well on NB, with its drain on GD, and its sink
     y_nb_10 = strap([m10], 0, 0.25, "NB")
-    y_g_10 = strap([m10], 1, 0.75, "G")
+    y_gd_10 = strap([m10], 1, 0.75, "GD")
     x_tap10 = m10.x + width("XM10") + 1.5
     core.box(METAL2, m10.stripe(2), y_nb_10 - STRAP / 2, x_tap10 + 0.145, y_nb_10 + STRAP / 2, "NB")
     core.via1(x_tap10, y_nb_10, "NB")
     core.riser(m10.stripe(0), y_nb_10, y_nb, "NB")
     m10.gate_bar("G", extend_left=1.3)
     x_g10 = m10.x - 0.6
-    core.jumper(x_g10, m10.gate_pad(x_g10, "G"), y_g_10, "G")
-    core.box(METAL2, x_g10, y_g_10 - STRAP / 2, m10.stripe(1), y_g_10 + STRAP / 2, "G")
-    core.riser(x_g10, y_g_10, y_gate, "G")
+    core.riser(x_g10, m10.gate_pad(x_g10, "G"), y_gate, "G")
+    x_gd = m10.stripe(1)
+    core.riser(x_gd, y_gd_10, y_gd, "GD")
     y_vss_13 = strap([m13], 0, 0.25, "VSS")
     y_g_13 = strap([m13], 1, 0.75, "G")
     core.riser(m13.stripe(0), y_vss_13, y_vss_low, "VSS")
@@ -440,26 +455,77 @@ def build(schematic, masters_path, output):
     core.riser(x_vbn, m13.gate_pad(x_vbn, "VBN"), y_vbn, "VBN")
     core.track(x_vbn, right_edge, y_vbn, "VBN")
 
-    # power-down switches
-    # MS1 sits over the mirror with its drain on the N1 riser of M4A, so N1 gains only a via
-    # stack and the switch junction.
+    # power-down and hold switches
+    # MS1, MS14 above it and MS12 sit over the mirror with their drains on the N1 risers of
+    # M4A and M4B, so N1 gains only a via stack and a switch junction for each. MS7 sits
+    # under the left end of the TAIL strap.
     x_n1_riser = m4a.stripe(1)
-    ms1 = mos("XMS1", x_n1_riser - 0.15, y_d + m4a.finger + 1.0)
-    ms2 = mos("XMS2", m13.x + width("XM13") + 1.5, y_d)
-    ms3 = mos("XMS3", ms2.x + width("XMS2") + 2.5, y_d)
+    y_over_mirror = y_d + m4a.finger + 1.0
+    ms1 = mos("XMS1", x_n1_riser - 0.15, y_over_mirror)
+    ms14 = mos("XMS14", ms1.x, y_over_mirror + finger("XMS1") + 1.0)
+    ms12 = mos("XMS12", m4b.stripe(1) - 0.15, y_over_mirror)
+    ms11 = mos("XMS11", ms12.x + width("XMS12") + 1.5, y_over_mirror)
+    ms7 = mos("XMS7", m1a.x, y_d)
+    switches = {}
+    x = m13.x + width("XM13") + GAP
+    for name in ("XMS8", "XMS2", "XMS9", "XMS3"):
+        switches[name] = mos(name, x, y_d)
+        x += width(name) + 2.0
+    ms8, ms2, ms9, ms3 = (switches[name] for name in ("XMS8", "XMS2", "XMS9", "XMS3"))
 
-    # join N1 and take MS1's source to the upper VSS rail
+    # join N1 to NB in hold and while VDD ramps
     y_ms1 = strap([ms1], 0, 0.5, "N1")
-    strap([ms1], 1, 0.5, "VSS")
+    strap([ms1], 1, 0.5, "NB")
+    y_ms14 = strap([ms14], 0, 0.5, "N1")
+    strap([ms14], 1, 0.5, "NB")
     core.via2(x_n1_riser, y_ms1, "N1")
-    core.riser(ms1.stripe(1), y_ms1, y_vss_high, "VSS")
+    core.via2(x_n1_riser, y_ms14, "N1")
+    core.box(METAL2, ms1.stripe(1) - 0.145, y_ms14 - STRAP / 2, ms14.stripe(1), y_ms14 + STRAP / 2, "NB")
+    core.riser(ms1.stripe(1), y_ms14, y_nb, "NB")
+    core.via2(ms1.stripe(1), y_ms1, "NB")
+    ms14.gate_bar("PD", extend_left=1.3)
+    x_pd_ms14 = ms14.x - 0.6
+    core.riser(x_pd_ms14, ms14.gate_pad(x_pd_ms14, "PD"), y_pd, "PD")
 
-    # hold G at VSS
-    y_ms2 = strap([ms2], 0, 0.5, "VSS")
+    # let NZ follow N1 in hold, through NS
+    y_ms12 = strap([ms12], 0, 0.5, "N1")
+    core.via2(ms12.stripe(0), y_ms12, "N1")
+    core.box(METAL2, ms12.stripe(1) - 0.145, y_ms12 - STRAP / 2, ms11.stripe(0) + 0.145, y_ms12 + STRAP / 2, "NS")
+    ms12.strap_vias(1, 0.5)
+    ms11.strap_vias(0, 0.5)
+    y_ms11 = strap([ms11], 1, 0.5, "NZ")
+    core.riser(ms11.stripe(1), y_ms11, y_nz, "NZ")
+    core.track(ms11.stripe(1), x_well8 + 0.5, y_nz, "NZ")
+
+    # pull TAIL to VSS in hold
+    y_ms7 = strap([ms7], 0, 0.5, "TAIL")
+    strap([ms7], 1, 0.5, "VSS")
+    core.jumper(ms7.stripe(0), y_ms7, y_tail_c, "TAIL")
+    core.riser(ms7.stripe(1), y_ms7, y_vss_low, "VSS")
+
+    # join XM15 to NB in hold
+    # NH drops from the XM15 strap straight onto MS8. When a narrower M5 moves XM15 left of
+    # MS8, NH hops the rest of the way in Metal4 at the height of the VFB track, right of its end.
+    y_ms8 = strap([ms8], 0, 0.5, "NB")
+    strap([ms8], 1, 0.5, "NH")
+    core.riser(ms8.stripe(0), y_ms8, y_nb, "NB")
+    x_nh = min(ms8.stripe(1), m15.stripe(m15.ng))
+    core.riser(x_nh, y_nh_b, y_vfb, "NH")
+    core.track(x_nh, ms8.stripe(1), y_vfb, "NH")
+    core.riser(ms8.stripe(1), y_ms8, y_vfb, "NH")
+
+    # join G to NZ
+    y_ms2 = strap([ms2], 0, 0.5, "NZ")
     strap([ms2], 1, 0.5, "G")
-    core.riser(ms2.stripe(0), y_ms2, y_vss_low, "VSS")
+    core.riser(ms2.stripe(0), y_ms2, y_nz, "NZ")
     core.riser(ms2.stripe(1), y_ms2, y_gate, "G")
-    core.track(m13.stripe(1), ms2.stripe(1), y_gate, "G")
+
+    # open M10's drain from G
+    y_ms9 = strap([ms9], 0, 0.5, "G")
+    strap([ms9], 1, 0.5, "GD")
+    core.riser(ms9.stripe(0), y_ms9, y_gate, "G")
+    core.track(m13.stripe(1), ms9.stripe(0), y_gate, "G")
+    core.track(x_gd, ms9.stripe(1), y_gd, "GD")
 
     # short NZ to VOUT, with VOUT taken up to the M7 strap
     y_nz_s3 = strap([ms3], 0, 0.25, "NZ")
@@ -467,16 +533,103 @@ def build(schematic, masters_path, output):
     core.riser(ms3.stripe(0), y_nz_s3, y_nz, "NZ")
     core.jumper(ms3.stripe(1), y_out_s3, y_out_a, "VOUT")
 
-    # gather the gates on one PD track
-    pads = []
-    for device in (ms1, ms2, ms3):
-        device.gate_bar("PD", extend_right=1.3)
+    # take each switch gate to its track
+    gates = [(ms1, "HOLDN"), (ms12, "PDB"), (ms11, "HOLDP"), (ms7, "HOLDP"), (ms8, "HOLDN"), (ms2, "PD"),
+             (ms9, "PDB"), (ms3, "PD")]
+    pads = {}
+    for device, net in gates:
+        device.gate_bar(net, extend_right=1.3)
         x = device.x + device.width + 0.7
-        pads.append((x, device.gate_pad(x, "PD")))
-    y_pd = pads[0][1]
-    for x, y in pads:
-        core.riser(x, y, y_pd, "PD")
-    core.track(pads[0][0], right_edge, y_pd, "PD")
+        pads[device.name] = (x, device.gate_pad(x, net))
+    y_holdn = pads["XMS1"][1]
+    y_track = {"HOLDN": y_holdn, "HOLDP": y_holdp, "PD": y_pd, "PDB": y_pdb}
+    for device, net in gates:
+        x, y = pads[device.name]
+        core.riser(x, y, y_track[net], net)
+
+    # slow switches and delays below the VSS rail, right of the load copy
+    # XMS10 is too tall for the switch row. It sits under XMS9, on the GD column, with XMS6
+    # below it on the same VSS riser, and both take PD from the column of XMS2.
+    y_caps = 2.0
+    y_sinks = y_caps + finger("XMC1") + 1.3
+    x_pd_column = pads["XMS2"][0]
+    ms10 = mos("XMS10", ms9.stripe(1) - 0.15 - pitch("XMS10"), y_caps + finger("XMC1") - finger("XMS10"))
+    ms6 = mos("XMS6", ms10.x, y_caps)
+    x_holdp_devices = ms6.x + width("XMS6") + GAP
+    x_holdn_devices = x_holdp_devices + width("XMC1") + 2.0
+    mc1 = mos("XMC1", x_holdp_devices, y_caps)
+    mc2 = mos("XMC2", x_holdn_devices, y_caps)
+    mn11 = mos("XMN11", x_holdp_devices, y_sinks)
+    mn13 = mos("XMN13", x_holdn_devices, y_sinks)
+    core.box(TGO, x_pd_column - 0.6, y_caps - 0.6, mc2.x + width("XMC2") + 0.6, y_t1 - 0.8)
+
+    # pull GD and NB to VSS
+    y_ms6 = strap([ms6], 0, 0.5, "VSS")
+    strap([ms6], 1, 0.5, "NB")
+    y_ms10 = strap([ms10], 0, 0.25, "VSS")
+    y_gd_10 = strap([ms10], 1, 0.75, "GD")
+    core.riser(ms10.stripe(0), y_ms6, y_vss_low, "VSS")
+    core.via2(ms10.stripe(0), y_ms10, "VSS")
+    core.riser(ms6.stripe(1), y_ms6, y_nb, "NB")
+    core.jumper(ms9.stripe(1), y_gd_10, y_ms9, "GD")
+    core.vertical(ms9.stripe(1), y_ms9, y_gd, "GD")
+    core.via3(ms9.stripe(1), y_gd, "GD")
+    for device in (ms6, ms10):
+        device.gate_bar("PD", extend_left=device.x + 0.34 - x_pd_column + 0.3)
+    y_pd_6 = ms6.gate_pad(x_pd_column, "PD")
+    core.via2(x_pd_column, y_pd_6, "PD")
+    core.via2(x_pd_column, ms10.gate_pad(x_pd_column, "PD"), "PD")
+    core.vertical(x_pd_column, y_pd_6, pads["XMS2"][1], "PD")
+
+    # tie the gate capacitors' diffusion to VSS
+    y_plate = y_caps + 0.5 * finger("XMC1")
+    for device in (mc1, mc2):
+        strap([device], 0, 0.5, "VSS")
+        strap([device], 1, 0.5, "VSS")
+        core.box(METAL2, device.stripe(0), y_plate - STRAP / 2, device.stripe(1), y_plate + STRAP / 2, "VSS")
+    core.riser(mc1.stripe(0), y_plate, y_vss_low, "VSS")
+    core.riser(mc2.stripe(1), y_plate, y_vss_low, "VSS")
+
+    # sink the delay nodes from VBN
+    y_sink = strap([mn11], 0, 0.5, "VSS")
+    strap([mn11], 1, 0.5, "HOLDP")
+    strap([mn13], 0, 0.5, "HOLDN")
+    strap([mn13], 1, 0.5, "VSS")
+    core.via2(mn11.stripe(0), y_sink, "VSS")
+    core.riser(mn13.stripe(1), y_sink, y_vss_low, "VSS")
+    mn11.gate_bar("VBN", extend_right=mn13.x - mn11.x)
+    x_holdp, x_holdn = mn11.stripe(1), mn13.stripe(0)
+    x_vbn_delay = (x_holdp + x_holdn) / 2
+    core.riser(x_vbn_delay, mn11.gate_pad(x_vbn_delay, "VBN"), y_vbn, "VBN")
+
+    # charge the delay nodes from VDD through PDB, in the pair well above
+    mp7 = mos("XMP7", x_holdp - 0.15 - pitch("XMP7"), y_c)
+    mp9 = mos("XMP9", x_holdn - 0.15 - pitch("XMP9"), y_c)
+    y_pullups = strap([mp7], 0, 0.5, "VDD")
+    strap([mp7], 1, 0.5, "HOLDP")
+    strap([mp9], 0, 0.5, "VDD")
+    strap([mp9], 1, 0.5, "HOLDN")
+    for device in (mp7, mp9):
+        core.riser(device.stripe(0), y_pullups, y_vdd_low, "VDD")
+    mp7.gate_bar("PDB", extend_right=mp9.x - mp7.x)
+    x_pdb_pad = (x_holdp + mp9.stripe(0)) / 2
+    core.riser(x_pdb_pad, mp7.gate_pad(x_pdb_pad, "PDB"), y_pdb, "PDB")
+
+    # run the delay nodes down to their capacitors
+    mc1.gate_bar("HOLDP", extend_right=0.5)
+    mc2.gate_bar("HOLDN", extend_left=0.5)
+    for x, device, net, y_hold in ((x_holdp, mc1, "HOLDP", y_holdp), (x_holdn, mc2, "HOLDN", y_holdn)):
+        core.jumper(x, device.gate_pad(x, net), y_pullups, net)
+        core.via2(x, y_sink, net)
+        core.via3(x, y_hold, net)
+
+    # hold and power-down tracks
+    # PDB enters from the bias above, by a Metal5 drop onto the left end of its track.
+    x_pdb = m1a.x - 2.0
+    core.track(pads["XMS7"][0], x_holdp, y_holdp, "HOLDP")
+    core.track(pads["XMS1"][0], x_holdn, y_holdn, "HOLDN")
+    core.track(x_pd_ms14, right_edge, y_pd, "PD")
+    core.track(x_pdb, x_pdb_pad, y_pdb, "PDB")
 
     # load copy in rppd, serpentine
     x_piece = centre - piece_length / 2
@@ -513,8 +666,8 @@ def build(schematic, masters_path, output):
     ports = [("VDD", left_edge + 3.0, y_vdd_top), ("VSS", left_edge, y_vss_low), ("VIN", left_edge, y_vin),
              ("VFB", left_edge, y_vfb), ("VOUT", left_edge, y_vout), ("VOUT", x_out_top, y_top + 0.5),
              ("VBP", left_edge, y_vbp), ("NZ", right_edge, y_nz), ("VBN", right_edge, y_vbn),
-             ("PD", right_edge, y_pd), ("N1", x_n1_6, y_n1), ("NB", x_nb_end, y_nb), ("G", x_g8, y_gate),
-             ("TAIL", x_tail, y_tail_b)]
+             ("PD", right_edge, y_pd), ("PDB", x_pdb, y_pdb), ("N1", x_n1_6, y_n1), ("NB", x_nb_end, y_nb),
+             ("G", x_g8, y_gate), ("GD", x_gd, y_gd), ("TAIL", x_tail, y_tail_b)]
     for net, x, y in ports:
         add_pin(core.cell, net, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
 

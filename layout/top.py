@@ -27,6 +27,8 @@ CUT_ENCLOSURE = 0.05
 WIDE_SPACE = 0.6
 PIN_DEPTH = 1.0
 MACRO_PINS = ("VDD", "VSS", "VIN", "VFB", "VOUT", "PD")
+BLOCK_NETS = ("VBP", "VBN", "PD", "PDB", "VDD", "VSS")
+PROBES = {"core": ("N1", "NB", "G", "GD", "TAIL"), "bias": ("GATE",)}
 
 
 def make_capacitor(width, length, folder):
@@ -175,6 +177,13 @@ def build(schematic, core_path, bias_path, output):
     print(f"top: core {width:.1f} x {core_top:.1f} um, bias {bias_x1 - bias_x0:.1f} x {bias_y1 - bias_y0:.1f} um,"
           f" Cc {cc_x1 - cc_x0:.1f} x {cc_y1 - cc_y0:.1f} um")
 
+    # check that every port of a block is joined here or is a probe
+    joined = set(MACRO_PINS) | set(BLOCK_NETS) | {plus_net, minus_net}
+    for block, ports in (("core", core), ("bias", bias)):
+        loose = sorted(set(ports) - joined - set(PROBES[block]))
+        if loose:
+            raise SystemExit(f"top: the {block} has ports {', '.join(loose)} that are neither joined nor probes")
+
     # find Cc's plates in macro coordinates
     mim = [polygon.bounding_box() for polygon in cc_cell.polygons if (polygon.layer, polygon.datatype) == (36, 0)][0]
     mim_x1 = mim[1][0] + cc_origin[0]
@@ -233,6 +242,16 @@ def build(schematic, core_path, bias_path, output):
         if not (end[0][0] <= x0 and x1 <= end[1][0]):
             raise SystemExit(f"top: the bias's {net} pin at x = {x0:.2f} is not over the core's {net} wire")
         top.drop(x0, x1, start[0][1], end[0][1], net, start, end)
+
+    # drop PDB from its wire inside the bias onto the core's PDB pin
+    # The bias has no edge pin for PDB, so Metal5 runs down over the bias from the wire under
+    # its label, clear of the supply drops beside the bias's edge pins.
+    start = one(bias, "PDB", "bias")["wire"]
+    end = one(core, "PDB", "core")
+    x_pdb = end["point"][0]
+    if not start[0][0] + 0.3 <= x_pdb <= start[1][0] - 0.3:
+        raise SystemExit(f"top: the core's PDB pin at x = {x_pdb:.2f} is not under the bias's PDB wire")
+    top.drop(x_pdb - 0.2, x_pdb + 0.2, start[1][1], end["wire"][0][1], "PDB", start, end["wire"])
 
     # put the macro pins on Metal4 at the left and right edges
     for net in MACRO_PINS:
