@@ -11,11 +11,12 @@ OUT = ROOT / "build" / "corners"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE = re.compile(r"([a-z]\w*) = (\S+)")
 GROUPS = {
-    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model", "wakeup", "longpd", "modes"),
+    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model", "wakeup", "longpd", "modes", "handoff"),
                ("cload=10p,30p",), "signoff/ibazero.toml"),
+    "levels": (("wakeup",), ("cload=10p,30p", "vin=0.7,0.95"), "signoff/ibazero.toml"),
     "startup": (("startup",), ("tramp=1u,1m",), "signoff/ibazero.toml"),
     "supply": (("supply", "pdlevels"), (), "signoff/ibazero.toml"),
-    "held": (("pdhold",), (), "bench/records.toml"),
+    "held": (("pdhold",), (), "signoff/ibazero.toml"),
     "share": (("noiseshare",), ("cload=10p",), "bench/records.toml"),
 }
 
@@ -82,8 +83,37 @@ ROWS = (
     ("pdlevels", "pd_off_v", "PD level above which IDD stays under 100 nA", "V", "extracted", ("",)),
     ("pdlevels", "pd_inverter_v", "threshold of the PD inverter", "V", "extracted", ("",)),
     ("pdlevels", "cin_pd_ff", "PD input capacitance, buffer on", "fF", "extracted", ("",)),
-    ("pdhold", "iout_0v6_ua", "VOUT held at 0.6 V in power-down, current drawn", "uA", "extracted", ("",)),
-    ("pdhold", "iout_1v2_ua", "VOUT held at 1.2 V in power-down, current drawn", "uA", "extracted", ("",)),
+    ("pdhold", "held_max_na", "largest current into VOUT held at 0 V to 1.3 V in power-down", "nA", "extracted", ("",)),
+    ("pdhold", "held_1v2_na", "current into VOUT held at 1.2 V in power-down, VIN at 1.2 V", "nA", "extracted", ("",)),
+    ("pdhold", "nz_min_v", "lowest V(NZ), held-output sweeps", "V", "extracted", ("",)),
+    ("pdhold", "m8_forward_mv", "forward bias of M8's junctions, held-output sweeps", "mV", "extracted", ("",)),
+    ("pdhold", "m10_forward_mv", "forward bias of M10's junctions, held-output sweeps", "mV", "extracted", ("",)),
+    ("pdhold", "junction_mv", "forward bias of any probed junction, held-output sweeps", "mV", "extracted", ("",)),
+    ("wakeup", "entry_bump_mv", "VOUT above its settled level at entry, VIN 0.7 V", "mV", "extracted",
+     ("cload_10p_vin_0.7", "cload_30p_vin_0.7")),
+    ("wakeup", "entry_bump_mv", "VOUT above its settled level at entry, VIN 0.95 V", "mV", "extracted",
+     ("cload_10p_vin_0.95", "cload_30p_vin_0.95")),
+    ("wakeup", "entry_bump_mv", "VOUT above its settled level at entry, VIN 1.2 V", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("wakeup", "wake_over_mv", "VOUT above VIN on wake-up, VIN 0.7 V", "mV", "extracted",
+     ("cload_10p_vin_0.7", "cload_30p_vin_0.7")),
+    ("wakeup", "wake_over_mv", "VOUT above VIN on wake-up, VIN 0.95 V", "mV", "extracted",
+     ("cload_10p_vin_0.95", "cload_30p_vin_0.95")),
+    ("wakeup", "wake_over_mv", "VOUT above VIN on wake-up, VIN 1.2 V", "mV", "extracted", ("cload_10p", "cload_30p")),
+    ("wakeup", "t_wake_us", "wake-up to 0.1% of VIN, VIN 0.7 V", "us", "extracted",
+     ("cload_10p_vin_0.7", "cload_30p_vin_0.7")),
+    ("wakeup", "t_wake_us", "wake-up to 0.1% of VIN, VIN 0.95 V", "us", "extracted",
+     ("cload_10p_vin_0.95", "cload_30p_vin_0.95")),
+    ("wakeup", "m10_forward_mv", "forward bias of M10's junctions, power-down and wake-up", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("handoff", "vout_held_v", "VOUT held by the keeper in power-down", "V", "extracted", ("cload_10p",)),
+    ("handoff", "handoff_dip_v", "lowest VOUT after release, hand-off", "V", "extracted", ("cload_10p", "cload_30p")),
+    ("handoff", "handoff_over_mv", "VOUT above VIN, hand-off", "mV", "extracted", ("cload_10p", "cload_30p")),
+    ("handoff", "t_handoff_us", "hand-off to 0.1% of 1.2 V", "us", "extracted", ("cload_10p", "cload_30p")),
+    ("handoff", "m8_forward_mv", "forward bias of M8's junctions, hand-off", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("handoff", "m10_forward_mv", "forward bias of M10's junctions, hand-off", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
     ("model", "t_settle_model_ns", "settling to 0.1%, 0.7 V to 1.2 V", "ns", "model", ("cload_10p", "cload_30p")),
     ("model", "settle_error_pct", "model against transistors, settling", "%", "model", ("cload_10p", "cload_30p")),
     ("model", "ugf_model_mhz", "unity-gain frequency", "MHz", "model", ("cload_10p", "cload_30p")),
@@ -126,8 +156,10 @@ def figures(folder):
 
 
 def value(bench, corner, condition, name):
-    group = next(name for name, (benches, _, _) in GROUPS.items() if bench in benches)
-    folder = OUT / group / "spec" / bench / (f"{corner}_{condition}" if condition else corner)
+    leaf = f"{corner}_{condition}" if condition else corner
+    groups = [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
+    group = next((name for name in groups if (OUT / name / "spec" / bench / leaf).is_dir()), groups[0])
+    folder = OUT / group / "spec" / bench / leaf
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"corners: {folder} holds no run")
@@ -155,7 +187,8 @@ def table(commands):
     for bench, name, what, unit, source, conditions in ROWS:
         for condition in conditions:
             values = [value(bench, corner, condition, name) for corner in CORNERS]
-            load = condition.replace("cload_", "").replace("p", " pF") if "cload" in condition else ""
+            load = re.search(r"cload_(\d+)p", condition)
+            load = f"{load.group(1)} pF" if load else ""
             if condition.startswith("tramp"):
                 load = "30 pF"
             lines.append(f"| {what} | {load} | {source} | " + " | ".join(number(v) for v in values)

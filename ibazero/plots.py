@@ -36,6 +36,7 @@ SIMULATIONS = {
     "temperature": (("loopgain",), ("tt",), ("cload=10p", f"temp={TEMPERATURE_LIST}")),
     "model": (("model",), ("tt",), ("cload=10p,30p",)),
     "wakeup": (("wakeup",), CORNERS, ("cload=10p,30p",)),
+    "handoff": (("handoff",), CORNERS, ("cload=10p,30p",)),
     "share": (("noiseshare",), ("tt",), ("cload=10p",)),
 }
 
@@ -239,6 +240,41 @@ def plot_wakeup():
     save(figure, "wakeup.png")
 
 
+def plot_handoff():
+    wake = 32.0
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.5))
+
+    # Show the whole run at tt
+    for load in LOADS:
+        plot = raw("handoff", "handoff", f"tt_cload_{load}", "tran")
+        whole.plot(plot.scale * 1e6, plot.vector("v(vout)"), label=f"VOUT, {load}F")
+    plot = raw("handoff", "handoff", "tt_cload_10p", "tran")
+    whole.plot(plot.scale * 1e6, 0.9 + plot.vector("v(pd)") / 3.3 * 0.1, ":", color="grey", label="PD, scaled")
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("V(VOUT) (V)")
+    whole.set_title("Keeper of 1.2 V through 10 kOhm, tt", fontsize=10)
+    whole.grid(True, linewidth=0.3)
+    whole.legend(fontsize=8)
+
+    # Show each corner from PD's falling edge
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2", "C3")):
+        for load, style in zip(LOADS, ("-", "--")):
+            where = f"{corner}_cload_{load}"
+            plot = raw("handoff", "handoff", where, "tran")
+            time = plot.scale * 1e6 - wake
+            shown = (time >= -0.2) & (time <= 4.0)
+            t_handoff = figure_value("handoff", "handoff", where, "t_handoff_us")
+            zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, color=color, linewidth=1,
+                      label=f"{corner} {load}F, {t_handoff:.2f} us")
+    zoom.axhline(1.2, color="grey", linewidth=0.5)
+    zoom.set_xlabel("time from PD's falling edge (us)")
+    zoom.set_title("Hand-off to 0.1% of 1.2 V", fontsize=10)
+    zoom.grid(True, linewidth=0.3)
+    zoom.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"Hand-off from a keep-alive reference, 100 kOhm load, {NETLIST}", fontsize=10)
+    save(figure, "handoff.png")
+
+
 def noise_density(where, group="tt", bench="noise"):
     path = run_folder(group, bench, where) / f"{bench}.raw"
     plots = [plot for plot in read_raw(path) if not plot.is_complex and plot.variables[0].lower() == "frequency"]
@@ -331,6 +367,7 @@ def main(argv=None):
     plot_large_steps()
     plot_model_steps()
     plot_wakeup()
+    plot_handoff()
     return 0
 
 
