@@ -92,3 +92,8 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - medium
      - The pull-up fault patches design/bias.spice and layout/bias.py together: XMP4's source is written and drawn on VDD. ``make layout`` draws every cell, and every fault builds with it.
      - The faults check of ``signoff run signoff/ibazero.toml`` catches tests/faults/pullup_switch_bypassed.patch on the extracted macro with 740 nA at tt (row ``power_down_current_typical``, at most 100 nA). The extraction of the patched copy still matches its patched schematic.
+   * - MR3
+     - The hand-off target could not be met as first written, and releasing the buffer with N1 at 0 V overshoots. A keeper of 1.2 V through 10 kOhm beside the 100 kOhm load holds VOUT at 1.08 to 1.10 V, so a peak within 12 mV of the settled level fails at once. Released with N1 at 0 V, M7 drives the output before the first stage has brought N1 to M6's threshold. With an early variant of the held-output switches and no hold (schematic), VOUT overshot a VIN of 0.7 V by 76 to 111 mV at tt and ss_hot.
+     - high
+     - The hand-off row asks for 0.1% by 3 us and never more than 12 mV above VIN. In power-down NZ is on VOUT and G on NZ, so M8 is off at any held VOUT, and XMS9 opens M10's drain from G. At wake-up two delayed copies of PD, each a 1.25 uA copy of VBN into a MOS capacitor, hold the loop open while the bias ramps: HOLDP keeps the pair off, and HOLDN, which ends later, ties N1 to NB and adds 19 uA to NB, so that M6 carries more than M7's current and the output cannot run past a low VIN. XMS11 and XMS12 keep NZ on N1 while the pair is off. doc/failures.md records the failures that led there.
+     - Benches wakeup (VIN 0.7, 0.95 and 1.2 V), handoff and pdhold at every corner and both loads, in the sign-off run on the extracted macro. Rows ``wakeup_overshoot`` (worst 7.2 mV, ff_hot, 30 pF, VIN 0.7 V), ``entry_overshoot`` (5.3 mV, ff_hot, 10 pF, VIN 0.7 V), ``handoff_overshoot`` (7.2 mV, ss_hot, 30 pF) and ``handoff_time`` (2.62 us, ss_hot), all against 12 mV and 3 us. Rows ``held_output_current`` (2.4 nA at ff_hot, 0.008 nA at tt) and ``held_output_junction`` (0.04 mV). Every wake-up row stays within 3 us (worst 2.70 us, PD asserted again during a wake-up, ss_cold, 30 pF). The planted fault tests/faults/g_switch_to_vss.patch writes and draws XMS2 to VSS and fails row ``held_output_current`` with 145 to 251 uA.

@@ -29,33 +29,40 @@ Every figure below comes from the whole drawn macro (bias, core and Cc), extract
 |---|---|---|---|---|
 | open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted macro |
 | unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted macro |
-| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.2 / 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted macro |
-| phase margin, small step, 10 / 30 pF | at least 55 deg | 66.3 / 73.7 deg | 64.3 deg (ss_cold, 10 pF) | extracted macro |
-| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 287 / 265 ns | 486 ns (ss_cold, 10 pF) | extracted macro |
-| input offset sigma, 50 samples | at most 2 mV | 0.73 mV | | extracted macro |
-| PSRR+ at 100 kHz | at least 28 dB | 75.6 dB | 73.7 dB (ss_cold, 30 pF) | extracted macro |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.0 / 73.8 deg | 65.2 deg (ff_hot, 30 pF) | extracted macro |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 65.7 / 73.7 deg | 63.7 deg (ss_cold, 10 pF) | extracted macro |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 288 / 265 ns | 487 ns (ss_cold, 10 pF) | extracted macro |
+| input offset sigma, 50 samples | at most 2 mV | 0.68 mV | | extracted macro |
+| PSRR+ at 100 kHz | at least 28 dB | 76.0 dB | 74.0 dB (ss_cold, 30 pF) | extracted macro |
 | supply current | at most 300 uA at tt | 264 uA | | extracted macro |
 | tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted macro |
-| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.26 us | 1.70 us (ss_hot) | extracted macro |
-| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.5 / 8.3% | 13.9% (ss_hot, 30 pF) | model against extracted macro |
-| stretch: offset sigma | at most 1 mV | 0.73 mV | | extracted macro |
-| stretch: phase margin, every corner | at least 60 deg | 74.0 deg | 65.3 deg (ff_hot, 30 pF) | extracted macro |
+| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.36 us | 1.83 us (ss_hot) | extracted macro |
+| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.7 / 8.3% | 14.0% (ss_hot, 30 pF) | model against extracted macro |
+| stretch: offset sigma | at most 1 mV | 0.68 mV | | extracted macro |
+| stretch: phase margin, every corner | at least 60 deg | 73.8 deg | 65.2 deg (ff_hot, 30 pF) | extracted macro |
 
 The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the phase lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
 
 | own row | limit | result, extracted macro |
 |---|---|---|
 | k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.40 (ss_cold) |
-| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.0 deg |
-| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.5 deg |
+| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.3 deg |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.3 deg |
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
-| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.21 mV |
+| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.66 mV |
 | input noise from 10 Hz to 1 MHz, .noise estimate, 10 / 30 pF | at most 25 uV rms | 14.4 uV at tt, worst 17.4 uV (ss_hot) |
-| wake-up to 0.1% of 1.2 V after 30 us of power-down, and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.42 us (ss_hot) |
-| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.41 us (ss_hot) |
-| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.12 / 0.17 nA at tt, worst 8.8 nA (ff_hot) |
-| forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 214 mV (mode changes, ss_cold, 30 pF) |
-| PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.40 V and 0.32 V (ff_hot) |
+| wake-up to 0.1% of VIN after 30 us of power-down (VIN 0.7, 0.95 and 1.2 V), and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.66 us (ss_cold, 30 pF) |
+| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.70 us (ss_cold, 30 pF) |
+| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.037 / 0.039 nA at tt, worst 9.8 nA (ff_hot) |
+| forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 233 mV (mode changes, ss_cold, 30 pF) |
+| forward bias of M10's junctions through power-down and wake-up | at most 300 mV | worst 54 mV (ff_hot) |
+| VOUT above its settled level at PD's rising edge, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.04 to 0.12 mV at tt, worst 5.3 mV (ff_hot, 10 pF, VIN 0.7 V) |
+| VOUT above VIN on wake-up, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.85 to 1.7 mV at tt, worst 7.2 mV (ff_hot, 30 pF, VIN 0.7 V) |
+| current into VOUT held from 0 to 1.3 V with PD high, VIN 1.2 V and 0 V | at most 100 nA at tt, 1 uA at every corner | 0.008 nA at tt, worst 2.4 nA (ff_hot) |
+| forward bias of any junction in that sweep | at most 300 mV | worst 0.04 mV |
+| hand-off from a keeper of 1.2 V through 10 kOhm, 10 / 30 pF: time to 0.1% and peak above VIN | at most 3 us, at most 12 mV | worst 2.62 us and 7.2 mV (ss_hot) |
+| forward bias of M8's and M10's junctions through the hand-off | at most 300 mV | worst 56 mV and 216 mV |
+| PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.47 V and 0.32 V (ff_hot) |
 
 The noise row is the project's own. 25 uV rms is about a tenth of an LSB of a 12-bit converter on the 1.2 V reference. Its figure is a .noise estimate at the operating point, without the 1 kOhm source, and the share of the bias resistor XRS is a schematic record (`make corners`), because device names do not survive the flat extraction.
 
@@ -82,13 +89,13 @@ The core sits at the bottom, and the bias and Cc above it, with a routing channe
 | VIN | input | (0, 43.12) to (1.00, 43.48) | reference voltage, 1.2 V in use |
 | VFB | input | (0, 42.42) to (1.00, 42.78) | inverting input |
 | VOUT | output | (0, 27.12) to (1.00, 27.48) | buffered reference |
-| PD | input | (139.40, 24.53) to (140.40, 24.89) | power-down, active high, on the VDD domain |
+| PD | input | (139.40, 24.12) to (140.40, 24.48) | power-down, active high, on the VDD domain |
 
-The LEF gives the size, these pins, an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1 (on Metal4 everywhere but the pins), and the gate area behind each input for antenna repair: 192 um2 on VIN and on VFB, 5.7 um2 on PD.
+The LEF gives the size, these pins, an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1 (on Metal4 everywhere but the pins), and the gate area behind each input for antenna repair: 192 um2 on VIN and on VFB, 13.2 um2 on PD.
 
 | block | drawn by | size | contents |
 |---|---|---|---|
-| core | layout/core.py | 140.4 x 59.5 um | input pair, mirror, second stage, nulling device and replica, power-down switches of N1, G and Cc |
+| core | layout/core.py | 140.4 x 59.5 um | input pair, mirror, second stage, nulling device and replica, the power-down switches, the wake-up holds and their delays |
 | bias | layout/bias.py | 53.5 x 52.3 um | the K = 8 pair as a 3 x 3 common-centroid array with XMN1 in the centre and a ring of dummies, the mirrors XMP1 to XMP3 with end dummies, XMN3 beside XMN4, Rs as one straight rhigh piece, the start-up, the PD inverter and its switches |
 | Cc | layout/top.py | 56.2 x 56.2 um | one cap_cmim of 55 um by 55 um, top plate on NZ, bottom plate (Metal5) on VOUT |
 
@@ -96,11 +103,11 @@ Each script takes every device size from its schematic in design/, so the schema
 
 | node | extracted macro | core alone |
 |---|---|---|
-| N1 | 38.4 fF | 38.4 fF |
-| NZ | 24.8 fF (budget 30 fF) | 10.4 fF |
-| MIR | 33.5 fF | 33.5 fF |
-| TAIL | 38.2 fF | 38.2 fF |
-| VOUT | 68.2 fF | |
+| N1 | 39.5 fF | 39.5 fF |
+| NZ | 27.9 fF (budget 30 fF) | 13.5 fF |
+| MIR | 34.1 fF | 34.1 fF |
+| TAIL | 40.0 fF | 39.9 fF |
+| VOUT | 68.3 fF | |
 
 NZ gains 14.4 fF at the top level, mostly to VSS from the edge of Cc's top plate and its Metal5 riser, and 3.6 fF to VOUT in parallel with Cc. The worst LU.b distance in the macro is 19.25 um, in the bias array.
 
@@ -118,7 +125,7 @@ The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the
 
 The replica node NB must equal N1 at every corner. M11 is one finger of M6 and is fed at a quarter of I7 by XM12, seven of the 28 units of M7. The rppd copy XRC draws a quarter of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14, one unit, returns the current of the M8 gate sink XM13 to NB.
 
-PD high turns the buffer off with eight switches and one inverter, all single sg13_hv devices. In the bias, the gate of the constant-gm core, the start node and VBN go to VSS, VBP goes to VDD, and a PMOS in series opens the start-up pull-up XMP4, which would otherwise draw about 0.7 uA. In the core, N1 and G go to VSS, and an NMOS across Cc lets NZ and M8's well follow VOUT down as the load discharges it. When PD falls, the start-up kicks the bias again, and the wake-up is set mostly by VBP, which falls from VDD at the bias core's current. The datasheet's power-down section gives the states, levels and wake-up times.
+PD high turns the buffer off with one inverter and single sg13_hv switches. In the bias, the gate of the constant-gm core, the start node and VBN go to VSS, VBP goes to VDD, and a PMOS in series opens the start-up pull-up XMP4, which would otherwise draw about 0.7 uA. In the core, NZ is joined to VOUT across Cc and G to NZ, so M8 has VSG = 0 at any VOUT, and another source may hold VOUT while the buffer is off. XMS9 opens M10's drain from G, so that a held G cannot forward-bias it into M10's well on NB. NB and N1 fall through weak switches, so that VBP turns M7 off first. When PD falls, the start-up kicks the bias again, and two nodes charged to VDD in power-down, HOLDP and HOLDN, each discharged by a 1.25 uA copy of VBN, hold the loop open while the bias ramps. HOLDP keeps the input pair off. HOLDN, which ends later, ties N1 to NB and adds 19 uA to NB, so that M6 outweighs M7 and the output cannot run past a low VIN before the loop closes. The datasheet's power-down section gives the states, levels, wake-up times and the hand-off from a keep-alive reference.
 
 The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the flat extraction has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
 
@@ -126,7 +133,7 @@ The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G)
 
 Each cell is drawn by its own script in layout/, which places the kit's PCells (made by KLayout from layout/pcells.py, each script in a folder of its own) and draws every wire at explicit coordinates with gdstk. `make layout` draws the core, the bias and the top cell into build/gds/ and writes the LEF into build/lef/, none of which is committed. The top cell reads the pins of the core and the bias from their GDS labels, so it follows when a cell moves. `make layout-plot` writes the pictures of the core and the macro.
 
-Every node that a testbench or the model bench probes (N1, NB, G and TAIL of the core, GATE and PDB of the bias, NZ and VBP) is a port of its cell and a net of the top level, labelled on Metal4 in the cell's layout. The flat extraction therefore keeps their names, and every bench reads them as xdut.n1, xdut.gate and so on, on the schematic and on the extracted macro alike. tests/test_probe_names.py fails on a name through two instances in bench/ or ibazero/.
+Every node that a testbench or the model bench probes (N1, NB, G, GD and TAIL of the core, GATE of the bias, PDB of both, NZ and VBP) is a port of its cell and a net of the top level, labelled on Metal4 in the cell's layout. The flat extraction therefore keeps their names, and every bench reads them as xdut.n1, xdut.gate and so on, on the schematic and on the extracted macro alike. tests/test_probe_names.py fails on a name through two instances in bench/ or ibazero/.
 
 ![Core layout](doc/core_layout.png)
 
@@ -135,13 +142,15 @@ The core is 140.4 um by 59.5 um. The rows are, from the top:
 | row | devices | notes |
 |---|---|---|
 | current sources | XMD5, M7 (28 units), XMD6 | 5 um by 4 um units, in the VDD well |
-| current sources | XMD7, M5 (4 units), M12 (7 units), M14 (1 unit), XMD8 | one poly bar and one VBP track for all four |
+| current sources | XMD7, M5 (4 units), M12 (7 units), M14 (1 unit), XM15 (3 units), XMD8 | one poly bar and one VBP track for all five |
 | input pair | XMD1, M1A, M2A, M2B, M1B, XMD2 | ABBA row, both sides share one centroid, every unit in the same orientation |
-| mirror, second stage, nulling device | M6 and M11, XMD3, M3A, M4A, M4B, M3B, XMD4, M8, M10, M13, MS2, MS3 | M8 in its own well on NZ, M10 in its own well on NB, the power-down switches of G and Cc at the right end |
-| N1 switch | MS1 | just above M4A, its drain on the Metal3 drop of N1 from M4A |
+| mirror, second stage, nulling device | M6 and M11, XMD3, M3A, M4A, M4B, M3B, XMD4, M8, M10, M13, MS8, MS2, MS9, MS3 | M8 in its own well on NZ, M10 in its own well on NB, the switches of NB, G, GD and Cc at the right end |
+| N1 and NZ switches | MS1, MS14, MS12, MS11 | above M4A and M4B, their drains on the Metal3 drops of N1 |
+| tail switch | MS7 | under the left end of the TAIL strap |
+| hold delays | MS10, MS6, XMC1, XMC2, XMN11, XMN13 | bottom right, beside the load copy. XMP7 and XMP9 sit in the pair's well, XM15 ends the row of M5 |
 | load copy | XRC1 to XRC8 | eight straight rppd pieces of 83.5 um in series |
 
-Metal1 stays inside the devices, Metal2 straps the sources, drains and gates of each row, Metal3 runs vertically between rows and Metal4 carries the nets across. Substrate tie strips run above and below the NMOS row, and well tie strips along both edges of the VDD well. The worst LU.b distance is 4.75 um.
+Metal1 stays inside the devices, Metal2 straps the sources, drains and gates of each row, Metal3 runs vertically between rows and Metal4 carries the nets across. Substrate tie strips run above and below the NMOS row, and well tie strips along both edges of the VDD well. The worst LU.b distance is 15.5 um, at the corner of the hold capacitors.
 
 The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 had a budget of about 50 fF of wiring beyond the 15 fF that the schematic estimated. N1 is kept short by placing M2A and M2B in the middle of the pair row, M4A and M4B in the middle of the mirror, and M6 and M8 on either side of the mirror, joined by one Metal4 track. The extracted wiring capacitance of the nodes that matter most is:
 
@@ -153,7 +162,7 @@ The 10 pF ring loses about 6 deg of small-step margin per 100 fF on N1, so N1 ha
 | TAIL | 38.2 fF | 15 fF |
 | PD | 8.0 fF | 10 fF, at the top level |
 
-These are the figures of the core drawn alone, taken before the macro was drawn. The macro's own figures are under Layout above. The small-step margin at ss_cold and 10 pF is 64.3 deg on the extracted macro, as on the extracted core with the bias as a schematic. The worst of its 20 mismatch samples is 59.5 deg on the macro, against 61.7 deg before. The seeds are the same, but the dummies drawn into the bias are devices of the netlist, so each seed now draws different values.
+These are the figures of the core drawn alone, taken before the macro was drawn. The macro's own figures are under Layout above. The small-step margin at ss_cold and 10 pF was 64.3 deg on the extracted macro before the power-down switches of the held output were drawn, as on the extracted core with the bias as a schematic, and is 63.7 deg now. The worst of its 20 mismatch samples is 59.3 deg on the macro, against 61.7 deg on the core alone. The seeds are the same, but the dummies drawn into the bias are devices of the netlist, so each seed now draws different values.
 
 ## Building and testing
 
@@ -184,7 +193,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists the area goal of the plan and the two modes that are not built yet, as items of the project's own.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists the area goal of the plan and the low-power mode, which is not built yet, as items of the project's own.
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -202,6 +211,7 @@ Each configuration plants its faults in a copy of the project and checks that a 
 | the start-up pull-up XMP4 wired to VDD past its power-down switch XMP5, in the schematic and the drawing of the bias | tests/faults/pullup_switch_bypassed.patch | row power_down_current_typical in ibazero.toml (740 nA at tt, extracted macro) |
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
 | Cc drawn with its plates swapped, the bottom plate on NZ | tests/faults/cc_plates_swapped.patch | LVS in macro.toml |
+| the G switch XMS2 to VSS instead of NZ, in the schematic and the drawing of the core | tests/faults/g_switch_to_vss.patch | row held_output_current in ibazero.toml (145 to 251 uA, extracted macro) |
 
 The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.
 

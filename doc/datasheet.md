@@ -69,16 +69,16 @@ Noise is a .noise estimate at the operating point, with the 1 kOhm source left o
 
 ## Power-down
 
-With PD high, the bias, every branch of the core and the start-up are off, and VOUT is released: the buffer stops driving it and your 100 kOhm load discharges it. When PD falls, the start-up restarts the bias, and the output rises to VIN and settles. Drive PD from a CMOS output on the VDD domain. It has no pull-up or pull-down of its own, so do not leave it open.
+With PD high, the bias, every branch of the core and the start-up are off, and VOUT is released: the buffer stops driving it. Your 100 kOhm load discharges it, or another source may hold it. When PD falls, the start-up restarts the bias, two delayed holds keep the loop open while the bias ramps, and the output then rises to VIN and settles. Drive PD from a CMOS output on the VDD domain. It has no pull-up or pull-down of its own, so do not leave it open.
 
 | state in power-down | how | reason |
 |---|---|---|
 | bias core, start-up | gate of the core and the start node held at VSS, the start-up pull-up XMP4 opened by a PMOS in series | no branch draws current, and XMP4 does not draw its 0.7 uA into the start switch |
 | VBP, VBN | VBP pulled to VDD, VBN to VSS | every current source of the core is off |
-| N1, G | held at VSS by NMOS switches in the core | M6 is off and M8's gate is defined |
-| NB | pulled to VSS by the load copy XRC | M10's well and M11's gate are defined |
-| Cc | shorted by an NMOS switch from NZ to VOUT | NZ and M8's well follow VOUT down to 0 V, and Cc holds no charge into the wake-up |
-| VOUT | released | the load discharges it, and the reference network sees no current from the buffer |
+| NB, N1 | NB pulled to VSS by a weak switch, N1 tied to NB | M6 and M11 are off, and N1 falls only after VBP has turned M7 off |
+| Cc, G | NZ joined to VOUT across Cc, G joined to NZ | M8 has VSG = 0 at any VOUT, and Cc holds no charge into the wake-up |
+| M10 | its drain GD opened from G and pulled to VSS | a held G cannot forward-bias M10's drain into its well on NB |
+| VOUT | released | the load discharges it, or another source holds it at up to 1.3 V |
 
 ### PD input
 
@@ -86,52 +86,71 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 |---|---|---|---|---|---|---|
 | low level, buffer unaffected | | | | 0.3 | V | rows pd_input_low and pd_input_high |
 | high level, buffer off | | VDD - 0.25 | | | V | rows pd_input_low and pd_input_high |
-| PD level that first moves VOUT by 0.1 mV or IDD by 1% | DC sweep up | 0.40 | 0.56 | 0.67 | V | extracted |
+| PD level that first moves VOUT by 0.1 mV or IDD by 1% | DC sweep up | 0.47 | 0.58 | 0.67 | V | extracted |
 | PD level above which IDD stays under 100 nA | DC sweep up | 2.31 | 2.76 | 3.28 | V | extracted |
 | threshold of the PD inverter | | 1.36 | 1.54 | 1.74 | V | extracted |
-| input capacitance | buffer on, 1 MHz | 62.9 | 63.5 | 64.3 | fF | extracted |
-| input current, magnitude | PD high, operating point | | | 0.0001 | nA | extracted |
+| input capacitance | buffer on, 1 MHz | 91.0 | 92.0 | 93.6 | fF | extracted |
 
-PD drives only gates, so it draws no current beyond its capacitance. On the way up, the bias core loses its running state at once, between 0.720 V and 0.725 V at tt, where the supply current drops from 186 uA to 3.7 uA in one 5 mV step of the sweep. ngspice solves that point with its transient fallback at tt and ss_cold, which the sign-off run notes for bench pdlevels. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
+PD drives only gates, so it draws no current beyond its capacitance. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
 
 ### Power-down and wake-up
 
-Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 1.2 mV, 0.1% of VIN = 1.2 V. It is a transistor-level figure: the Verilog-A model has no power-down.
+Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 0.1% of VIN. The figures in this section come from the sign-off run of signoff/ibazero.toml on the whole macro, extracted flat, at tt, ss_cold, ss_hot and ff_hot. They are transistor-level figures: the Verilog-A model has no power-down.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| supply current in power-down | 26 to 30 us after entry from 1.2 V, 10 and 30 pF | 0.10 | 0.12 to 0.17 | 8.8 | nA | extracted |
-| supply current in power-down | operating point with PD high | 0.0001 | 0.012 | 9.1 | nA | extracted |
-| supply current in power-down | after a 1 us supply ramp with PD high | 0.43 | 0.54 | 9.8 | nA | extracted |
-| wake-up time, limit | 10 and 30 pF | | | 3 | us | rows wakeup_time and wakeup_time_long |
-| wake-up time after 30 us of power-down | 10 pF | 1.57 | 1.71 | 2.42 | us | extracted |
-| wake-up time after 30 us of power-down | 30 pF | 1.56 | 1.71 | 2.42 | us | extracted |
-| wake-up time after a long power-down | 10 and 30 pF | 1.56 | 1.68 | 2.39 | us | extracted |
-| wake-up time after the mode changes below | 10 and 30 pF | 1.56 | 1.68 to 1.71 | 2.41 | us | extracted |
-| peak of VOUT when PD rises from 1.2 V | 10 pF | 1.221 | 1.237 | 1.256 | V | extracted |
-| peak of VOUT when PD rises from 1.2 V | 30 pF | 1.207 | 1.213 | 1.224 | V | extracted |
-| peak of VOUT on wake-up | 10 pF | 1.203 | 1.207 | 1.216 | V | extracted |
-| peak of VOUT on wake-up | 30 pF | 1.201 | 1.204 | 1.212 | V | extracted |
-| lowest V(NZ) | 10 and 30 pF | -5.5 | | | mV | extracted |
-| forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 31 | mV | extracted |
-| forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 214 | mV | extracted |
+| supply current in power-down | 26 to 30 us after entry from 1.2 V, 10 and 30 pF | 0.013 | 0.037 to 0.039 | 9.8 | nA | extracted |
+| supply current in power-down | operating point with PD high | 0.0002 | 0.014 | 10.2 | nA | extracted |
+| supply current in power-down | after a 1 us supply ramp with PD high | 0.23 | 0.33 to 0.45 | 11.0 | nA | extracted |
+| wake-up time, limit | 10 and 30 pF, VIN 0.7 to 1.2 V | | | 3 | us | rows wakeup_time, wakeup_time_long and wakeup_time_range |
+| wake-up time after 30 us of power-down | VIN 0.7, 0.95 and 1.2 V, 10 and 30 pF | 1.70 | 1.79 to 1.93 | 2.66 | us | extracted |
+| wake-up time after a long power-down | 1.2 V, 10 and 30 pF | 1.69 | 1.82 to 1.86 | 2.66 | us | extracted |
+| wake-up time after the mode changes below | 10 and 30 pF | 1.69 | | 2.70 | us | extracted |
+| VOUT above its settled level at entry | VIN 0.7 to 1.2 V, 10 and 30 pF | 0.03 | 0.04 to 0.12 | 5.3 | mV | extracted, row entry_overshoot |
+| VOUT above VIN on wake-up | VIN 0.7 to 1.2 V, 10 and 30 pF | 0.27 | 0.85 to 1.69 | 7.2 | mV | extracted, row wakeup_overshoot |
+| lowest V(NZ) | power-down and wake-up, 10 and 30 pF | -9.7 | | | mV | extracted |
+| forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 64 | mV | extracted |
+| forward bias of M10's junctions, power-down and wake-up | 10 and 30 pF | | | 54 | mV | extracted |
+| forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 233 | mV | extracted |
 
-The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature: 0.12 nA at tt and 8.8 nA at ff_hot, at 10 pF.
+The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature to 9.8 nA at ff_hot.
 
-A run of the wake-up bench at ss_hot on the schematic, with the inner nodes saved, shows where the time goes. Most of the wake-up is the bias: VBP starts at VDD and falls at the bias core's current into the gates of the current sources on VBP. The output then rises at the slew rate and settles. ss_hot is the slowest corner. The same run shows the bump at entry: when PD rises, N1 falls before VBP reaches VDD, so M7 lifts VOUT, by up to 56 mV at ff_hot and 10 pF, before the load discharges it.
+Both peaks are limits of the project's own, 12 mV each (1% of 1.2 V). The peaks at each VIN, worst over the corners and both loads:
 
-The mode changes of bench modes end in the running state, each within the wake-up limit: a supply ramp of 1 us with PD high and then PD released, PD asserted 150 ns into a falling and into a rising 0.5 V step, and PD released and asserted again 0.8 us later, before the wake-up ends. M8's largest forward bias in that run, 214 mV at ss_cold and 30 pF, comes during the supply ramp with PD high, and the part with the first wake-up and both steps reaches 188 mV (ff_hot, 10 pF), as much as the falling step alone gives in bench settle. `make corners` lists each part.
+| VIN | VOUT above its settled level at entry | VOUT above VIN on wake-up | wake-up time | unit |
+|---|---|---|---|---|
+| 0.7 V | 5.3 (ff_hot, 10 pF) | 7.2 (ff_hot, 30 pF) | 2.63 | mV, mV, us |
+| 0.95 V | 0.13 | 5.7 (ff_hot, 30 pF) | 2.63 | mV, mV, us |
+| 1.2 V | 0.13 | 4.9 (ff_hot, 30 pF) | 2.66 | mV, mV, us |
 
-Keep VOUT near 0 V in power-down. If another source holds VOUT up while PD is high, M8 conducts from NZ into the N1 switch, and the buffer draws current from that source:
+The wake-up is set mostly by the bias. VBP starts at VDD and falls at the bias core's current into the gates of the current sources. Until it has done so, two nodes charged to VDD by PD and discharged by 1.25 uA copies of VBN hold the loop open. The first, HOLDP, keeps the input pair off. The second, HOLDN, ends later and ties N1 to the replica node NB, so that M6 mirrors M11 and carries M7's current, while 19 uA more into NB makes M6 outweigh M7 and keeps VOUT from running above a low VIN. When HOLDP and then HOLDN fall, the loop closes with N1 in range and M8 conducting, and the output rises at the slew rate and settles. ss_cold and ss_hot are the slowest corners.
 
-| VOUT held at | tt | ss_cold | ss_hot | ff_hot | unit |
-|---|---|---|---|---|---|
-| 0.6 V | 0.99 | 0.017 | 2.6 | 9.1 | uA |
-| 1.2 V | 78 | 59 | 57 | 102 | uA |
-
-These come from bench pdhold in bench/records.toml, run by `make corners`.
+The mode changes of bench modes end in the running state, each within the wake-up limit: a supply ramp of 1 us with PD high and then PD released, PD asserted 150 ns into a falling and into a rising 0.5 V step, and PD released and asserted again 0.8 us later, before the wake-up ends. M8's largest forward bias in that run, 233 mV at ss_cold and 30 pF, comes during the supply ramp with PD high. `make corners` lists each part.
 
 ![Wake-up](wakeup.png)
+
+### Held output and hand-off
+
+Another source may hold VOUT while PD is high, for example a keep-alive reference or a second buffer on the same net. The buffer then draws only leakage from it. Bench pdhold sweeps the held VOUT from 0 to 1.3 V with PD high, once with VIN at 1.2 V and once at 0 V, without the load:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | unit |
+|---|---|---|---|---|---|---|
+| largest current into VOUT | 0.008 | 0.0001 | 0.93 | 2.4 | 100 at tt, 1000 at every corner | nA |
+| largest forward bias of any junction of M8, M10 and the switches | 0.00004 | 0.0000004 | 0.035 | 0.043 | 300 | mV |
+
+Hand off from a keep-alive reference as follows. Keep the reference connected while you release PD. The buffer takes the net over within the wake-up time and then carries the load alone, so you may disconnect the reference afterwards. A reference left in place draws no current only if it sits at VIN. Bench handoff holds a keeper of 1.2 V through 10 kOhm beside the 100 kOhm load throughout, enters power-down from the settled 1.2 V and releases PD after 30 us:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | unit |
+|---|---|---|---|---|---|---|
+| VOUT held by the keeper in power-down | 1.091 | 1.099 | 1.102 | 1.082 | | V |
+| lowest VOUT after release, 10 / 30 pF | 0.911 / 0.968 | 0.950 / 0.998 | 0.907 / 0.964 | 0.863 / 0.936 | | V |
+| VOUT above VIN, whole run, 10 / 30 pF | 1.2 / 1.6 | 0.46 / 0.60 | 5.7 / 7.2 | 4.4 / 6.2 | 12 | mV |
+| hand-off to 0.1% of 1.2 V, 10 / 30 pF | 1.86 / 1.89 | 2.29 / 2.27 | 2.62 / 2.62 | 1.69 / 1.69 | 3 | us |
+| forward bias of M10's junctions, 10 / 30 pF | 121 / 121 | 214 / 216 | 185 / 187 | 105 / 106 | 300 | mV |
+
+Note that VOUT dips below the held level during the hold, by up to 0.22 V at ff_hot and 10 pF, because M6 is made to outweigh M7 until the loop closes. The keeper sees that dip as a load step. M10's drain is forward-biased at release, when XMS9 joins it to the still-held G, and the figure above is the peak of that pulse. A schematic run at ss_cold and 30 pF keeps it above 0.1 V for less than 1 ns.
+
+![Hand-off](handoff.png)
 
 ## Curves
 
@@ -251,10 +270,10 @@ The macro is 140.4 um by 117.8 um (16,536 um2). The core sits at the bottom, the
 | VIN | input | (0, 43.12) to (1.00, 43.48) | 192 um2 |
 | VFB | input | (0, 42.42) to (1.00, 42.78) | 192 um2 |
 | VOUT | output | (0, 27.12) to (1.00, 27.48) | |
-| PD | input | (139.40, 24.53) to (140.40, 24.89) | 5.7 um2 |
+| PD | input | (139.40, 24.12) to (140.40, 24.48) | 13.2 um2 |
 
 The LEF abstract (build/lef/ibazero.lef, written from the GDS by layout/lef.py) holds the size, these pins with the gate area of each input for antenna repair, and an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1, so your router passes over none of N1, NZ and Cc. On Metal4 the obstruction leaves out only the pins. VDD and VSS each enter on 1 um of Metal4: at 615 uA (ff_hot) that is 0.62 mA/um against 2 mA/um for Metal4 in the SG13G2 process specification (section "Maximum Current Densities", rated at 105 C).
 
-The macro is clean in the kit's KLayout DRC deck and matches design/ibazero.spice in LVS (Magic and netgen, and the kit's KLayout deck). The extracted wiring capacitance is 38.4 fF on N1, 24.8 fF on NZ, 33.5 fF on MIR, 38.2 fF on TAIL and 68.2 fF on VOUT.
+The macro is clean in the kit's KLayout DRC deck and matches design/ibazero.spice in LVS (Magic and netgen, and the kit's KLayout deck). The extracted wiring capacitance is 39.5 fF on N1, 27.9 fF on NZ, 34.1 fF on MIR, 40.0 fF on TAIL and 68.3 fF on VOUT.
 
 ![Macro layout](macro_layout.png)

@@ -95,7 +95,7 @@ With both holds on one delayed node, XMS1 let N1 go near 1.9 V on that node whil
 A sequence that pulled NZ and G to VSS in power-down also stopped the held-output current, but with a keeper on VOUT, Cc was charged to the held level. When NZ rose with N1 at wake-up, Cc lifted VOUT by 80 to 260 mV and forward-biased M8's drain junction by up to 700 mV (schematic). NZ stays on VOUT in power-down, as the earlier variant had found.
 
 ### A held G forward-biased M10's drain at wake-up
-With G on NZ in power-down, G still held VOUT's level when PD fell, and XMS9 closed before anything pulled G down. M10's drain then sat up to 0.91 V above its well on NB (hand-off, schematic). XMS10 (8u/0.6u) pulls M10's drain to VSS in power-down and, while PD falls, discharges G through XMS9 before it opens. The worst forward bias is now about 0.2 V for a few ns.
+With G on NZ in power-down, G still held VOUT's level when PD fell, and XMS9 closed before anything pulled G down. M10's drain then sat up to 0.91 V above its well on NB (hand-off, schematic). XMS10 (8u/0.6u) pulls M10's drain to VSS in power-down and, while PD falls, discharges G through XMS9 before it opens. The worst forward bias is now about 0.2 V (extracted macro), above 0.1 V for less than 1 ns in a schematic run at ss_cold.
 
 ### N1 outran NZ in the hold
 Held on NB, N1 rose faster than M8, still nearly off, could charge Cc from NZ. M8's drain junction was forward-biased by 370 to 590 mV in the wake-up, long power-down and mode-change runs (schematic). XMS11 and XMS12 hold NZ on N1 while the pair is off, and open in power-down, where NZ is on VOUT. A link on HOLDN instead of HOLDP cost 10 mV more overshoot at ff_hot and 30 pF.
