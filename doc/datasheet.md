@@ -123,7 +123,7 @@ Both peaks are limits of the project's own, 12 mV each (1% of 1.2 V). The peaks 
 | 0.95 V | 0.13 | 5.7 (ff_hot, 30 pF) | 2.63 | mV, mV, us |
 | 1.2 V | 0.13 | 4.9 (ff_hot, 30 pF) | 2.66 | mV, mV, us |
 
-The wake-up is set mostly by the bias. VBP starts at VDD and falls at the bias core's current into the gates of the current sources. Until it has done so, two nodes charged to VDD by PD and discharged by 1.25 uA copies of VBN hold the loop open. The first, HOLDP, keeps the input pair off. The second, HOLDN, ends later and ties N1 to the replica node NB, so that M6 mirrors M11 and carries M7's current, while 19 uA more into NB makes M6 outweigh M7 and keeps VOUT from running above a low VIN. When HOLDP and then HOLDN fall, the loop closes with N1 in range and M8 conducting, and the output rises at the slew rate and settles. ss_cold and ss_hot are the slowest corners.
+The wake-up is set mostly by the bias. VBP starts at VDD and falls at the bias core's current into the gates of the current sources. Until it has done so, two nodes charged to VDD by PD and discharged by 1.25 uA copies of VBN hold the loop open. The first, HOLDP, keeps the input pair off. The second, HOLDN, ends later and ties N1 to the replica node NB, so that M6 mirrors M11 and carries M7's current, while 19 uA more into NB makes M6 outweigh M7 and keeps VOUT from running above a low VIN. When HOLDP and then HOLDN fall, the loop closes with N1 in range and M8 conducting, and the output rises at the slew rate and settles. ss_cold and ss_hot are the slowest corners. The wake-up is not monotonic. Before NB passes M11's threshold, M7 lifts VOUT with M6 still off, by up to about 0.5 V at 10 pF in the curves below, and the hold then pulls VOUT back down until the loop closes. With a keeper on VOUT the same sequence moves the held level down and up by up to about 0.3 V.
 
 The mode changes of bench modes end in the running state, each within the wake-up limit: a supply ramp of 1 us with PD high and then PD released, PD asserted 150 ns into a falling and into a rising 0.5 V step, and PD released and asserted again 0.8 us later, before the wake-up ends. M8's largest forward bias in that run, 233 mV at ss_cold and 30 pF, comes during the supply ramp with PD high. `make corners` lists each part.
 

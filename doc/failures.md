@@ -83,7 +83,7 @@ With PD high and VOUT held at 1.2 V by another source, the buffer drew 78 uA at 
 - G held at VDD by a PMOS switch stops M8, but it forward-biases the drain junction of M10 in its well on NB. The supply current in power-down rose to 78 uA at tt.
 - NZ held at VSS instead of at VOUT stops the current too, but it leaves Cc charged to the output voltage. At ss_cold and 30 pF the wake-up then forward-biased M8's drain junction by 245 mV, and VOUT peaked at 1.30 V. With the switch across Cc, the same run gave 4 mV and 1.21 V.
 
-The fix follows the first variant without its fault. In power-down XMS2 now joins G to NZ instead of VSS, and XMS3 still joins NZ to VOUT, so M8 has VSG = 0 at any held VOUT. XMS9, in series with M10's drain and on only while running, keeps a held G off M10's well on NB, and M10 takes its gate from G so that XMS9's drop does not move k. The held-output sweep (bench pdhold, 0 to 1.3 V, VIN at 1.2 V and at 0 V) draws at most a few nA, and no junction is forward-biased.
+The fix keeps the switch across Cc. In power-down XMS2 now joins G to NZ instead of VSS, and XMS3 still joins NZ to VOUT, so M8 has VSG = 0 at any held VOUT. XMS9, in series with M10's drain and on only while running, keeps a held G off M10's well on NB, and M10 takes its gate from G so that XMS9's drop does not move k. The held-output sweep (bench pdhold, 0 to 1.3 V, VIN at 1.2 V and at 0 V) draws at most 2.4 nA (ff_hot, extracted macro), and no junction is forward-biased by more than 0.1 mV.
 
 ### Holding N1 on NB let VOUT run past a low VIN
 The first wake-up sequence held N1 on NB through a delayed copy of PD and left the pair on. With VIN at 0.7 V the output overshot by 30 to 45 mV at every corner (schematic, 10 pF). Two things added up. Until NB passed M11's threshold, M7 drove VOUT with M6 off, and the pair, driven hard by VIN above VOUT, sank its tail current from N1 through the hold switch and took M12's current away from NB. Once held, M6 still carried less than M7, because its VDS at a low VOUT is smaller than M11's, so VOUT ran towards the replica's balance near 1.04 V. A weaker hold made it worse (up to 77 mV). The pair is now turned off for the hold by XMS7, which takes the tail current to VSS, and XM15 adds 19 uA to NB, so that M6 outweighs M7 at any VOUT until the loop closes.
