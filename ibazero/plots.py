@@ -205,19 +205,21 @@ def plot_startup():
     save(figure, "startup.png")
 
 
-def plot_wakeup():
+def plot_power_cycle(bench, time_name, pd_place, whole_title, zoom_title, title):
+    """VOUT through power-down and release at tt, and from PD's falling edge at every corner."""
     wake = 32.0
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.5))
 
     # Show the whole run at tt
     for load in LOADS:
-        plot = raw("wakeup", "wakeup", f"tt_cload_{load}", "tran")
+        plot = raw(bench, bench, f"tt_cload_{load}", "tran")
         whole.plot(plot.scale * 1e6, plot.vector("v(vout)"), label=f"VOUT, {load}F")
-    plot = raw("wakeup", "wakeup", "tt_cload_10p", "tran")
-    whole.plot(plot.scale * 1e6, plot.vector("v(pd)") / 3.3 * 0.5, ":", color="grey", label="PD, scaled")
+    plot = raw(bench, bench, "tt_cload_10p", "tran")
+    offset, height = pd_place
+    whole.plot(plot.scale * 1e6, offset + plot.vector("v(pd)") / 3.3 * height, ":", color="grey", label="PD, scaled")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V(VOUT) (V)")
-    whole.set_title("Power-down and wake-up at tt", fontsize=10)
+    whole.set_title(whole_title, fontsize=10)
     whole.grid(True, linewidth=0.3)
     whole.legend(fontsize=8)
 
@@ -225,54 +227,29 @@ def plot_wakeup():
     for corner, color in zip(CORNERS, ("C0", "C1", "C2", "C3")):
         for load, style in zip(LOADS, ("-", "--")):
             where = f"{corner}_cload_{load}"
-            plot = raw("wakeup", "wakeup", where, "tran")
+            plot = raw(bench, bench, where, "tran")
             time = plot.scale * 1e6 - wake
             shown = (time >= -0.2) & (time <= 4.0)
-            t_wake = figure_value("wakeup", "wakeup", where, "t_wake_us")
+            settled = figure_value(bench, bench, where, time_name)
             zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, color=color, linewidth=1,
-                      label=f"{corner} {load}F, {t_wake:.2f} us")
+                      label=f"{corner} {load}F, {settled:.2f} us")
     zoom.axhline(1.2, color="grey", linewidth=0.5)
     zoom.set_xlabel("time from PD's falling edge (us)")
-    zoom.set_title("Wake-up to 0.1% of 1.2 V", fontsize=10)
+    zoom.set_title(zoom_title, fontsize=10)
     zoom.grid(True, linewidth=0.3)
     zoom.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Wake-up, 100 kOhm load, {NETLIST}", fontsize=10)
-    save(figure, "wakeup.png")
+    figure.suptitle(f"{title}, 100 kOhm load, {NETLIST}", fontsize=10)
+    save(figure, f"{bench}.png")
+
+
+def plot_wakeup():
+    plot_power_cycle("wakeup", "t_wake_us", (0.0, 0.5), "Power-down and wake-up at tt", "Wake-up to 0.1% of 1.2 V",
+                     "Wake-up")
 
 
 def plot_handoff():
-    wake = 32.0
-    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.5))
-
-    # Show the whole run at tt
-    for load in LOADS:
-        plot = raw("handoff", "handoff", f"tt_cload_{load}", "tran")
-        whole.plot(plot.scale * 1e6, plot.vector("v(vout)"), label=f"VOUT, {load}F")
-    plot = raw("handoff", "handoff", "tt_cload_10p", "tran")
-    whole.plot(plot.scale * 1e6, 0.9 + plot.vector("v(pd)") / 3.3 * 0.1, ":", color="grey", label="PD, scaled")
-    whole.set_xlabel("time (us)")
-    whole.set_ylabel("V(VOUT) (V)")
-    whole.set_title("Keeper of 1.2 V through 10 kOhm, tt", fontsize=10)
-    whole.grid(True, linewidth=0.3)
-    whole.legend(fontsize=8)
-
-    # Show each corner from PD's falling edge
-    for corner, color in zip(CORNERS, ("C0", "C1", "C2", "C3")):
-        for load, style in zip(LOADS, ("-", "--")):
-            where = f"{corner}_cload_{load}"
-            plot = raw("handoff", "handoff", where, "tran")
-            time = plot.scale * 1e6 - wake
-            shown = (time >= -0.2) & (time <= 4.0)
-            t_handoff = figure_value("handoff", "handoff", where, "t_handoff_us")
-            zoom.plot(time[shown], plot.vector("v(vout)")[shown], style, color=color, linewidth=1,
-                      label=f"{corner} {load}F, {t_handoff:.2f} us")
-    zoom.axhline(1.2, color="grey", linewidth=0.5)
-    zoom.set_xlabel("time from PD's falling edge (us)")
-    zoom.set_title("Hand-off to 0.1% of 1.2 V", fontsize=10)
-    zoom.grid(True, linewidth=0.3)
-    zoom.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Hand-off from a keep-alive reference, 100 kOhm load, {NETLIST}", fontsize=10)
-    save(figure, "handoff.png")
+    plot_power_cycle("handoff", "t_handoff_us", (0.9, 0.1), "Keeper of 1.2 V through 10 kOhm, tt",
+                     "Hand-off to 0.1% of 1.2 V", "Hand-off from a keep-alive reference")
 
 
 def noise_density(where, group="tt", bench="noise"):
