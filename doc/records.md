@@ -2,7 +2,7 @@
 
 These runs take too long for CI, so their results are recorded here. You repeat each one from the project root with its make target, which runs `signoff sim` and then `python -m ibazero.records` on the values.csv that signoff wrote. Every target uses bench/records.toml. It includes signoff/ibazero.toml and adds the bias testbench and a few stretch rows, which limit nothing and only put figures into values.csv.
 
-The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extracted flat by Magic with wiring capacitance. The start-up run was made on the drawn core with the bias and Cc as schematics, before the macro was drawn, and has not been repeated on the macro. signoff writes "configured" or "schematic" in the netlist column of values.csv, so records.py reads the netlist from the cells.spice of each run instead, and prints it beside each figure. The bias target uses bench/bias_records.toml, which includes signoff/bias.toml and runs the drawn bias alone.
+The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extracted flat by Magic with wiring capacitance. The start-up run was made on the drawn core with the bias and Cc as schematics, before the macro was drawn, and has not been repeated on the macro. signoff writes "configured" or "schematic" in the netlist column of values.csv, so records.py reads the netlist from the cells.spice of each run instead, and prints it beside each figure. The bias target uses bench/bias_records.toml, which includes signoff/bias.toml and runs the drawn bias alone. Every run here was made before the core gained the switches of the held output and the wake-up holds, and none has been repeated since. Those switches add only junction and wiring capacitance to N1, NZ, G and TAIL while the buffer runs. The sign-off run on the extracted macro repeats the 50-sample offset and the mismatch margins on every revision.
 
 ## Failed runs
 
@@ -42,7 +42,7 @@ The target took 39 min with `JOBS=7` (`make mismatch JOBS=7`), while a fresh-clo
 
 Every run meets the start-up row (at most 20 us). With the 1 ms and 10 ms ramps the output is within 3 mV of the input well before the ramp ends. Read from the raw files, it enters that band for the last time when VDD reaches 1.49 V to 1.77 V on the 1 ms ramp and 1.38 V to 1.73 V on the 10 ms ramp (lowest at ff_hot, highest at ss_cold).
 
-One 10 ms run takes about 16 minutes, one 1 ms run about 100 s and one 1 us run 5 s to 7 s (timed on the core before its power-down switches were drawn, 948 s to 965 s for each 10 ms run). On this revision the target took about 37 min, while other simulations shared the machine. A 10 ms run uses about half of signoff's 30-minute limit for one run, and a run stopped at that limit would leave out all twelve values of the row. No run failed, and all 12 runs gave their figures.
+One 10 ms run takes about 16 minutes, one 1 ms run about 100 s and one 1 us run 5 s to 7 s (timed on the core before its power-down switches were drawn, 948 s to 965 s for each 10 ms run). On the revision of that run the target took about 37 min, while other simulations shared the machine. A 10 ms run uses about half of signoff's 30-minute limit for one run, and a run stopped at that limit would leave out all twelve values of the row. No run failed, and all 12 runs gave their figures.
 
 ## Bias cell alone
 
