@@ -55,7 +55,7 @@ The project adds rows of its own, listed in the table below. The loop-gain margi
 | wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.70 us (ss_cold, 30 pF) |
 | supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.037 / 0.039 nA at tt, worst 9.8 nA (ff_hot) |
 | forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 233 mV (mode changes, ss_cold, 30 pF) |
-| forward bias of M10's junctions through power-down and wake-up | at most 300 mV | worst 54 mV (ff_hot) |
+| forward bias of M10's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 90 mV (mode changes, ss_cold, 10 pF) |
 | VOUT above its settled level at PD's rising edge, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.04 to 0.12 mV at tt, worst 5.3 mV (ff_hot, 10 pF, VIN 0.7 V) |
 | VOUT above VIN on wake-up, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.85 to 1.7 mV at tt, worst 7.2 mV (ff_hot, 30 pF, VIN 0.7 V) |
 | current into VOUT held from 0 to 1.3 V with PD high, VIN 1.2 V and 0 V | at most 100 nA at tt, 1 uA at every corner | 0.008 nA at tt, worst 2.4 nA (ff_hot) |

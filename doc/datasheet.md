@@ -112,6 +112,7 @@ Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to
 | forward bias of M8's junctions, power-down and wake-up | 10 and 30 pF | | | 64 | mV | extracted |
 | forward bias of M10's junctions, power-down and wake-up | 10 and 30 pF | | | 54 | mV | extracted |
 | forward bias of M8's junctions, mode changes | 10 and 30 pF | | | 233 | mV | extracted |
+| forward bias of M10's junctions, mode changes | 10 and 30 pF | | | 90 | mV | extracted |
 
 The supply current is specified at most 100 nA at tt and 1 uA at every corner (rows power_down_current_typical and power_down_current). It is the leakage of the off devices, and it rises with temperature to 9.8 nA at ff_hot.
 
