@@ -91,7 +91,7 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 | threshold of the PD inverter | | 1.36 | 1.54 | 1.74 | V | extracted |
 | input capacitance | buffer on, 1 MHz | 91.0 | 92.0 | 93.6 | fF | extracted |
 
-PD drives only gates, so it draws no current beyond its capacitance. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
+PD drives only gates, so it draws no current beyond its capacitance. The sign-off run notes that one operating point of bench pdlevels converged only by ngspice's transient fallback. Between the two levels the buffer is partly on, and it draws no more than its running supply current (from the DC sweep of bench pdlevels), so let PD pass through that range in an edge, not hold it there.
 
 ### Power-down and wake-up
 
