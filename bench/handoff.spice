@@ -30,12 +30,6 @@ meas tran vout_held_v avg v(vout) from=28u to=32u
 meas tran idd_pd avg i(vdd) from=28u to=32u
 let idd_pd_na = -1e9*idd_pd
 
-* junctions of M8 and M10, whole run
-let nz = v(xdut.nz)
-let nz_min_v = vecmin(nz)
-let m8_forward_mv = 1000*max(vecmax(v(xdut.n1) - nz), vecmax(-nz))
-let m10_forward_mv = 1000*max(vecmax(v(xdut.gd) - v(xdut.nb)), vecmax(-v(xdut.nb)))
-
 * peak above VIN, whole run, and lowest VOUT after release
 meas tran vout_max max v(vout) from=0 to=40u
 meas tran vout_dip min v(vout) from=32u to=40u
@@ -45,11 +39,10 @@ let handoff_over_mv = 1000*(vout_max - vin_end)
 let handoff_dip_v = vout_dip
 echo "idd_pd_na = $&idd_pd_na"
 echo "vout_held_v = $&vout_held_v"
-echo "nz_min_v = $&nz_min_v"
-echo "m8_forward_mv = $&m8_forward_mv"
-echo "m10_forward_mv = $&m10_forward_mv"
 echo "vout_peak_v = $&vout_peak_v"
 echo "handoff_over_mv = $&handoff_over_mv"
 echo "handoff_dip_v = $&handoff_dip_v"
 .endc
+
+.include junctions.inc
 .end

@@ -39,17 +39,10 @@ echo "vbp_pd_v = $&vbp_pd_v"
 * wake-up
 tran 2n 8u 0 10n
 write longpd.raw v(vout) v(pd)
-let nz = v(xdut.nz)
-let drain = v(xdut.n1) - nz
-let well = -nz
-let nz_min_v = vecmin(nz)
-let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
-let m10_forward_mv = 1000*max(vecmax(v(xdut.gd) - v(xdut.nb)), vecmax(-v(xdut.nb)))
 meas tran vout_max max v(vout) from=1u to=8u
 let vout_peak_v = vout_max
 echo "vout_peak_v = $&vout_peak_v"
-echo "nz_min_v = $&nz_min_v"
-echo "m8_forward_mv = $&m8_forward_mv"
-echo "m10_forward_mv = $&m10_forward_mv"
 .endc
+
+.include junctions.inc
 .end

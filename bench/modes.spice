@@ -35,13 +35,8 @@ write modes.raw v(vout) v(vin) v(pd)
 meas tran idd_pd avg i(vdd) from=9u to=11u
 let idd_ramp_pd_na = -1e9*idd_pd
 
-* nulling device junctions, whole run
-let nz = v(xdut.nz)
-let drain = v(xdut.n1) - nz
-let well = -nz
-let nz_min_v = vecmin(nz)
-let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
-let m10_forward_mv = 1000*max(vecmax(v(xdut.gd) - v(xdut.nb)), vecmax(-v(xdut.nb)))
+* N1 above NZ in each part of the run
+let drain = v(xdut.n1) - v(xdut.nz)
 meas tran drain_ramp max drain from=0 to=11u
 meas tran drain_steps max drain from=11u to=52u
 meas tran drain_retry max drain from=52u to=80u
@@ -54,11 +49,10 @@ meas tran vout_max max v(vout) from=0 to=80u
 let vout_peak_v = vout_max
 echo "vout_peak_v = $&vout_peak_v"
 echo "idd_ramp_pd_na = $&idd_ramp_pd_na"
-echo "nz_min_v = $&nz_min_v"
-echo "m8_forward_mv = $&m8_forward_mv"
-echo "m10_forward_mv = $&m10_forward_mv"
 echo "m8_ramp_mv = $&m8_ramp_mv"
 echo "m8_steps_mv = $&m8_steps_mv"
 echo "m8_retry_mv = $&m8_retry_mv"
 .endc
+
+.include junctions.inc
 .end

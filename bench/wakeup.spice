@@ -28,14 +28,6 @@ write wakeup.raw v(vout) v(pd)
 meas tran idd_pd avg i(vdd) from=28u to=32u
 let idd_pd_na = -1e9*idd_pd
 
-* junctions of M8 and M10, whole run
-let nz = v(xdut.nz)
-let drain = v(xdut.n1) - nz
-let well = -nz
-let nz_min_v = vecmin(nz)
-let m8_forward_mv = 1000*max(vecmax(drain), vecmax(well))
-let m10_forward_mv = 1000*max(vecmax(v(xdut.gd) - v(xdut.nb)), vecmax(-v(xdut.nb)))
-
 * output at entry and at wake-up
 meas tran entry_max max v(vout) from=2u to=32u
 meas tran wake_max max v(vout) from=32u to=40u
@@ -47,13 +39,12 @@ let entry_bump_mv = 1000*(entry_max - vout_settled)
 meas tran vin_end find v(vsrc) at=39.9u
 let wake_over_mv = 1000*(wake_max - vin_end)
 echo "idd_pd_na = $&idd_pd_na"
-echo "nz_min_v = $&nz_min_v"
-echo "m8_forward_mv = $&m8_forward_mv"
-echo "m10_forward_mv = $&m10_forward_mv"
 echo "vout_entry_v = $&vout_entry_v"
 echo "vout_wake_v = $&vout_wake_v"
 echo "vout_peak_v = $&vout_peak_v"
 echo "entry_bump_mv = $&entry_bump_mv"
 echo "wake_over_mv = $&wake_over_mv"
 .endc
+
+.include junctions.inc
 .end

@@ -84,8 +84,6 @@ ROWS = (
     ("pdlevels", "pd_inverter_v", "threshold of the PD inverter", "V", "extracted", ("",)),
     ("pdlevels", "cin_pd_ff", "PD input capacitance, buffer on", "fF", "extracted", ("",)),
     ("pdhold", "held_max_na", "largest current into VOUT held at 0 V to 1.3 V in power-down", "nA", "extracted", ("",)),
-    ("pdhold", "held_1v2_na", "current into VOUT held at 1.2 V in power-down, VIN at 1.2 V, negative out of VOUT", "nA",
-     "extracted", ("",)),
     ("pdhold", "nz_min_v", "lowest V(NZ), held-output sweeps", "V", "extracted", ("",)),
     ("pdhold", "m8_forward_mv", "forward bias of M8's junctions, held-output sweeps", "mV", "extracted", ("",)),
     ("pdhold", "m10_forward_mv", "forward bias of M10's junctions, held-output sweeps", "mV", "extracted", ("",)),

@@ -85,7 +85,6 @@ Every transistor figure comes from the whole drawn macro, extracted flat with it
 | threshold of the PD inverter |  | extracted | 1.54 | 1.361 | 1.452 | 1.74 | 1.361 | 1.74 | V |
 | PD input capacitance, buffer on |  | extracted | 91.98 | 90.95 | 92.65 | 93.58 | 90.95 | 93.58 | fF |
 | largest current into VOUT held at 0 V to 1.3 V in power-down |  | extracted | 0.008038 | 8.475e-05 | 0.9253 | 2.405 | 8.475e-05 | 2.405 | nA |
-| current into VOUT held at 1.2 V in power-down, VIN at 1.2 V, negative out of VOUT |  | extracted | 0.0002368 | -3.099e-05 | -0.4555 | -0.2454 | -0.4555 | 0.0002368 | nA |
 | lowest V(NZ), held-output sweeps |  | extracted | 6.083e-16 | -5.974e-19 | 1.522e-10 | 9.97e-10 | -5.974e-19 | 9.97e-10 | V |
 | forward bias of M8's junctions, held-output sweeps |  | extracted | 4.352e-05 | 3.682e-07 | 0.03497 | 0.0426 | 3.682e-07 | 0.0426 | mV |
 | forward bias of M10's junctions, held-output sweeps |  | extracted | -4.329e-05 | -3.682e-07 | -0.03168 | -0.03899 | -0.03899 | -3.682e-07 | mV |
