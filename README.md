@@ -189,7 +189,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note (3000c1a) on an 8-core machine it took 12 min 32 s: 243 pytest cases in 22 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 43 rows of signoff/ibazero.toml on the extracted macro took 574 s and its four faults 25 s, and signoff/macro.toml took 29 s for its settling runs and 9 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note (8b1324b) on an 8-core machine it took 12 min 2 s: 243 pytest cases in 21 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 43 rows of signoff/ibazero.toml on the extracted macro took 555 s and its four faults 24 s, and signoff/macro.toml took 29 s for its settling runs and 9 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
