@@ -23,7 +23,7 @@ The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its
 
 ## Results
 
-Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision 8b1324b as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), and the own rows below come from the same run, over the corners tt, ss_cold, ss_hot and ff_hot. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
+Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision 8b1324b as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The project's own rows further down come from the same run. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
