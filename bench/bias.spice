@@ -1,12 +1,14 @@
 * ibazero bias alone
 .include ../design/ibazero.spice
+.param lp=0
 
 * Supply at the corner for the operating point and the sweeps
 * The transient with uic takes the ramp from 0 V, the DC analyses take the dc value.
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Elp lp 0 vdd 0 {lp}
 
 * bias cell alone
-xbias vdd 0 vbp vbn 0 gate pdb bias
+xbias vdd 0 vbp vbn 0 lp gate pdb lpg bias
 
 * VBP load, one monitor unit held at 1.2 V and the other 39 units of the core at VDD/2
 Xmonitor monitor vbp vdd vdd sg13_hv_pmos w=5u l=4u ng=1

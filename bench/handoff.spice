@@ -1,9 +1,11 @@
 * ibazero hand-off from a keep-alive reference
 .include ../design/ibazero.spice
+.param lp=0
 .param cload=10p
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
@@ -12,7 +14,7 @@ Vpd pdsrc 0 pwl(0 0 2u 0 2.01u {vdd} 32u {vdd} 32.01u 0)
 Rpd pdsrc pd 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout pd ibazero
+xdut vdd 0 vin vout vout pd lp ibazero
 
 * load, and a keeper of 1.2 V through 10 kOhm throughout
 Xrl vout 0 0 rppd w=1u l=389u

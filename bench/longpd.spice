@@ -1,5 +1,6 @@
 * ibazero wake-up after a long power-down
 .include ../design/ibazero.spice
+.param lp=0
 .param cload=10p
 
 * The run starts from the operating point with PD high, the state that any power-down
@@ -8,6 +9,7 @@
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
@@ -16,7 +18,7 @@ Vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 Rpd pdsrc pd 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout pd ibazero
+xdut vdd 0 vin vout vout pd lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

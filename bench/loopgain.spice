@@ -1,15 +1,17 @@
 * ibazero loop gain
 .include ../design/ibazero.spice
 .include operating_point.inc
+.param lp=0
 .param cload=10p
 
 * supply and source
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
 * buffer, injection at VFB
-xdut vdd 0 vin vfb vout 0 ibazero
+xdut vdd 0 vin vfb vout 0 lp ibazero
 Vinj vfb vout dc 0 ac 1
 
 * load

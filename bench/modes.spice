@@ -1,9 +1,11 @@
 * ibazero power-down mode changes
 .include ../design/ibazero.spice
+.param lp=0
 .param cload=10p
 
 * supply ramp in 1 us with PD asserted
 Vdd vdd 0 pwl(0 0 1u {vdd})
+Elp lp 0 vdd 0 {lp}
 
 * reference: falling step at 18 us, rising step at 35 us
 Vsrc vsrc 0 pwl(0 1.2 18u 1.2 18.005u 0.7 35u 0.7 35.005u 1.2)
@@ -20,7 +22,7 @@ Vpd pdsrc 0 pwl(0 0 1u {vdd} 11u {vdd} 11.01u 0
 Rpd pdsrc pd 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout pd ibazero
+xdut vdd 0 vin vout vout pd lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

@@ -1,14 +1,16 @@
 * ibazero noise share of the bias resistor
 .include ../design/ibazero.spice
+.param lp=0
 .param cload=10p
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 dc 1.2 ac 1
 Rsrc vsrc vin 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout 0 ibazero
+xdut vdd 0 vin vout vout 0 lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

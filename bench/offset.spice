@@ -1,14 +1,16 @@
 * ibazero offset
 .include ../design/ibazero.spice
 .include operating_point.inc
+.param lp=0
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout 0 ibazero
+xdut vdd 0 vin vout vout 0 lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

@@ -1,15 +1,17 @@
 * ibazero output held in power-down
 .include ../design/ibazero.spice
+.param lp=0
 
 * supply, reference and PD high
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 Vpd pd 0 {vdd}
 
 * another source holds VOUT, no load
 Vhold vout 0 0
-xdut vdd 0 vin vout vout pd ibazero
+xdut vdd 0 vin vout vout pd lp ibazero
 
 .control
 set num_threads=1

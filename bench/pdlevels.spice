@@ -1,8 +1,10 @@
 * ibazero PD input levels
 .include ../design/ibazero.spice
+.param lp=0
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 1.2
 Rsrc vsrc vin 1k
 
@@ -10,7 +12,7 @@ Rsrc vsrc vin 1k
 Vpd pd 0 dc 0 ac 1
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout pd ibazero
+xdut vdd 0 vin vout vout pd lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u

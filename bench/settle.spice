@@ -1,22 +1,26 @@
 * ibazero settling
 .include ../design/ibazero.spice
 .include operating_point.inc
+.param lp=0
 .param cload=10p
 
-* supply, falling step at 1 us, rising step at 4 us
+* supply, falling step at 1 us, rising step 3 us later, 6 us in LP
+.param thold={3u + 3u*lp}
+.csparam tstop={1u + 2*thold}
 Vdd vdd 0 {vdd}
-Vsrc vsrc 0 pwl(0 1.2 1u 1.2 1.005u 0.7 4u 0.7 4.005u 1.2)
+Elp lp 0 vdd 0 {lp}
+Vsrc vsrc 0 pwl(0 1.2 1u 1.2 1.005u 0.7 {1u + thold} 0.7 {1.005u + thold} 1.2)
 Rsrc vsrc vin 1k
 
 * buffer in unity gain
-xdut vdd 0 vin vout vout 0 ibazero
+xdut vdd 0 vin vout vout 0 lp ibazero
 
 * load
 Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 {cload}
 
 .control
-tran 1n 7u 0 1n
+tran 1n $&tstop 0 1n
 write settle.raw v(vout)
 
 * nulling device junctions

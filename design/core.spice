@@ -1,6 +1,6 @@
 * ibazero amplifier core
 
-.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD PDB N1 NB G GD TAIL
+.subckt core VDD VSS VIN VFB VOUT NZ VBP VBN PD PDB LP N1 NB G GD TAIL
 
 * Tail
 * Every current source on VBP (M5, M7, M12, M14) is built from fingers of one 5u/4u
@@ -57,6 +57,11 @@ XRC5  RC4  RC5 VSS  rppd w=0.5u l=83.5u                 $ piece 5 of 8
 XRC6  RC5  RC6 VSS  rppd w=0.5u l=83.5u                 $ piece 6 of 8
 XRC7  RC6  RC7 VSS  rppd w=0.5u l=83.5u                 $ piece 7 of 8
 XRC8  RC7  VSS VSS  rppd w=0.5u l=83.5u                 $ piece 8 of 8
+
+* Load copy in the low-power mode
+* In LP V(NB) is about 0.2 V lower, so XRC would draw 25% less and lift NB by 10 to
+* 15 mV, which raises k to 8.4 at ss_cold. XMSL shorts the last two pieces in LP.
+XMSL  RC6  LP   VSS  VSS  sg13_hv_nmos w=2u   l=0.6u ng=1  $ 2 of 8 pieces out in LP
 
 * Gate of M8
 XM10  GD   G   NB   NB   sg13_hv_pmos w=8.8u l=0.5u ng=2 $ moderate inversion, gm/ID 11

@@ -3,13 +3,13 @@
 .include bias.spice
 .include core.spice
 
-.subckt ibazero VDD VSS VIN VFB VOUT PD
+.subckt ibazero VDD VSS VIN VFB VOUT PD LP
 
 * Blocks
-* Every inner node that a bench probes (GATE, PDB, N1, NB, G, GD, TAIL) is a port of its
+* Every inner node that a bench probes (GATE, PDB, LPG, N1, NB, G, GD, TAIL) is a port of its
 * cell, so it keeps its name in the flat extraction of the drawn macro.
-XBIAS VDD VSS VBP VBN PD GATE PDB bias
-XCORE VDD VSS VIN VFB VOUT NZ VBP VBN PD PDB N1 NB G GD TAIL core
+XBIAS VDD VSS VBP VBN PD LP GATE PDB LPG bias
+XCORE VDD VSS VIN VFB VOUT NZ VBP VBN PD PDB LP N1 NB G GD TAIL core
 
 * Miller capacitor
 * MINUS is the bottom plate (Metal5) and goes to VOUT, the low-impedance node, so its

@@ -33,6 +33,16 @@ STEP_HIGH = 1.2
 STEP_AT = 1e-6
 STEP_STOP = 4e-6
 
+# LP settles in 0.9 to 2.0 us on the schematic, against 4 us allowed, so its window is 6 us
+STEP_STOP_LP = 7e-6
+
+# Levels of LP in the decks, and the suffix of the LP parameter set
+MODES = (0, 1)
+LP_SUFFIX = "_lp"
+
+# Largest distance of VOUT from VIN at rest, far beyond the offset
+REST_ERROR = 0.05
+
 # Large-signal drive of the first stage, and a point near the floor of n1
 OVERDRIVE = 0.5
 FLOOR_V = 0.1
@@ -100,20 +110,27 @@ class Simulator:
 
 # Block simulations
 
-def operating_point(simulator):
+def tag(lp):
+    return LP_SUFFIX if lp else ""
+
+
+def operating_point(simulator, lp=0):
     """Quiescent point, and the runs that give the admittances of n1, nz and out."""
+    name = f"operating_point{tag(lp)}"
     saved = " ".join(PROBES.values())
     lines = []
     for source, run in RUNS.items():
         lines += [f"alter @{source}[acmag] = 1", f"ac dec 10 {TEST_HZ:g} {10 * PHASE_HZ:g}",
-                  f"write admittance_{run}.raw {saved}", f"alter @{source}[acmag] = 0"]
+                  f"write admittance_{run}{tag(lp)}.raw {saved}", f"alter @{source}[acmag] = 0"]
     controls = "\n".join(lines)
     text = f"""* ibazero model parameters, operating point
 {simulator.transistors()}
+.param lp={lp:g}
 Vdd vdd 0 {{vdd}}
+Elp lp 0 vdd 0 {{lp}}
 Vsrc vsrc 0 dc {STEP_HIGH} ac 0
 Rsrc vsrc vin 1k
-xdut vdd 0 vin vfb vout 0 ibazero
+xdut vdd 0 vin vfb vout 0 lp ibazero
 {LOAD}
 * loop closed at DC only
 Lfb vfb vout 1e9
@@ -128,13 +145,13 @@ Itout 0 vout dc 0 ac 0
 .control
 set num_threads=1
 op
-write operating_point.raw v(vin) v(vfb) v(xdut.n1) v(vout) v(xdut.tail) i(vload) i(vdd)
+write {name}.raw v(vin) v(vfb) v(xdut.n1) v(vout) v(xdut.tail) i(vload) i(vdd)
 {controls}
 .endc
 .end
 """
-    simulator.run("operating_point", text)
-    plot = read_raw(simulator.folder / "operating_point.raw")[0]
+    simulator.run(name, text)
+    plot = read_raw(simulator.folder / f"{name}.raw")[0]
 
     def value(name):
         return float(np.real(plot.vector(name)[0]))
@@ -147,9 +164,11 @@ write operating_point.raw v(vin) v(vfb) v(xdut.n1) v(vout) v(xdut.tail) i(vload)
         "iout0": value("i(vload)"),
         "idd": -value("i(vdd)"),
     }
+    if abs(point["vout0"] - STEP_HIGH) > REST_ERROR:
+        raise MeasurementError(f"{name}: VOUT rests at {point['vout0']:.4g} V, the operating point is wrong")
     responses = {}
     for run in RUNS.values():
-        plot = read_plot(simulator.folder / f"admittance_{run}.raw", "ac")
+        plot = read_plot(simulator.folder / f"admittance_{run}{tag(lp)}.raw", "ac")
         responses[run] = {probe: np.asarray(plot.vector(vector), dtype=complex) for probe, vector in PROBES.items()}
         responses["frequency"] = plot.scale
     return point, responses
@@ -193,16 +212,18 @@ def pair_phase(responses):
     return frequency[index] / math.tan(lag / 2)
 
 
-def large_signal(simulator, point):
+def large_signal(simulator, point, lp=0):
     """Slew currents of the first stage and current limits of the second, held at the quiescent point."""
     vfb0 = STEP_HIGH - point["vid0"]
     text = f"""* ibazero model parameters, large signal
 {simulator.transistors()}
+.param lp={lp:g}
 Vdd vdd 0 {{vdd}}
+Elp lp 0 vdd 0 {{lp}}
 Vin vin 0 {STEP_HIGH}
 Vfb vfb 0 {vfb0:.9g}
 Vout vout 0 {point["vout0"]:.9g}
-xdut vdd 0 vin vfb vout 0 ibazero
+xdut vdd 0 vin vfb vout 0 lp ibazero
 Vn1 xdut.n1 0 {point["vn10"]:.9g}
 Vnz xdut.nz 0 {point["vn10"]:.9g}
 
@@ -241,7 +262,7 @@ echo "isink = $&value"
 .endc
 .end
 """
-    return simulator.run("large_signal", text, ["islew_up", "islew_dn", "ifloor", "i8sat", "isource", "isink"])
+    return simulator.run(f"large_signal{tag(lp)}", text, ["islew_up", "islew_dn", "ifloor", "i8sat", "isource", "isink"])
 
 
 def capacitance(value, name):
@@ -286,34 +307,44 @@ def large_signal_values(point, limits):
     return values
 
 
-def parameters(simulator):
-    """Every parameter of the model at this corner, from the block simulations."""
-    point, responses = operating_point(simulator)
+def parameters(simulator, lp=0):
+    """Every parameter of the model at this corner and in one mode, from the block simulations."""
+    print(f"model: fitting the {'LP' if lp else 'normal'} parameter set", flush=True)
+    point, responses = operating_point(simulator, lp)
     stage, pair = admittances(responses, 0)
     values = {name: point[name] for name in ("vid0", "vn10", "vout0", "iout0")}
     values.update(small_signal(stage, pair["in"], 2 * math.pi * TEST_HZ))
     values["fpair"] = pair_phase(responses)
-    values.update(large_signal_values(point, large_signal(simulator, point)))
+    values.update(large_signal_values(point, large_signal(simulator, point, lp)))
     for name in ("gm1", "go1", "rz", "i8sat", "gm6", "go2", "islew_up", "islew_dn", "isource", "isink", "idd0"):
         if not values[name] > 0:
-            raise MeasurementError(f"{name} comes out at {values[name]:.4g}, not positive")
+            raise MeasurementError(f"{name}{tag(lp)} comes out at {values[name]:.4g}, not positive")
     return values
 
 
 # Model and transistor runs
 
-def model_card(values):
-    names = ("vid0", "vn10", "vout0", "iout0", "idd0", "gm1", "go1", "c1", "itail", "vsat4", "fpair",
-             "rz", "i8sat", "cc", "c1z", "cnz", "gm6", "go2", "c1o", "cout", "isource", "isink")
-    fields = " ".join(f"{name}={values[name]:.9g}" for name in names)
-    return f".model buffer ibazero_va ({fields})"
+CARD = ("vid0", "vn10", "vout0", "iout0", "idd0", "gm1", "go1", "c1", "itail", "vsat4", "fpair",
+        "rz", "i8sat", "cc", "c1z", "cnz", "gm6", "go2", "c1o", "cout", "isource", "isink")
+
+# Instances in the comparison, PD tied low and LP on the deck's level
+MODEL_INSTANCE = "Nbuf vdd 0 vin {feedback} vout 0 lp buffer"
+TRANSISTOR_INSTANCE = "xdut vdd 0 vin {feedback} vout 0 lp ibazero"
 
 
-def step_deck(device, instance, cload, start=STEP_LOW, final=STEP_HIGH):
+def model_card(values, values_lp):
+    fields = [f"{name}={values[name]:.9g}" for name in CARD]
+    fields += [f"{name}{LP_SUFFIX}={values_lp[name]:.9g}" for name in CARD]
+    return f".model buffer ibazero_va ({' '.join(fields)})"
+
+
+def step_deck(device, instance, cload, start=STEP_LOW, final=STEP_HIGH, lp=0, stop=STEP_STOP):
     return f"""* ibazero step
 {device}
 .param cload={cload:g}
+.param lp={lp:g}
 Vdd vdd 0 {{vdd}}
+Elp lp 0 vdd 0 {{lp}}
 Vsrc vsrc 0 pwl(0 {start:g} {STEP_AT:g} {start:g} {STEP_AT + 5e-9:g} {final:g})
 Rsrc vsrc vin 1k
 {instance}
@@ -322,18 +353,20 @@ Cl vout 0 {{cload}}
 
 .control
 set num_threads=1
-tran 1n {STEP_STOP:g} 0 1n
+tran 1n {stop:g} 0 1n
 write step.raw v(vout)
 .endc
 .end
 """
 
 
-def loop_deck(device, instance, cload):
+def loop_deck(device, instance, cload, lp=0):
     return f"""* ibazero loop gain
 {device}
 .param cload={cload:g}
+.param lp={lp:g}
 Vdd vdd 0 {{vdd}}
+Elp lp 0 vdd 0 {{lp}}
 Vsrc vsrc 0 {STEP_HIGH}
 Rsrc vsrc vin 1k
 {instance}
@@ -350,12 +383,12 @@ write loop.raw v(vout) v(vfb)
 """
 
 
-def settle(simulator, name, text):
+def settle(simulator, name, text, stop=STEP_STOP):
     simulator.run(name, text.replace("step.raw", f"{name}.raw"))
     plot = read_plot(simulator.folder / f"{name}.raw", "tran")
-    if plot.scale[-1] < STEP_STOP * (1 - 1e-6):
+    if plot.scale[-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"{name}: the run stops at {plot.scale[-1]:g} s")
-    return settling_time(plot.scale, plot.vector("v(vout)"), STEP_AT, STEP_STOP)
+    return settling_time(plot.scale, plot.vector("v(vout)"), STEP_AT, stop)
 
 
 def loop(simulator, name, text):
@@ -365,43 +398,56 @@ def loop(simulator, name, text):
     return ugf, margin
 
 
-def compare(simulator, cload):
-    values = parameters(simulator)
-    card = model_card(values)
+def parameter_figures(values, suffix=""):
+    """Fitted parameters of one set in the units of the report."""
+    zero = 1 / (2 * math.pi * values["cc"] * (values["rz"] - 1 / values["gm6"]))
+    figures = [
+        ("gm1", values["gm1"] * 1e6, "us"),
+        ("go1", values["go1"] * 1e9, "ns"),
+        ("c1", values["c1"] * 1e15, "ff"),
+        ("fpair", values["fpair"] / 1e6, "mhz"),
+        ("gm6", values["gm6"] * 1e3, "ms"),
+        ("go2", values["go2"] * 1e6, "us"),
+        ("cout", values["cout"] * 1e15, "ff"),
+        ("rz", values["rz"] / 1e3, "kohm"),
+        ("i8sat", values["i8sat"] * 1e6, "ua"),
+        ("cc", values["cc"] * 1e12, "pf"),
+        ("zero", zero / 1e6, "mhz"),
+        ("itail", values["itail"] * 1e6, "ua"),
+        ("vsat4", values["vsat4"] * 1e3, "mv"),
+        ("isource", values["isource"] * 1e6, "ua"),
+        ("isink", values["isink"] * 1e6, "ua"),
+        ("idd0", values["idd0"] * 1e6, "ua"),
+    ]
+    named = [(f"{name}{suffix}_{unit}", value) for name, value, unit in figures]
+    return named + [(f"k{suffix}", values["rz"] * values["gm6"])]
+
+
+def compare(simulator, cload, lp=0):
+    values = parameters(simulator, 0)
+    values_lp = parameters(simulator, 1)
+    card = model_card(values, values_lp)
     (simulator.folder / "model.card").write_text(card + "\n")
     model = simulator.model(card)
     transistors = simulator.transistors()
-    model_instance = "Nbuf vdd 0 vin {feedback} vout buffer"
-    transistor_instance = "xdut vdd 0 vin {feedback} vout 0 ibazero"
+    stop = STEP_STOP_LP if lp else STEP_STOP
+    print(f"model: comparing in the {'LP' if lp else 'normal'} mode, settling window {(stop - STEP_AT) * 1e6:g} us",
+          flush=True)
 
     # Settle the rising step on both
-    t_model = settle(simulator, "step_model", step_deck(model, model_instance.format(feedback="vout"), cload))
+    t_model = settle(simulator, "step_model",
+                     step_deck(model, MODEL_INSTANCE.format(feedback="vout"), cload, lp=lp, stop=stop), stop)
     t_transistors = settle(simulator, "step_transistors",
-                           step_deck(transistors, transistor_instance.format(feedback="vout"), cload))
+                           step_deck(transistors, TRANSISTOR_INSTANCE.format(feedback="vout"), cload, lp=lp,
+                                     stop=stop), stop)
 
     # Break both loops at VFB
     ugf_model, pm_model = loop(simulator, "loop_model",
-                               loop_deck(model, model_instance.format(feedback="vfb"), cload))
+                               loop_deck(model, MODEL_INSTANCE.format(feedback="vfb"), cload, lp))
     ugf_transistors, pm_transistors = loop(simulator, "loop_transistors",
-                                           loop_deck(transistors, transistor_instance.format(feedback="vfb"), cload))
+                                           loop_deck(transistors, TRANSISTOR_INSTANCE.format(feedback="vfb"), cload, lp))
 
-    zero = 1 / (2 * math.pi * values["cc"] * (values["rz"] - 1 / values["gm6"]))
-    return [
-        ("gm1_us", values["gm1"] * 1e6),
-        ("go1_ns", values["go1"] * 1e9),
-        ("c1_ff", values["c1"] * 1e15),
-        ("fpair_mhz", values["fpair"] / 1e6),
-        ("gm6_ms", values["gm6"] * 1e3),
-        ("go2_us", values["go2"] * 1e6),
-        ("cout_ff", values["cout"] * 1e15),
-        ("rz_kohm", values["rz"] / 1e3),
-        ("i8sat_ua", values["i8sat"] * 1e6),
-        ("cc_pf", values["cc"] * 1e12),
-        ("zero_mhz", zero / 1e6),
-        ("itail_ua", values["itail"] * 1e6),
-        ("vsat4_mv", values["vsat4"] * 1e3),
-        ("isource_ua", values["isource"] * 1e6),
-        ("isink_ua", values["isink"] * 1e6),
+    return parameter_figures(values) + parameter_figures(values_lp, LP_SUFFIX) + [
         ("t_settle_model_ns", t_model * 1e9),
         ("t_settle_transistors_ns", t_transistors * 1e9),
         ("settle_error_pct", 100 * abs(t_model - t_transistors) / t_transistors),
@@ -410,6 +456,17 @@ def compare(simulator, cload):
         ("pm_model_deg", pm_model),
         ("pm_transistors_deg", pm_transistors),
     ]
+
+
+def mode(text):
+    """Level of LP in the comparison, 0 or 1, as signoff writes it (1.0) or by hand (1)."""
+    try:
+        level = parse_number(str(text))
+    except ValueError:
+        level = None
+    if level not in MODES:
+        raise MeasurementError(f"LP is {text!r}, not 0 or 1")
+    return int(level)
 
 
 def main(argv=None):
@@ -422,14 +479,17 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="netlist of the macro ibazero (default $SIGNOFF_NETLIST)")
     parser.add_argument("--cload", default=os.environ.get("SIGNOFF_CLOAD", "10p"), help="load capacitance")
+    parser.add_argument("--lp", default=os.environ.get("SIGNOFF_LP", "0"),
+                        help="LP level of the comparison, 0 or 1 (default $SIGNOFF_LP, else 0)")
     arguments = parser.parse_args(argv)
 
     try:
         for name in ("folder", "header", "netlist"):
             if not getattr(arguments, name):
                 raise MeasurementError(f"no {name} given and no SIGNOFF_{name.upper()} set")
+        lp = mode(arguments.lp)
         simulator = Simulator(arguments.folder, arguments.header, arguments.netlist, parse_number(arguments.cload))
-        figures = compare(simulator, simulator.cload)
+        figures = compare(simulator, simulator.cload, lp)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is {value}")

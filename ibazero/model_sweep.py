@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ibazero.model import STEP_AT, STEP_HIGH, STEP_STOP, Simulator, step_deck
+from ibazero.model import MODEL_INSTANCE, STEP_AT, STEP_HIGH, STEP_STOP, Simulator, step_deck
 from ibazero.rawfile import MeasurementError, read_plot
 from ibazero.settling import settling_time
 
@@ -22,7 +22,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LOADS_PF = tuple(range(10, 31))
 STEPS_V = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5)
 STEP_LOADS_PF = (10, 30)
-MODEL = "Nbuf vdd 0 vin vout vout buffer"
+MODEL = MODEL_INSTANCE.format(feedback="vout")
 
 
 def fit_corners():

@@ -125,6 +125,29 @@ def build(devices, masters_path, output, floorplan):
     for name in SWITCHES:
         switches.append(mos(name, x, y_switch))
         x += switches[-1].width + SWITCH_GAP
+    y_switch_tracks = {net: y_switch + 2.1 + k * TRACK for k, net in enumerate(("gate", "start", "VBN", "PDB", "PD"))}
+
+    # place the low-power column
+    # XRA stands beside XRS with its RSL end at the bottom, next to XML. XMLD2 ends flush
+    # with XMLD3, so LS runs straight up between their outer stripes. XMLI2 sits above
+    # XMLD3 with its source stripe on XMLF2's VSS riser.
+    x_ra = floorplan["x_resistor"]
+    x_low = floorplan["x_low_power"]
+    x_lp = floorplan["x_lp"]
+    xra_length = parse_value(devices["XRA"]["params"]["l"])
+    y_ra = y_tap_low + TAP + 1.3
+    bias.place("XRA", x_ra, y_ra)
+    xml = mos("XML", x_low, y_tap_low + TAP + 1.0)
+    xmlc = mos("XMLC", x_low, xml.top + 1.5)
+    xmld1 = mos("XMLD1", x_low, xmlc.top + 1.5)
+    y_ld = xmld1.y + 0.25 * xmld1.finger
+    y_lpg = xmld1.y + 0.75 * xmld1.finger
+    xmld3 = mos("XMLD3", x_low, y_switch_tracks["VBN"] - 0.31 - finger_of(devices, "XMLD3"))
+    x_low_end = x_low + xmld3.width
+    xmld2 = mos("XMLD2", x_low_end - pcell_width(devices["XMLD2"]["params"]), y_ld - finger_of(devices, "XMLD2") / 2)
+    xmlf1 = mos("XMLF1", xmld1.x + xmld1.width + GAP, y_lpg - finger_of(devices, "XMLF1") / 2)
+    xmlf2 = mos("XMLF2", xmlf1.stripe(1) + 0.15 - pcell_width(devices["XMLF2"]["params"]), xmld2.top + 1.5)
+    xmli2 = mos("XMLI2", xmlf2.stripe(0) + 0.15 - pcell_width(devices["XMLI2"]["params"]), xmld3.top + 1.5)
 
     # place the pmos band
     y_well = y_tap_high + TAP + 0.8
@@ -141,6 +164,10 @@ def build(devices, masters_path, output, floorplan):
     xmi1 = mos("XMI1", x_switch, y_mirror_top - finger_of(devices, "XMI1"))
     xmp5 = mos("XMP5", xmi1.x + xmi1.width + GAP, y_mirror_top - finger_of(devices, "XMP5"))
     xmp6 = mos("XMP6", xmp5.x + xmp5.width + 1.2, y_mirror_top - finger_of(devices, "XMP6"))
+    xmlu = mos("XMLU", xmp4.x + xmp4.width + GAP, xmp4.y)
+    y_lpg_hold = xmlu.top + 2.0
+    xmli1 = mos("XMLI1", x_low_end - 2.5, y_lpg_hold)
+    xmlp1 = mos("XMLP1", xmli1.x - GAP - pcell_width(devices["XMLP1"]["params"]), y_lpg_hold)
     y_ntap = y_mirror_top + 1.3
     y_top = y_ntap + TAP + 0.62
 
@@ -164,17 +191,17 @@ def build(devices, masters_path, output, floorplan):
     y_vbp_c = xmn7.y + xmn7.finger / 2
     y_start_c = xmn7.top + 0.31
     y_vbn_c = xmn5.y + 0.75 * xmn5.finger
-    y_switch_tracks = {net: y_switch + 2.1 + k * TRACK for k, net in enumerate(("gate", "start", "VBN", "PDB", "PD"))}
     y_band = {"start": xmp4.y + xmp4.finger / 2, "cascode": xmp4.top + 1.0, "VBN": xmp4.top + 1.8,
               "pullup": xmp4.top + 3.2, "PDB": xmp4.top + 3.9, "VBP": xmp4.top + 4.6, "PD": y_mirror_top + 0.31}
 
     # draw wells, oxide, ties and rails
     bias.box(NWELL, x_array - 0.5, y_well, x_cell - 1.0, y_top)
-    # Keep the thick oxide off the source resistor, because the kit's LVS deck does not
+    # Keep the thick oxide off both source resistors, because the kit's LVS deck does not
     # extract a poly resistor under it.
     oxide = gdstk.rectangle((0.0, y_tap_low - 0.5), (x_cell, y_top + 0.4))
-    hole = gdstk.rectangle((x_right - 0.8, y_rows[0] - 1.3), (x_column - 0.55, y_rows[0] + xrs_length + 1.5))
-    for polygon in gdstk.boolean(oxide, hole, "not", layer=TGO[0], datatype=TGO[1]):
+    holes = [gdstk.rectangle((x_right - 0.8, y_rows[0] - 1.3), (x_column - 0.55, y_rows[0] + xrs_length + 1.5)),
+             gdstk.rectangle((x_ra - 0.8, y_ra - 0.9), (x_low - 0.55, y_ra + xra_length + 0.9))]
+    for polygon in gdstk.boolean(oxide, holes, "not", layer=TGO[0], datatype=TGO[1]):
         bias.cell.add(polygon)
     bias.place("PTAP", floorplan["x_ptap"], y_tap_low)
     bias.place("PTAP", floorplan["x_ptap"], y_tap_high)
@@ -182,11 +209,12 @@ def build(devices, masters_path, output, floorplan):
     bias.track(0.2, x_cell - 0.2, y_vss_low, "VSS", RAIL)
     bias.track(0.2, x_cell - 0.2, y_vss_high, "VSS", RAIL)
     bias.track(0.2, x_cell - 0.2, y_vdd, "VDD", RAIL)
-    for x in (3.0, 15.0, 33.0, 41.0):
+    x_ra_centre = x_ra + parse_value(devices["XRA"]["params"]["w"]) / 2
+    for x in (3.0, 15.0, 33.0, 41.0, x_ra_centre, x_low + 7.0):
         for y in (y_vss_low, y_vss_high):
             bias.via1(x, y, "VSS")
             bias.drop(x, y, "VSS")
-    for x in (3.0, 20.0, 40.0, 48.0):
+    for x in (3.0, 20.0, 40.0, 48.0, x_low + 5.0):
         bias.via1(x, y_vdd, "VDD")
         bias.drop(x, y_vdd, "VDD")
 
@@ -248,9 +276,9 @@ def build(devices, masters_path, output, floorplan):
 
     # connect the source resistor
     x_rs = x_right + parse_value(devices["XRS"]["params"]["w"]) / 2
-    for y, net in ((y_rows[0] - 0.28, "VSS"), (y_degen, "degen")):
+    y_rsl = y_rows[0] - 0.28
+    for y, net in ((y_rsl, "RSL"), (y_degen, "degen")):
         bias.via1(x_rs, y, net)
-    bias.riser(x_rs, y_rows[0] - 0.28, y_vss_low, "VSS")
     bias.drop(x_rs, y_degen, "degen")
     bias.via3(x_degen_c, y_degen, "degen")
     bias.track(x_degen_c, x_rs, y_degen, "degen")
@@ -375,6 +403,101 @@ def build(devices, masters_path, output, floorplan):
     bias.riser(x_pdb, y_band["PD"], y_band["PDB"], "PDB")
     bias.track(link["PDB"], x_pdb, y_band["PDB"], "PDB")
 
+    # join RSL, XRA and the shunt XML
+    y_ra_low = y_ra - 0.28
+    bias.via1(x_ra_centre, y_ra_low, "RSL")
+    bias.box(METAL2, x_ra_centre - 0.145, y_ra_low, x_ra_centre + 0.145, y_rsl, "RSL")
+    bias.strap([(xml, odd(xml))], y_rsl, "RSL")
+    bias.box(METAL2, x_rs, y_rsl - STRAP / 2, xml.stripe(1), y_rsl + STRAP / 2, "RSL")
+    y_ra_high = y_ra + xra_length + 0.28
+    bias.via1(x_ra_centre, y_ra_high, "VSS")
+    bias.riser(x_ra_centre, y_ra_high, y_vss_high, "VSS")
+    y_xml_vss = xml.y + 0.8 * xml.finger
+    bias.strap([(xml, even(xml))], y_xml_vss, "VSS")
+    bias.riser(xml.stripe(xml.ng), y_xml_vss, y_vss_low, "VSS")
+
+    # tie the LPG capacitor's diffusion to VSS
+    y_plate = xmlc.y + 0.5 * xmlc.finger
+    bias.strap([(xmlc, [0, 1])], y_plate, "VSS")
+    bias.riser(xmlc.stripe(1), y_plate, y_vss_low, "VSS")
+
+    # run LPG up the column
+    # One Metal3 spine over the left of the column takes every gate and drain on LPG, from
+    # XML at the bottom to the charge device XMLU in the pmos band.
+    x_lpg = x_low + 1.5
+    y_lpg_band = xmlu.y + xmlu.finger / 2
+    for device in (xml, xmlc, xmld1):
+        device.gate_bar("LPG")
+        bias.via2(x_lpg, device.gate_pad(x_lpg, "LPG"), "LPG")
+    bias.strap([(xmld1, odd(xmld1)), (xmlf1, [0])], y_lpg, "LPG")
+    bias.via2(x_lpg, y_lpg, "LPG")
+    bias.vertical(x_lpg, xml.top + 0.31, y_lpg_band, "LPG")
+    bias.via2(x_lpg, y_lpg_band, "LPG")
+    y_lpg_label = xmld3.top + 2.0
+    bias.via3(x_lpg, y_lpg_label, "LPG")
+    bias.track(x_lpg, x_lpg + 1.0, y_lpg_label, "LPG")
+
+    # wire the fast fall
+    xmlf1.gate_bar("LPG", extend_left=0.4)
+    xmlf1.gate_pad(xmlf1.stripe(0), "LPG")
+    bias.box(METAL2, xmlf1.stripe(0) - 0.205, y_lpg, xmlf1.stripe(0) + 0.205, xmlf1.top + 0.31, "LPG")
+    y_lf = xmlf2.y + 0.5 * xmlf2.finger
+    bias.strap([(xmlf1, [1])], y_lpg, "LF")
+    bias.strap([(xmlf2, [1])], y_lf, "LF")
+    bias.box(METAL2, xmlf2.stripe(1) - 0.145, y_lf, xmlf2.stripe(1) + 0.145, y_lpg, "LF")
+    bias.strap([(xmlf2, [0])], y_lf, "VSS")
+    bias.riser(xmlf2.stripe(0), y_lf, y_vss_high, "VSS")
+
+    # wire the slow fall
+    bias.strap([(xmld1, even(xmld1)), (xmld2, [0])], y_ld, "LD")
+    bias.strap([(xmld2, [1])], y_ld, "LS")
+    y_ls = xmld3.y + 0.5 * xmld3.finger
+    bias.strap([(xmld3, [1])], y_ls, "LS")
+    bias.jumper(xmld2.stripe(1), y_ld, y_ls, "LS")
+    bias.strap([(xmld3, [0])], y_ls, "VSS")
+    bias.riser(xmld3.stripe(0), y_ls, y_vss_high, "VSS")
+    xmld3.gate_bar("VBN")
+    x_vbn_low = x_low + 3.0
+    xmld3.gate_pad(x_vbn_low, "VBN")
+    bias.drop(x_vbn_low, y_switch_tracks["VBN"], "VBN")
+    bias.track(switches[2].stripe(1), x_vbn_low, y_switch_tracks["VBN"], "VBN")
+
+    # run LP up the right edge onto the enable gates
+    for device in (xmld2, xmlf2, xmli2, xmli1):
+        device.gate_bar("LP", extend_right=x_lp + 0.2 - (device.x + device.width - 0.34))
+        bias.via2(x_lp, device.gate_pad(x_lp, "LP"), "LP")
+    bias.vertical(x_lp, y_pin, xmli1.top + 0.31, "LP")
+    bias.via3(x_lp, y_pin, "LP")
+    bias.box(METAL4, x_lp - 0.205, 0.0, x_lp + 0.205, y_pin + 0.205, "LP")
+    add_pin(bias.cell, "LP", x_lp - 0.205, 0.0, x_lp + 0.205, y_pin + 0.205)
+
+    # charge LPG from VBP
+    bias.strap([(xmlu, [1])], y_lpg_band, "LPG")
+    bias.box(METAL2, x_lpg, y_lpg_band - STRAP / 2, xmlu.stripe(1), y_lpg_band + STRAP / 2, "LPG")
+    bias.lift(xmlu, 0, y_lpg_band, y_vdd, "VDD")
+    xmlu.gate_bar("VBP")
+    x_vbp_low = xmlu.stripe(0) + 1.2
+    bias.riser(x_vbp_low, xmlu.gate_pad(x_vbp_low, "VBP"), y_band["VBP"], "VBP")
+    bias.track(xmp6.stripe(1), x_vbp_low, y_band["VBP"], "VBP")
+
+    # join LPG to LPB in power-down
+    y_lpb = xmlp1.y + 0.5 * xmlp1.finger
+    bias.strap([(xmlp1, [1]), (xmli1, [0])], y_lpb, "LPB")
+    bias.strap([(xmlp1, [0])], y_lpb, "LPG")
+    bias.box(METAL2, xmlp1.stripe(0) - 0.145, y_lpg_band, xmlp1.stripe(0) + 0.145, y_lpb, "LPG")
+    xmlp1.gate_bar("PDB", extend_left=1.3)
+    x_pdb_low = xmlp1.x - 0.6
+    bias.riser(x_pdb_low, xmlp1.gate_pad(x_pdb_low, "PDB"), y_band["PDB"], "PDB")
+    bias.track(x_pdb, x_pdb_low, y_band["PDB"], "PDB")
+
+    # wire the LP inverter
+    bias.lift(xmli1, 1, y_lpb, y_vdd, "VDD")
+    y_lpb_low = xmli2.y + 0.5 * xmli2.finger
+    bias.strap([(xmli2, [1])], y_lpb_low, "VSS")
+    bias.via2(xmli2.stripe(1), y_lpb_low, "VSS")
+    bias.strap([(xmli2, [0])], y_lpb_low, "LPB")
+    bias.jumper(xmli2.stripe(0), y_lpb_low, y_lpb, "LPB")
+
     # draw the links and the bottom pins
     tops = {"VBP": y_band["VBP"], "VBN": y_band["VBN"], "PD": y_band["PD"], "cascode": y_band["cascode"],
             "start": y_band["start"], "PDB": y_band["PDB"], "VDD": y_vdd}
@@ -397,6 +520,8 @@ def build(devices, masters_path, output, floorplan):
     x_label = link["VDD"] + 1.0
     add_pin(bias.cell, "GATE", x_label - 0.18, y_gate_a - 0.18, x_label + 0.18, y_gate_a + 0.18)
     add_pin(bias.cell, "PDB", x_label - 0.18, y_band["PDB"] - 0.18, x_label + 0.18, y_band["PDB"] + 0.18)
+    x_label = x_lpg + 0.8
+    add_pin(bias.cell, "LPG", x_label - 0.18, y_lpg_label - 0.18, x_label + 0.18, y_lpg_label + 0.18)
 
     # write
     bias.check_shorts()
@@ -419,8 +544,14 @@ def plan(devices):
     x_right = x_array + pcell_width(devices["XMD7"]["params"]) + 1.5
     x_column = x_right + 3.0
     switches = sum(pcell_width(devices[name]["params"]) + SWITCH_GAP for name in SWITCHES) - SWITCH_GAP
-    x_cell = max(x_right + switches, x_column + pcell_width(devices["XMN6"]["params"])) + 0.7
+    x_resistor = max(x_right + switches, x_column + pcell_width(devices["XMN6"]["params"])) + 1.5
+    x_low_power = x_resistor + 3.0
+    column = max(pcell_width(devices["XMLD3"]["params"]), pcell_width(devices["XMLC"]["params"]),
+                 pcell_width(devices["XMLD1"]["params"]) + GAP + pcell_width(devices["XMLF1"]["params"]))
+    x_lp = x_low_power + column + 0.6
+    x_cell = x_lp + 0.8
     return {"x_array": x_array, "y_tap_low": 1.0, "x_right": x_right, "x_column": x_column, "x_cell": x_cell,
+            "x_resistor": x_resistor, "x_low_power": x_low_power, "x_lp": x_lp,
             "x_ptap": x_array - 0.2, "ptap": x_cell - x_array - 0.1, "x_ntap": x_array + 0.2, "ntap": x_cell - x_array - 2.2}
 
 

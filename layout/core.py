@@ -276,6 +276,7 @@ def build(schematic, masters_path, output):
     y_vss_high = y_t2 + 0.5
     y_nb = y_t1 - 1.0
     y_nz = y_t1 + 1.6
+    y_lp = y_t1 + 3.8
     y_vout = y_t2 - 0.9
     y_gate = y_t2 - 0.9
     y_vbn = y_t2 - 2.1
@@ -652,6 +653,27 @@ def build(schematic, masters_path, output):
     core.riser(x_vss_end, ends[-1], y_vss_low, "VSS")
     core.link(right_edge - 1.0, y_nb_b, y_nb, "NB")
 
+    # short the last pieces in LP
+    # XMSL sits left of the serpentine, level with the joint of its drain node, and takes
+    # LP from a track that runs to the right edge beside PD.
+    drain = devices["XMSL"]["nodes"][0]
+    joint = [k for k, name in enumerate(pieces) if devices[name]["nodes"][1] == drain]
+    if not joint or joint[0] % 2 == 0:
+        raise SystemExit(f"layout: XMSL's drain {drain} is not a joint on the left of the load copy")
+    x_joint = x_piece - 0.28
+    y_joint = (ends[joint[0]] + ends[joint[0] + 1]) / 2
+    msl = mos("XMSL", x_joint - 3.3 - 0.15 - pitch("XMSL"), y_joint - finger("XMSL") / 2)
+    core.box(TGO, msl.x - 1.6, msl.y - 0.6, msl.x + msl.width + 0.6, msl.top + 1.1)
+    y_msl = strap([msl], 0, 0.5, "VSS")
+    strap([msl], 1, 0.5, drain)
+    core.box(METAL2, msl.stripe(1), y_msl - STRAP / 2, x_joint, y_msl + STRAP / 2, drain)
+    core.via1(x_joint, y_msl, drain)
+    core.riser(msl.stripe(0), y_msl, y_vss_low, "VSS")
+    msl.gate_bar("LP", extend_left=1.3)
+    x_lp = msl.x - 0.6
+    core.riser(x_lp, msl.gate_pad(x_lp, "LP"), y_lp, "LP")
+    core.track(x_lp, right_edge, y_lp, "LP")
+
     # stub TAIL up to Metal4 on its jumper
     x_tail = m5.stripe(1)
     core.via3(x_tail, y_tail_b, "TAIL")
@@ -666,8 +688,8 @@ def build(schematic, masters_path, output):
     ports = [("VDD", left_edge + 3.0, y_vdd_top), ("VSS", left_edge, y_vss_low), ("VIN", left_edge, y_vin),
              ("VFB", left_edge, y_vfb), ("VOUT", left_edge, y_vout), ("VOUT", x_out_top, y_top + 0.5),
              ("VBP", left_edge, y_vbp), ("NZ", right_edge, y_nz), ("VBN", right_edge, y_vbn),
-             ("PD", right_edge, y_pd), ("PDB", x_pdb, y_pdb), ("N1", x_n1_6, y_n1), ("NB", x_nb_end, y_nb),
-             ("G", x_g8, y_gate), ("GD", x_gd, y_gd), ("TAIL", x_tail, y_tail_b)]
+             ("PD", right_edge, y_pd), ("LP", right_edge, y_lp), ("PDB", x_pdb, y_pdb), ("N1", x_n1_6, y_n1),
+             ("NB", x_nb_end, y_nb), ("G", x_g8, y_gate), ("GD", x_gd, y_gd), ("TAIL", x_tail, y_tail_b)]
     for net, x, y in ports:
         add_pin(core.cell, net, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
 

@@ -17,6 +17,7 @@ PINS = {
     "VIN": ("INPUT", "SIGNAL"),
     "VFB": ("INPUT", "SIGNAL"),
     "PD": ("INPUT", "SIGNAL"),
+    "LP": ("INPUT", "SIGNAL"),
     "VOUT": ("OUTPUT", "SIGNAL"),
 }
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")

@@ -26,9 +26,9 @@ CUT_SPACE = 0.29
 CUT_ENCLOSURE = 0.05
 WIDE_SPACE = 0.6
 PIN_DEPTH = 1.0
-MACRO_PINS = ("VDD", "VSS", "VIN", "VFB", "VOUT", "PD")
+MACRO_PINS = ("VDD", "VSS", "VIN", "VFB", "VOUT", "PD", "LP")
 BLOCK_NETS = ("VBP", "VBN", "PD", "PDB", "VDD", "VSS")
-PROBES = {"core": ("N1", "NB", "G", "GD", "TAIL"), "bias": ("GATE",)}
+PROBES = {"core": ("N1", "NB", "G", "GD", "TAIL"), "bias": ("GATE", "LPG")}
 
 
 def make_capacitor(width, length, folder):
@@ -234,8 +234,8 @@ def build(schematic, core_path, bias_path, output):
         landing = ((x_riser - 0.2, y_track - TRACK / 2), (x_riser + 0.2, y_track + TRACK / 2))
         top.drop(x_riser - 0.2, x_riser + 0.2, y_track, end[0][1], net, landing, end)
 
-    # drop the bias's supplies and VBP straight onto the core's wires
-    for net in ("VBP", "VDD", "VSS"):
+    # drop the bias's supplies, VBP and LP straight onto the core's wires
+    for net in ("VBP", "VDD", "VSS", "LP"):
         start = one(bias, net, "bias")["pin"]
         end = one(core, net, "core")["wire"]
         (x0, _), (x1, _) = start

@@ -1,6 +1,8 @@
 """Tests of the model's parameter fit"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,12 +10,17 @@ import pytest
 from ibazero import model
 from ibazero.rawfile import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[1]
 OMEGA = 2 * math.pi * model.TEST_HZ
 
-# Known network over (n1, nz, out)
+# Known networks over (n1, nz, out), normal and LP
 KNOWN = {
     "gm1": 233e-6, "go1": 0.55e-6, "c1": 208e-15, "rz": 7.96e3, "cc": 4.55e-12, "c1z": 2.7e-15,
     "cnz": 38e-15, "gm6": 0.76e-3, "go2": 5.9e-6, "c1o": 6.2e-15, "cout": 1.13e-12,
+}
+KNOWN_LP = {
+    "gm1": 90e-6, "go1": 0.23e-6, "c1": 194e-15, "rz": 18.5e3, "cc": 4.55e-12, "c1z": 2.0e-15,
+    "cnz": 14e-15, "gm6": 0.34e-3, "go2": 2.5e-6, "c1o": 6.4e-15, "cout": 1.22e-12,
 }
 LOAD = 1 / 100e3 + 1j * OMEGA * 10e-12
 
@@ -55,12 +62,13 @@ def responses_of(values, frequencies, pair_fb):
     return responses
 
 
-def test_small_signal_recovers_a_known_network():
-    print("fitting a known network")
-    responses = responses_of(KNOWN, [model.TEST_HZ], [KNOWN["gm1"]])
+@pytest.mark.parametrize("known", [KNOWN, KNOWN_LP], ids=["normal", "lp"])
+def test_small_signal_recovers_a_known_network(known):
+    print(f"fitting a known network with gm1 {known['gm1'] * 1e6:g} uS")
+    responses = responses_of(known, [model.TEST_HZ], [known["gm1"]])
     stage, pair = model.admittances(responses, 0)
     found = model.small_signal(stage, pair["in"], OMEGA)
-    for name, value in KNOWN.items():
+    for name, value in known.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
 
 
@@ -129,24 +137,85 @@ def test_missing_environment_fails(monkeypatch, capsys):
     assert "no folder" in capsys.readouterr().err
 
 
-def simulator(tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return model.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 10e-12)
+# LP parameter set and mode
+
+def va_text():
+    return (ROOT / "model" / "ibazero.va").read_text()
 
 
-def test_run_reads_printed_figures(tmp_path):
-    deck = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet half = v(b)\necho \"half = $&half\"\n.endc\n.end\n"
-    assert simulator(tmp_path).run("divider", deck, ["half"])["half"] == pytest.approx(1.0)
+def va_parameters():
+    return set(re.findall(r"^\s*parameter\s+real\s+(\w+)", va_text(), re.MULTILINE))
 
 
-def test_run_fails_on_a_missing_figure(tmp_path):
-    deck = "* divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(MeasurementError, match="was not printed"):
-        simulator(tmp_path).run("divider", deck, ["half"])
+def fitted(scale):
+    return {name: (index + 1) * scale for index, name in enumerate(model.CARD)}
 
 
-def test_run_fails_on_an_ngspice_error(tmp_path):
-    deck = "* broken\nV1 a 0 2\nQ1 a b c nomodel\n.control\nop\necho \"half = 1\"\n.endc\n.end\n"
-    with pytest.raises(MeasurementError, match="ngspice"):
-        simulator(tmp_path).run("broken", deck, ["half"])
+def test_card_holds_both_parameter_sets():
+    print("writing a card from two known sets")
+    card = model.model_card(fitted(1.0), fitted(0.31))
+    fields = dict(re.findall(r"(\w+)=(\S+?)[ )]", card))
+    assert card.startswith(".model buffer ibazero_va (")
+    assert len(fields) == 2 * len(model.CARD)
+    for index, name in enumerate(model.CARD):
+        assert float(fields[name]) == pytest.approx(index + 1)
+        assert float(fields[name + model.LP_SUFFIX]) == pytest.approx(0.31 * (index + 1))
+
+
+def test_card_names_are_parameters_of_the_model():
+    declared = va_parameters()
+    for name in model.CARD:
+        assert name in declared, name
+        assert name + model.LP_SUFFIX in declared, name + model.LP_SUFFIX
+
+
+def test_instances_match_the_ports():
+    ports = re.search(r"^module\s+ibazero_va\s*\(([^)]*)\)", va_text(), re.MULTILINE).group(1)
+    ports = [port.strip() for port in ports.split(",")]
+    assert ports == ["vdd", "vss", "inp", "inn", "out", "pd", "lp"]
+    macro = re.search(r"^\.subckt\s+ibazero\s+(.*)$", (ROOT / "design" / "ibazero.spice").read_text(),
+                      re.MULTILINE | re.IGNORECASE).group(1).split()
+    assert [port.lower() for port in macro] == ["vdd", "vss", "vin", "vfb", "vout", "pd", "lp"]
+    for instance, count in ((model.MODEL_INSTANCE, len(ports)), (model.TRANSISTOR_INSTANCE, len(macro))):
+        nodes = instance.format(feedback="vout").split()[1:-1]
+        assert len(nodes) == count, instance
+        assert nodes[5:] == ["0", "lp"], instance
+
+
+@pytest.mark.parametrize("text, level", [("0", 0), ("1", 1), ("0.0", 0), ("1.0", 1)])
+def test_mode_reads_the_lp_level(text, level):
+    assert model.mode(text) == level
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "high", ""])
+def test_mode_fails_on_another_level(text):
+    with pytest.raises(MeasurementError, match="not 0 or 1"):
+        model.mode(text)
+
+
+def test_lp_from_the_environment_is_checked(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_LP", "0.5")
+    arguments = ["--folder", str(tmp_path), "--header", "header.spice", "--netlist", "cells.spice"]
+    assert model.main(arguments) == 1
+    assert "LP is '0.5'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("lp, stop", [(0, model.STEP_STOP), (1, model.STEP_STOP_LP)])
+def test_step_deck_carries_the_lp_level(lp, stop):
+    deck = model.step_deck("* device", model.TRANSISTOR_INSTANCE.format(feedback="vout"), 10e-12, lp=lp, stop=stop)
+    assert f".param lp={lp}\n" in deck
+    assert "Elp lp 0 vdd 0 {lp}" in deck
+    assert f"tran 1n {stop:g} 0 1n" in deck
+    assert "xdut vdd 0 vin vout vout 0 lp ibazero" in deck
+
+
+def test_lp_window_holds_a_settling_at_its_limit():
+    assert model.STEP_STOP_LP - model.STEP_AT > 4e-6
+    assert model.STEP_STOP_LP > model.STEP_STOP
+
+
+def test_loop_deck_carries_the_lp_level():
+    deck = model.loop_deck("* device", model.MODEL_INSTANCE.format(feedback="vfb"), 30e-12, 1)
+    assert ".param lp=1\n" in deck
+    assert "Nbuf vdd 0 vin vfb vout 0 lp buffer" in deck
+

@@ -1,6 +1,6 @@
 # ibazero
 
-ibazero is a unity-gain reference buffer, delivered as one hard macro on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and its inverter is the only logic in the buffer.
+ibazero is a unity-gain reference buffer, delivered as one hard macro on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and a low-power input LP runs it at 0.31 of its current with every loop stable on the same compensation. The inverters of PD and LP are the only logic in the buffer.
 
 The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its top cell ibazero, written by `make layout` from the scripts in layout/, its LEF abstract build/lef/ibazero.lef, the SPICE netlists in design/, and the Verilog-A model model/ibazero.va. The datasheet, with every figure over the corners, is doc/datasheet.md.
 
@@ -10,11 +10,11 @@ The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its
  │  ┌────┴─────────────┐ VBP, VBN  ┌─────────────────────────────────┴──────────┐  │
  │  │ bias             ├──────────►│ core                                       │  │
  │  │ constant gm      │           │  M5 tail        M7 PMOS load               │  │
- │  │ rhigh Rs         │   VIN ───►│  M1/M2 PMOS pair ──N1──► M6 NMOS CS ──┬────┼──┼─► VOUT
+ │  │ rhigh Rs + XRA   │   VIN ───►│  M1/M2 PMOS pair ──N1──► M6 NMOS CS ──┬────┼──┼─► VOUT
  │  │ start-up         │   VFB ───►│  M3/M4 NMOS mirror  │                 │    │  │
- │  │ PD inverter      │           │              M8 PMOS triode (Rz)      │    │  │
+ │  │ PD, LP inverters │           │              M8 PMOS triode (Rz)      │    │  │
  │  └────┬───────▲─────┘           │  replica M10 to M14, XRC ─► M8 gate   │    │  │
- │       │  PD ──┴────────────────►│  power-down switches                  │    │  │
+ │       │  PD ──┴── LP ──────────►│  power-down and LP switches           │    │  │
  │       │                         └─────────────────────┼─────────────────┼────┘  │
  │       │                                               NZ ──── Cc ───────┘       │
  │ VSS ──┴─────────────────────────────────────────────────────────────────────    │

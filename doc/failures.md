@@ -103,6 +103,29 @@ Held on NB, N1 rose faster than M8, still nearly off, could charge Cc from NZ. M
 ### A strong N1 switch brought back the entry bump
 Pulling NB, or N1, to VSS through a strong switch when PD rises let N1 fall before VBP had turned M7 off, and VOUT rose by 40 to 130 mV at ff_hot and 10 pF. NB is pulled down by a 0.5u/2u switch and N1 is tied to NB by a 0.5u/4u switch, so both follow M11 as VBP rises. The second switch is needed only while VDD ramps with PD high, when HOLDN is still too low to turn XMS1 on. Without it N1 floated up to 0.27 V with NZ at VSS, and M8's drain was forward-biased by 256 mV (bench modes, ss_cold, 30 pF).
 
+## Low-power mode
+
+### The load copy lifted NB in LP
+With XRA alone switching the bias, k in LP rose to 7.17 at tt and 8.35 at ss_cold (limit 7.26), with V(NB) - V(N1) at 12.7 and 18.4 mV. The load copy XRC draws V(NB) / R, and V(NB) falls by about 0.2 V in LP, so it drew 25% less than a quarter of the load current and M11 ran 9% (tt) to 24% (ss_cold) above a quarter of M6. XMSL now shorts two of the eight XRC pieces in LP, which brings V(NB) - V(N1) to 0.4 to 5.0 mV and k to 5.88 to 6.67.
+
+### An abrupt LP switch moved VOUT by 21 mV
+With XML driven by an inverter, VOUT moved by 10.6 to 16.9 mV going into LP and 14.4 to 20.8 mV coming out of it (ss_cold to ff_hot, 30 pF), against 12 mV. N1 moves by 0.17 V (ss_cold) to 0.32 V (ss_hot) between the modes, and the first stage must recharge Cc for it while the bias settles in a few hundred nanoseconds. The fix is the slow gate drive of XML described below.
+
+### A slow rail-to-rail ramp on XML's gate did not help
+A linear ramp of LPG from VDD to 0 V over 10 us still moved VOUT by 9.8 mV at tt and took 9.7 us to settle into LP, because XML turns off within about 0.3 V of its gate voltage and the ramp spends most of its time outside that window. The drive now jumps to the top of the window (XMLF1) and crosses it on a small current (XMLD3 into XMLC), and in LP it rests at the bottom of the window (XMLD1), so the way back starts at once.
+
+### A diode pull-down crossed the window in 0.1 us
+Pulling LPG down through the wide diode XMLD1 alone gave an exponential approach whose fast part lies inside the window, so the bias still changed abruptly. XMLD3 now limits that current.
+
+### A quarter of the current left too little margin on the mode change
+With the bias at 0.21 of its normal current (XRA of 46 um), the mode change reached 9 to 12 mV at ss_hot for a settling time near 3 us, and making the change slower only traded one limit for the other. The error goes as Cc times the move of N1 over the LP gm1 and the time of the change. XRA of 36 um runs the bias at 0.31, which gives a smaller move of N1 and a larger gm1 in LP, and brings the worst case to 9.8 mV and 2.67 us (ss_hot and ss_cold, 30 pF). The supply current in LP is then 80.8 uA at tt, over the plan's goal of 75 uA and within its limit of 90 uA.
+
+### LPP floated in LP
+The first power-down pull-up of LPG was two PMOS in series, one gated by PDB and one by LP. With PD low and LP high both were off, and the node between them floated. ngspice found no operating point in LP, and its gmin and source stepping failed at tt before a transient operating point took over. XMLP1 now joins LPG to the output of an LP inverter (XMLI1, XMLI2), so every node is driven in every state.
+
+### Start-up with LP low became slower
+At power-up LPG starts at 0 V, so the bias starts in LP and the LP-level current of XMLU must first charge LPG through XML's window. The start-up after a 1 us ramp at ss_cold went from 1.8 us to 7.0 us (limit 20 us). With PD high during the ramp, XMLP1 joins LPG to the output of the LP inverter, which holds it at VDD, and the wake-up is unchanged.
+
 ## Drawn macro
 
 ### The extracted bias lost its operating point at ss_cold
