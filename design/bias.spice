@@ -80,7 +80,8 @@ XMP6 VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; VBP to VDD, every VBP source off
 * copy XMLD3 pulls it through, down to the level of the wide diode XMLD1, where XML
 * carries 4% of the LP current. LP low: the VBP copy XMLU charges LPG through
 * the window and on to VDD. In power-down XMLP1 joins LPG to LPB, the inverse of LP,
-* so with LP low the wake-up is that of the normal mode.
+* so with LP low the wake-up is that of the normal mode. XMLS does the same while the
+* start node is high at power-up, which would otherwise start the bias in LP.
 XRA RSL VSS VSS rhigh w=2u l=36u ; LP resistor, 25.7 kOhm
 XML RSL LPG VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; shorts XRA, W/L 40
 XMLU LPG VBP VDD VDD sg13_hv_pmos w=0.5u l=14u ; LPG charge, W/L 1/28 of XMP1's, 61 nA in LP at tt
@@ -93,5 +94,6 @@ XMLC VSS LPG VSS VSS sg13_hv_nmos w=10u l=10u ; LPG capacitor, 100 um2
 XMLI1 LPB LP VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; LP inverter
 XMLI2 LPB LP VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; LP inverter
 XMLP1 LPG PDB LPB VDD sg13_hv_pmos w=0.5u l=0.5u ; LPG to LPB in power-down
+XMLS LPB start LPG VSS sg13_hv_nmos w=1u l=0.6u ; LPG to LPB while the core starts
 
 .ends bias

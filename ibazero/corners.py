@@ -1,9 +1,11 @@
 """Datasheet figures over the corners"""
 
 import argparse
+import itertools
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,10 +17,19 @@ GROUPS = {
                ("cload=10p,30p",), "signoff/ibazero.toml"),
     "levels": (("wakeup",), ("cload=10p,30p", "vin=0.7,0.95"), "signoff/ibazero.toml"),
     "startup": (("startup",), ("tramp=1u,1m",), "signoff/ibazero.toml"),
-    "supply": (("supply", "pdlevels"), (), "signoff/ibazero.toml"),
+    "supply": (("supply", "pdlevels", "offset"), (), "signoff/ibazero.toml"),
     "held": (("pdhold",), (), "signoff/ibazero.toml"),
     "share": (("noiseshare",), ("cload=10p",), "bench/records.toml"),
+    "lp_loaded": (("loopgain", "smallstep", "settle_lp", "psrr", "wakeup"), ("cload=10p,30p", "lp=1"),
+                  "signoff/ibazero.toml"),
+    "lp_startup": (("startup",), ("tramp=1u", "lp=1"), "signoff/ibazero.toml"),
+    "lp_supply": (("supply", "offset"), ("lp=1",), "signoff/ibazero.toml"),
+    "lpchange": (("lpchange",), ("cload=10p,30p",), "signoff/ibazero.toml"),
 }
+
+# LP setting, and the benches that hold a row's LP figure under another name
+LOW_POWER = "lp=1"
+LOW_POWER_BENCH = {"settle": "settle_lp"}
 
 # Groups run on the schematic
 SCHEMATIC = ("share",)
@@ -44,7 +55,7 @@ ROWS = (
      ("cload_10p",)),
     ("noise", "noise_load_wide_uv", "share of the rppd load, 10 Hz to 1 MHz", "uV rms", "extracted", ("cload_10p",)),
     ("supply", "idd_ua", "supply current", "uA", "extracted", ("",)),
-    ("loopgain", "k", "k = Rz gm6", "", "extracted", ("cload_10p",)),
+    ("offset", "vos_mv", "input offset, no mismatch", "mV", "extracted", ("",)),
     ("startup", "time_us", "start-up after a 1 us supply ramp", "us", "extracted", ("tramp_1u",)),
     ("startup", "time_us", "start-up after a 1 ms supply ramp", "us", "extracted", ("tramp_1m",)),
     ("wakeup", "t_wake_us", "wake-up to 0.1% of 1.2 V after 30 us of power-down", "us", "extracted",
@@ -113,10 +124,31 @@ ROWS = (
      ("cload_10p", "cload_30p")),
     ("handoff", "m10_forward_mv", "forward bias of M10's junctions, hand-off", "mV", "extracted",
      ("cload_10p", "cload_30p")),
+    ("lpchange", "change_error_mv", "largest deviation of VOUT from 1.2 V, both LP changes", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "to_lp_error_mv", "largest deviation of VOUT from 1.2 V, LP rising and in LP", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "to_normal_error_mv", "largest deviation of VOUT from 1.2 V, LP falling and after", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "t_to_lp_us", "LP rising to VOUT within 1.2 mV of 1.2 V", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "t_to_normal_us", "LP falling to VOUT within 1.2 mV of 1.2 V", "us", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "m8_forward_mv", "forward bias of M8's junctions, LP changes", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
+    ("lpchange", "m10_forward_mv", "forward bias of M10's junctions, LP changes", "mV", "extracted",
+     ("cload_10p", "cload_30p")),
     ("model", "t_settle_model_ns", "settling to 0.1%, 0.7 V to 1.2 V", "ns", "model", ("cload_10p", "cload_30p")),
     ("model", "settle_error_pct", "model against transistors, settling", "%", "model", ("cload_10p", "cload_30p")),
     ("model", "ugf_model_mhz", "unity-gain frequency", "MHz", "model", ("cload_10p", "cload_30p")),
     ("model", "pm_model_deg", "phase margin, loop gain", "deg", "model", ("cload_10p", "cload_30p")),
+)
+
+# Operating point per corner and mode, from the loop-gain bench at 10 pF
+OPERATING_POINT = (
+    ("k", "k = Rz gm6", ""),
+    ("nb_n1_mv", "V(NB) - V(N1)", "mV"),
+    ("vg_v", "V(G), gate of M8", "V"),
 )
 
 # Model parameters per corner
@@ -124,12 +156,26 @@ PARAMETERS = ("gm1_us", "go1_ns", "c1_ff", "fpair_mhz", "itail_ua", "vsat4_mv", 
               "zero_mhz", "gm6_ms", "go2_us", "cout_ff", "isource_ua", "isink_ua")
 
 
-def simulate(group, jobs):
+@dataclass(frozen=True)
+class Runs:
+    """Where the runs go, at which corners, and on which netlist."""
+    folder: Path
+    corners: tuple
+    schematic: bool
+
+    def is_schematic(self, group):
+        return self.schematic or group in SCHEMATIC
+
+    def source(self, source):
+        return "schematic" if self.schematic and source == "extracted" else source
+
+
+def simulate(runs, group, jobs):
     benches, settings, config = GROUPS[group]
-    out = OUT / group
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
-    if group in SCHEMATIC:
+    out = runs.folder / group
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(runs.corners), "--samples", "0",
+               "-j", str(jobs), "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
+    if runs.is_schematic(group):
         command.append("--schematic")
     for setting in settings:
         command += ["--at", setting]
@@ -154,15 +200,49 @@ def figures(folder):
     return found
 
 
-def value(bench, corner, condition, name):
+def spelled(value):
+    """A setting's value as signoff sim spells it in a run folder's name."""
+    try:
+        return str(float(value))
+    except ValueError:
+        return value
+
+
+def combinations(settings):
+    """Every combination of a group's settings, as pairs of name and value in the order of signoff sim's folders."""
+    choices = []
+    for setting in settings:
+        name, values = setting.split("=")
+        choices.append([(name, spelled(value)) for value in values.split(",")])
+    for combination in itertools.product(*choices):
+        yield sorted(combination)
+
+
+def suffix(pairs):
+    return "_".join(f"{name}_{value}" for name, value in pairs)
+
+
+def low_power(bench, condition):
+    """Bench and run folder suffix of a row's LP counterpart, or None when no LP group runs it."""
+    bench = LOW_POWER_BENCH.get(bench, bench)
+    mode = LOW_POWER.split("=")[0]
+    for benches, settings, _ in GROUPS.values():
+        if LOW_POWER in settings and bench in benches:
+            for pairs in combinations(settings):
+                if suffix(pair for pair in pairs if pair[0] != mode) == condition:
+                    return bench, suffix(pairs)
+    return None
+
+
+def value(runs, bench, corner, condition, name):
     leaf = f"{corner}_{condition}" if condition else corner
     groups = [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
-    group = next((name for name in groups if (OUT / name / "spec" / bench / leaf).is_dir()), groups[0])
-    folder = OUT / group / "spec" / bench / leaf
+    group = next((name for name in groups if (runs.folder / name / "spec" / bench / leaf).is_dir()), groups[0])
+    folder = runs.folder / group / "spec" / bench / leaf
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"corners: {folder} holds no run")
-    if ("* ibazero, extracted" in cells.read_text()) == (group in SCHEMATIC):
+    if ("* ibazero, extracted" in cells.read_text()) == runs.is_schematic(group):
         raise SystemExit(f"corners: {folder} does not hold the netlist that its source names")
     found = figures(folder)
     if name not in found:
@@ -174,29 +254,62 @@ def number(figure):
     return f"{figure:.4g}"
 
 
-def table(commands):
+def load_of(condition):
+    if condition.startswith("tramp"):
+        return "30 pF"
+    load = re.search(r"cload_(\d+)p", condition)
+    return f"{load.group(1)} pF" if load else ""
+
+
+def table(runs, commands):
+    corners = runs.corners
     lines = ["# ibazero characteristics over the corners", "",
              "This file is written by `make corners` (ibazero/corners.py), which ran:", ""]
     lines += [f"    {command}" for command in commands]
-    lines += ["", "Every transistor figure comes from the whole drawn macro, extracted flat with its wiring "
-              "capacitance, except the rows marked schematic. Model figures come from the Verilog-A model with its parameters "
-              "fitted at the same corner. No mismatch is applied. Run folders are under build/corners/.", "",
-              "| figure | load | source | " + " | ".join(CORNERS) + " | min | max | unit |",
-              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    if runs.schematic:
+        netlist = ("Every transistor figure comes from the schematics, not from the drawn macro, so this "
+                   "file is a trial and not the datasheet's source.")
+    else:
+        netlist = ("Every transistor figure comes from the whole drawn macro, extracted flat with its wiring "
+                   "capacitance, except the rows marked schematic.")
+    folder = runs.folder.relative_to(ROOT) if runs.folder.is_relative_to(ROOT) else runs.folder
+    lines += ["", f"{netlist} Model figures come from the Verilog-A model with its parameters fitted at the same "
+              f"corner. No mismatch is applied. Run folders are under {folder}/.", "",
+              "The LP columns hold the same figure with LP high: its value at tt and the least and greatest over "
+              "the corners. In LP the large steps come from bench settle_lp, which holds each input level for 6 us, "
+              "the wake-up wakes into LP, and the start-up follows a 1 us supply ramp. The rows of the LP "
+              "changes come from bench lpchange, where LP rises at 5 us and falls at 25 us with VIN at 1.2 V.", "",
+              "| figure | load | source | " + " | ".join(corners) + " | min | max | LP tt | LP min | LP max | unit |",
+              "|---|---|---|" + "---|" * len(corners) + "---|" * 6]
     for bench, name, what, unit, source, conditions in ROWS:
         for condition in conditions:
-            values = [value(bench, corner, condition, name) for corner in CORNERS]
-            load = re.search(r"cload_(\d+)p", condition)
-            load = f"{load.group(1)} pF" if load else ""
-            if condition.startswith("tramp"):
-                load = "30 pF"
-            lines.append(f"| {what} | {load} | {source} | " + " | ".join(number(v) for v in values)
-                         + f" | {number(min(values))} | {number(max(values))} | {unit} |")
+            values = [value(runs, bench, corner, condition, name) for corner in corners]
+            cells = [number(v) for v in values] + [number(min(values)), number(max(values))]
+            counterpart = low_power(bench, condition)
+            if counterpart:
+                lp_bench, lp_condition = counterpart
+                lp_values = {corner: value(runs, lp_bench, corner, lp_condition, name) for corner in corners}
+                cells += [number(lp_values["tt"]), number(min(lp_values.values())), number(max(lp_values.values()))]
+            else:
+                cells += ["", "", ""]
+            lines.append(f"| {what} | {load_of(condition)} | {runs.source(source)} | " + " | ".join(cells)
+                         + f" | {unit} |")
+
+    # Operating point in both modes
+    lines += ["", "## Operating point", "",
+              "From the loop-gain bench at 10 pF, at every corner, in normal mode and with LP high.", "",
+              "| figure | mode | " + " | ".join(corners) + " | unit |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for name, what, unit in OPERATING_POINT:
+        for mode, condition in (("normal", "cload_10p"), ("LP", low_power("loopgain", "cload_10p")[1])):
+            values = [value(runs, "loopgain", corner, condition, name) for corner in corners]
+            lines.append(f"| {what} | {mode} | " + " | ".join(number(v) for v in values) + f" | {unit} |")
+
     lines += ["", "## Model parameters", "",
-              "Fitted by the model bench from block simulations of the extracted macro at each corner.", "",
-              "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+              "Fitted by the model bench from block simulations of the "
+              + ("schematic" if runs.schematic else "extracted macro") + " at each corner.", "",
+              "| parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name in PARAMETERS:
-        values = [value("model", corner, "cload_10p", name) for corner in CORNERS]
+        values = [value(runs, "model", corner, "cload_10p", name) for corner in corners]
         lines.append(f"| {name} | " + " | ".join(number(v) for v in values) + " |")
     return "\n".join(lines) + "\n"
 
@@ -204,10 +317,18 @@ def table(commands):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ibazero.corners", description="Write doc/characteristics.md.")
     parser.add_argument("-j", "--jobs", type=int, default=6)
-    parser.add_argument("--out", default=str(ROOT / "doc" / "characteristics.md"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "characteristics.md"), help="table to write")
+    parser.add_argument("--runs", default=str(OUT), help="folder for the run folders, emptied group by group")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas, tt among them")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics in place of the drawn macro")
     arguments = parser.parse_args(argv)
-    commands = [simulate(group, arguments.jobs) for group in GROUPS]
-    Path(arguments.out).write_text(table(commands))
+    corners = tuple(arguments.corners.split(","))
+    if "tt" not in corners:
+        parser.error("--corners must hold tt, the typical column")
+    runs = Runs(Path(arguments.runs).resolve(), corners, arguments.schematic)
+
+    commands = [simulate(runs, group, arguments.jobs) for group in GROUPS]
+    Path(arguments.out).write_text(table(runs, commands))
     print(f"corners: wrote {arguments.out}")
     return 0
 

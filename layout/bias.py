@@ -130,10 +130,12 @@ def build(devices, masters_path, output, floorplan):
     # place the low-power column
     # XRA stands beside XRS with its RSL end at the bottom, next to XML. XMLD2 ends flush
     # with XMLD3, so LS runs straight up between their outer stripes. XMLI2 sits above
-    # XMLD3 with its source stripe on XMLF2's VSS riser.
+    # XMLD3 with its source stripe on XMLF2's VSS riser, and XMLS on the LPG spine level
+    # with XMLI2's LPB strap.
     x_ra = floorplan["x_resistor"]
     x_low = floorplan["x_low_power"]
     x_lp = floorplan["x_lp"]
+    x_lpg = x_low + 1.5
     xra_length = parse_value(devices["XRA"]["params"]["l"])
     y_ra = y_tap_low + TAP + 1.3
     bias.place("XRA", x_ra, y_ra)
@@ -148,6 +150,8 @@ def build(devices, masters_path, output, floorplan):
     xmlf1 = mos("XMLF1", xmld1.x + xmld1.width + GAP, y_lpg - finger_of(devices, "XMLF1") / 2)
     xmlf2 = mos("XMLF2", xmlf1.stripe(1) + 0.15 - pcell_width(devices["XMLF2"]["params"]), xmld2.top + 1.5)
     xmli2 = mos("XMLI2", xmlf2.stripe(0) + 0.15 - pcell_width(devices["XMLI2"]["params"]), xmld3.top + 1.5)
+    y_lpb_low = xmli2.y + 0.5 * xmli2.finger
+    xmls = mos("XMLS", x_lpg - 0.15, y_lpb_low - 0.5 * finger_of(devices, "XMLS"))
 
     # place the pmos band
     y_well = y_tap_high + TAP + 0.8
@@ -422,9 +426,8 @@ def build(devices, masters_path, output, floorplan):
     bias.riser(xmlc.stripe(1), y_plate, y_vss_low, "VSS")
 
     # run LPG up the column
-    # One Metal3 spine over the left of the column takes every gate and drain on LPG, from
+    # One Metal3 spine over the left of the column takes every terminal on LPG, from
     # XML at the bottom to the charge device XMLU in the pmos band.
-    x_lpg = x_low + 1.5
     y_lpg_band = xmlu.y + xmlu.finger / 2
     for device in (xml, xmlc, xmld1):
         device.gate_bar("LPG")
@@ -492,11 +495,21 @@ def build(devices, masters_path, output, floorplan):
 
     # wire the LP inverter
     bias.lift(xmli1, 1, y_lpb, y_vdd, "VDD")
-    y_lpb_low = xmli2.y + 0.5 * xmli2.finger
     bias.strap([(xmli2, [1])], y_lpb_low, "VSS")
     bias.via2(xmli2.stripe(1), y_lpb_low, "VSS")
-    bias.strap([(xmli2, [0])], y_lpb_low, "LPB")
+    bias.strap([(xmls, [1]), (xmli2, [0])], y_lpb_low, "LPB")
     bias.jumper(xmli2.stripe(0), y_lpb_low, y_lpb, "LPB")
+
+    # join LPG to LPB while the core starts
+    # The start node leaves XMN9's riser on the height of the gate track, which ends at XMN8,
+    # so it runs apart from the VBN track and clear of VBP and the core gate.
+    bias.strap([(xmls, [0])], y_lpb_low, "LPG")
+    bias.via2(x_lpg, y_lpb_low, "LPG")
+    x_start_low = x_vbn_low + 0.9
+    xmls.gate_bar("start", extend_right=x_start_low + 0.4 - (xmls.x + xmls.width - 0.34))
+    bias.riser(x_start_low, xmls.gate_pad(x_start_low, "start"), y_switch_tracks["gate"], "start")
+    bias.via3(switches[1].stripe(1), y_switch_tracks["gate"], "start")
+    bias.track(switches[1].stripe(1), x_start_low, y_switch_tracks["gate"], "start")
 
     # draw the links and the bottom pins
     tops = {"VBP": y_band["VBP"], "VBN": y_band["VBN"], "PD": y_band["PD"], "cascode": y_band["cascode"],

@@ -124,7 +124,7 @@ With the bias at 0.21 of its normal current (XRA of 46 um), the mode change reac
 The first power-down pull-up of LPG was two PMOS in series, one gated by PDB and one by LP. With PD low and LP high both were off, and the node between them floated. ngspice found no operating point in LP, and its gmin and source stepping failed at tt before a transient operating point took over. XMLP1 now joins LPG to the output of an LP inverter (XMLI1, XMLI2), so every node is driven in every state.
 
 ### Start-up with LP low became slower
-At power-up LPG starts at 0 V, so the bias starts in LP and the LP-level current of XMLU must first charge LPG through XML's window. The start-up after a 1 us ramp at ss_cold went from 1.8 us to 7.0 us (limit 20 us). With PD high during the ramp, XMLP1 joins LPG to the output of the LP inverter, which holds it at VDD, and the wake-up is unchanged.
+At power-up LPG starts at 0 V, so the bias starts in LP and the LP-level current of XMLU must first charge LPG through XML's window. The start-up after a 1 us ramp at ss_cold went from 1.8 us to 7.0 us (limit 20 us). XMLS now joins LPG to the output of the LP inverter while the start node of the bias is high, which brings it back to 1.6 us. The start node sits within 11 mV of VSS once the core runs, so XMLS is off in both modes. With PD high during the ramp, XMLP1 already held LPG at VDD, and the wake-up was unchanged.
 
 ## Drawn macro
 
