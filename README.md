@@ -2,7 +2,7 @@
 
 ibazero is a unity-gain reference buffer, delivered as one hard macro on IHP SG13G2 for a power-management chip. It takes the 1.2 V bandgap voltage and drives the chip's LDO and ADC reference network, a load of 10 to 30 pF in parallel with 100 kOhm. It is a two-stage Miller amplifier on sg13_hv transistors. Its compensation zero comes from a PMOS in triode whose gate is set by a replica, so that the zero resistance Rz follows 1/gm of the second stage over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A power-down input PD turns it off, and a low-power input LP runs it at 0.31 of its current with every loop stable on the same compensation. The inverters of PD and LP are the only logic in the buffer.
 
-The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its top cell ibazero, written by `make layout` from the scripts in layout/, its LEF abstract build/lef/ibazero.lef, the SPICE netlists in design/, and the Verilog-A model model/ibazero.va. The datasheet, with every figure over the corners, is doc/datasheet.md.
+The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its top cell ibazero, written by `make layout` from the scripts in layout/, its LEF abstract build/lef/ibazero.lef, the SPICE netlists in design/, a Verilog stub of its ports design/ibazero.v, and the Verilog-A model model/ibazero.va, which has the PD and LP pins of the macro. The datasheet, with every figure over the corners, is doc/datasheet.md.
 
 ```
  ┌ ibazero macro ─────────────────────────────────────────────────────────────────┐
@@ -90,26 +90,28 @@ The core sits at the bottom, and the bias and Cc above it, with a routing channe
 | VFB | input | (0, 42.42) to (1.00, 42.78) | inverting input |
 | VOUT | output | (0, 27.12) to (1.00, 27.48) | buffered reference |
 | PD | input | (139.40, 24.12) to (140.40, 24.48) | power-down, active high, on the VDD domain |
+| LP | input | (139.40, 21.32) to (140.40, 21.68) | low-power mode, active high, on the VDD domain |
 
-The LEF gives the size, these pins, an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1 (on Metal4 everywhere but the pins), and the gate area behind each input for antenna repair: 192 um2 on VIN and on VFB, 13.2 um2 on PD.
+The LEF gives the size, these pins, an obstruction over the whole macro on Metal1 to Metal5 and TopMetal1 (on Metal4 everywhere but the pins), and the gate area behind each input for antenna repair: 192 um2 on VIN and on VFB, 13.2 um2 on PD and 2.95 um2 on LP.
 
 | block | drawn by | size | contents |
 |---|---|---|---|
-| core | layout/core.py | 140.4 x 59.5 um | input pair, mirror, second stage, nulling device and replica, the power-down switches, the wake-up holds and their delays |
-| bias | layout/bias.py | 53.5 x 52.3 um | the K = 8 pair as a 3 x 3 common-centroid array with XMN1 in the centre and a ring of dummies, the mirrors XMP1 to XMP3 with end dummies, XMN3 beside XMN4, Rs as one straight rhigh piece, the start-up, the PD inverter and its switches |
+| core | layout/core.py | 140.4 x 59.5 um | input pair, mirror, second stage, nulling device and replica, the power-down switches, the wake-up holds and their delays, the LP switch XMSL of the load copy |
+| bias | layout/bias.py | 71.4 x 52.3 um | the K = 8 pair as a 3 x 3 common-centroid array with XMN1 in the centre and a ring of dummies, the mirrors XMP1 to XMP3 with end dummies, XMN3 beside XMN4, Rs as one straight rhigh piece, the start-up, the PD inverter and its switches, and on the right a column with the LP resistor XRA (one straight rhigh piece), its switch XML, the LPG drive and capacitor, and the LP inverter |
 | Cc | layout/top.py | 56.2 x 56.2 um | one cap_cmim of 55 um by 55 um, top plate on NZ, bottom plate (Metal5) on VOUT |
 
 Each script takes every device size from its schematic in design/, so the schematic and the drawing cannot drift apart. VDD and VSS enter on 1 um of Metal4, which at the hot corner's 615 uA carries 0.62 mA/um, against 2 mA/um for Metal4 in the SG13G2 process specification (section "Maximum Current Densities", rated at 105 C). The extracted wiring capacitance of the nodes that matter most is:
 
 | node | extracted macro | core alone |
 |---|---|---|
-| N1 | 39.5 fF | 39.5 fF |
-| NZ | 27.9 fF (budget 30 fF) | 13.5 fF |
+| N1 | 39.8 fF | 39.5 fF |
+| NZ | 28.7 fF (budget 30 fF) | 13.5 fF |
 | MIR | 34.1 fF | 34.1 fF |
-| TAIL | 40.0 fF | 39.9 fF |
+| TAIL | 40.1 fF | 39.9 fF |
 | VOUT | 68.3 fF | |
+| LPG | 32.6 fF | |
 
-NZ gains 14.4 fF at the top level, mostly to VSS from the edge of Cc's top plate and its Metal5 riser, and 3.6 fF to VOUT in parallel with Cc. The worst LU.b distance in the macro is 19.25 um, in the bias array.
+NZ gains 15.2 fF at the top level, mostly to VSS from the edge of Cc's top plate and its Metal5 riser, 3.6 fF to VOUT in parallel with Cc, and 1.9 fF to the LP track of the core. The figures of N1, NZ, TAIL, VOUT and LPG are from the extraction of revision ddb99ec, and MIR's and the core-alone column are from before the low-power mode was drawn. The worst LU.b distance in the macro is 19.25 um, in the bias array.
 
 ## Design notes
 
@@ -126,6 +128,10 @@ The first-cut sizes come from `make sizing`, which reads the gm/ID tables of the
 The replica node NB must equal N1 at every corner. M11 is one finger of M6 and is fed at a quarter of I7 by XM12, seven of the 28 units of M7. The rppd copy XRC draws a quarter of the load current, so M11 keeps the current density of M6 when the 12 uA load current changes with corner. XM14, one unit, returns the current of the M8 gate sink XM13 to NB.
 
 PD high turns the buffer off with one inverter and single sg13_hv switches. In the bias, the gate of the constant-gm core, the start node and VBN go to VSS, VBP goes to VDD, and a PMOS in series opens the start-up pull-up XMP4, which would otherwise draw about 0.7 uA. In the core, NZ is joined to VOUT across Cc and G to NZ, so M8 has VSG = 0 at any VOUT, and another source may hold VOUT while the buffer is off. XMS9 opens M10's drain from G, so that a held G cannot forward-bias it into M10's well on NB. NB and N1 fall through weak switches, so that VBP turns M7 off first. When PD falls, the start-up kicks the bias again, and two nodes charged to VDD in power-down, HOLDP and HOLDN, each discharged by a 1.25 uA copy of VBN, hold the loop open while the bias ramps. HOLDP keeps the input pair off. HOLDN, which ends later, ties N1 to NB and adds 19 uA to NB, so that M6 outweighs M7 and the output cannot run past a low VIN before the loop closes. The datasheet's power-down section gives the states, levels, wake-up times and the hand-off from a keep-alive reference.
+
+LP high runs the whole buffer at 0.31 of its current. The bias adds XRA, 25.7 kOhm of rhigh, in series with Rs, so every branch scales together and k holds, M13 included. XML shorts XRA while LP is low. Its on-resistance costs the normal mode 79 Ohm at tt, 0.7% of Rs, and it rises with temperature by about 0.4%/K while rhigh falls by about 0.2%/K, so the share grows from 0.4% at ss_cold to 1.4% at ff_hot and lowers the normal-mode current by as much (operating points on the schematic). In LP V(NB) is about 0.2 V lower, and the load copy XRC, which draws V(NB) / R, would then draw a quarter less and lift NB by 10 to 15 mV. XMSL shorts two of its eight pieces in LP. V(G) falls to 0.08 V at ss_cold in LP, where XM13 is in triode, but V(NB) - V(N1) stays within 5 mV and k within 20% of 6.05 at every corner.
+
+The mode change moves N1 by 0.17 V (ss_cold) to 0.32 V (ss_hot), and the first stage must recharge Cc for it, with an output error of Cc dV(N1)/dt / gm1. The gate of XML, LPG, therefore moves slowly through the 0.3 V in which XML turns off. Going into LP, XMLF1 pulls LPG quickly to the top of that window and a small copy of VBN (XMLD3) into the MOS capacitor XMLC takes it through, down to the level of the wide diode XMLD1. Going back, a small copy of VBP (XMLU) charges it through the window and on to VDD. The change of bias takes about 2 us. In power-down, and while the start node of the bias is high at power-up, LPG is joined to LPB, the inverse of LP, so the wake-up and the start-up run in the chosen mode from the start. The datasheet's low-power section gives the figures in both modes.
 
 The benches print the operating point at every corner: k, V(NB) - V(N1) and V(G). They read Rz and gm6 from node voltages alone, with 10 Hz test currents into NZ, N1 and VOUT that are zero in every other analysis, because the flat extraction has no device names to probe. V(G) is also the drain voltage of XM13. On the schematic, with device probes, XM13 runs 25 mV short of its saturation voltage at ss_cold (V(G) 0.180 V) and 59 mV short at fs_cold (0.158 V), and 25 to 128 mV above it at tt, ss_hot and ff_hot. It is in weak triode at the two cold corners with a fast PMOS, and k still holds its row at every corner and crossing.
 
@@ -193,7 +199,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists the area goal of the plan and the low-power mode, which is not built yet, as items of the project's own.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists two goals of the plan that are missed while their limits are met, the macro's area and the supply current in LP, as items of the project's own.
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -212,6 +218,7 @@ Each configuration plants its faults in a copy of the project and checks that a 
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
 | Cc drawn with its plates swapped, the bottom plate on NZ | tests/faults/cc_plates_swapped.patch | LVS in macro.toml |
 | the G switch XMS2 to VSS instead of NZ, in the schematic and the drawing of the core | tests/faults/g_switch_to_vss.patch | row held_output_current in ibazero.toml (145 to 251 uA, extracted macro) |
+| the load-copy switch XMSL with its gate on PD instead of LP, in the schematic and the drawing of the core | tests/faults/copy_switch_on_pd.patch | row lp_rz_tracking in ibazero.toml (FAULTK) |
 
 The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.
 
@@ -219,7 +226,7 @@ The half-width tail also moves the model. `make fault-model` applies its patch t
 
 | path | contents |
 |---|---|
-| design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE |
+| design/ | bias.spice, core.spice and the top level ibazero.spice, hand-written SPICE, and ibazero.v, a Verilog stub of the macro's ports for your netlist, whose port list tests/test_stub.py checks against ibazero.spice |
 | bench/ | the ngspice testbenches |
 | ibazero/ | extractors, the model's bench and sweeps, kit sweep, sizing, sensitivity and plot scripts |
 | model/ | ibazero.va, the Verilog-A model |

@@ -1,8 +1,8 @@
 # ibazero datasheet
 
-ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim, and its offset is stated untrimmed. Its only logic is the inverter of its power-down input PD.
+ibazero is a unity-gain buffer for a 1.2 V bandgap reference on IHP SG13G2. It drives the LDO and ADC reference network of a power-management chip, a load of 10 to 30 pF in parallel with 100 kOhm, and settles a 0.5 V step to 0.1% within 1 us. It is a two-stage Miller amplifier on sg13_hv devices: a PMOS input pair with an NMOS mirror, an NMOS common-source second stage with a PMOS current-source load, and a constant-gm bias with its own start-up. The compensation zero comes from a PMOS in triode (M8) whose gate is set by a replica of the second stage, so that Rz follows 1/gm6 over process and temperature. The buffer has no trim, and its offset is stated untrimmed. A low-power input LP runs it at 0.31 of its current on the same compensation. Its only logic is the inverters of PD and LP.
 
-ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the top cell ibazero with the bias, the core and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) drawn inside it, its LEF abstract, its SPICE netlists and a Verilog-A model. You place the macro as a block and route to its six Metal4 pins on the boundary. The layout section below gives the pins.
+ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the top cell ibazero with the bias, the core and the Miller capacitor Cc (cap_cmim, 55 um by 55 um) drawn inside it, its LEF abstract, its SPICE netlists and a Verilog-A model. You place the macro as a block and route to its seven Metal4 pins on the boundary. The layout section below gives the pins.
 
 ## Ports
 
@@ -14,6 +14,7 @@ ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the
 | VFB | input | equal to VOUT | inverting input. Tie it to VOUT at the load as a sense connection |
 | VOUT | output | equal to VIN | buffered reference |
 | PD | input | 0 or VDD | power-down, active high. Drive it from a CMOS output on VDD, or tie it to VSS |
+| LP | input | 0 or VDD | low-power mode, active high. Drive it from a CMOS output on VDD, or tie it to VSS. PD wins |
 
 ## Operating conditions
 
@@ -27,45 +28,73 @@ ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the
 
 ## Electrical characteristics
 
-The transistor figures come from the whole drawn macro, extracted flat by Magic with its wiring capacitance (marked extracted). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C), with the resistor and capacitor corners that go with them. Typ is tt. Unless a row says otherwise, they come from `make corners`, which writes every corner's value into doc/characteristics.md.
+The transistor figures come from the whole drawn macro, extracted flat by Magic with its wiring capacitance (marked extracted). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C), with the resistor and capacitor corners that go with them. Typ is tt. The LP columns hold the same figures with LP high. Unless a row says otherwise, they come from `make corners` on revision ddb99ec, which writes every corner's value into doc/characteristics.md.
 
-| parameter | conditions | min | typ | max | unit | source |
-|---|---|---|---|---|---|---|
-| open-loop DC gain | 100 kOhm load | 83.7 | 86.1 | 86.1 | dB | extracted |
-| unity-gain frequency | 10 pF | 11.4 | 14.7 | 18.9 | MHz | extracted |
-| unity-gain frequency | 30 pF | 4.79 | 6.56 | 9.23 | MHz | extracted |
-| phase margin, loop gain | 10 pF | 86.3 | 91.3 | 95.2 | deg | extracted |
-| phase margin, loop gain | 30 pF | 65.3 | 74.0 | 78.9 | deg | extracted |
-| phase margin from a 10 mV step | 10 pF | 64.3 | 66.3 | 72.5 | deg | extracted |
-| phase margin from a 10 mV step | 30 pF | 66.9 | 73.7 | 76.4 | deg | extracted |
-| settling to 0.1%, 0.7 V to 1.2 V | 10 pF | 156 | 287 | 486 | ns | extracted |
-| settling to 0.1%, 0.7 V to 1.2 V | 30 pF | 173 | 265 | 473 | ns | extracted |
-| settling to 0.1%, 1.2 V to 0.7 V | 10 pF | 117 | 252 | 431 | ns | extracted |
-| settling to 0.1%, 1.2 V to 0.7 V | 30 pF | 199 | 270 | 452 | ns | extracted |
-| slew rate, rising, 20% to 80% | 10 pF | 2.68 | 6.26 | 28.8 | V/us | extracted |
-| slew rate, rising, 20% to 80% | 30 pF | 2.34 | 4.78 | 11.7 | V/us | extracted |
-| slew rate, falling, 20% to 80% | 10 pF | 2.61 | 5.45 | 12.4 | V/us | extracted |
-| slew rate, falling, 20% to 80% | 30 pF | 2.34 | 4.53 | 9.43 | V/us | extracted |
-| overshoot of a 0.5 V rising step | 10 pF | 0.04 | 0.05 | 0.05 | mV | extracted |
-| overshoot of a 0.5 V rising step | 30 pF | 0.07 | 0.11 | 0.85 | mV | extracted |
-| overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.07 | mV | extracted |
-| overshoot of a 0.5 V falling step | 30 pF | 13.7 | 25.7 | 57.4 | mV | extracted |
-| input offset, sigma, untrimmed | tt, 50 samples | | 0.73 | | mV | extracted, sign-off run |
-| input offset, sigma, untrimmed | ss_cold, 500 samples | | 0.71 | | mV | extracted, `make mismatch` |
-| PSRR+ at 100 kHz | 10 and 30 pF | 73.7 | 75.6 | 76.3 | dB | extracted |
-| supply current | 1.2 V in, 10 pF | 138 | 264 | 615 | uA | extracted |
-| input noise density | 1 kHz | 63.4 | 70.6 | 86.9 | nV/rtHz | extracted, .noise estimate |
-| input noise | 0.1 Hz to 10 Hz | 5.63 | 6.36 | 7.83 | uV rms | extracted, .noise estimate |
-| input noise | 10 Hz to 1 MHz | 14.1 | 14.4 | 17.4 | uV rms | extracted, .noise estimate |
-| start-up, supply ramp of 1 us | 30 pF, to 3 mV | 1.04 | 1.26 | 1.70 | us | extracted |
-| start-up, supply ramp of 1 ms or 10 ms | 30 pF, to 3 mV | 0 | 0 | 0 | us | extracted, `make startup-ramps` |
-| k = Rz gm6 | operating point | 5.20 | 6.05 | 6.40 | | extracted |
+| parameter | conditions | min | typ | max | LP min | LP typ | LP max | unit | source |
+|---|---|---|---|---|---|---|---|---|---|
+| open-loop DC gain | 100 kOhm load | 83.7 | 86.1 | 86.1 | 78.8 | 80.6 | 81.6 | dB | extracted |
+| unity-gain frequency | 10 pF | 11.4 | 14.6 | 18.7 | 4.31 | 5.65 | 8.30 | MHz | extracted |
+| unity-gain frequency | 30 pF | 4.78 | 6.52 | 9.13 | 1.81 | 2.62 | 4.09 | MHz | extracted |
+| phase margin, loop gain | 10 pF | 86.1 | 91.0 | 95.0 | 93.2 | 98.4 | 103 | deg | extracted |
+| phase margin, loop gain | 30 pF | 65.2 | 73.8 | 78.7 | 70.2 | 77.0 | 81.4 | deg | extracted |
+| phase margin from a 10 mV step | 10 pF | 63.7 | 65.7 | 71.5 | 65.7 | 69.6 | 76.4 | deg | extracted |
+| phase margin from a 10 mV step | 30 pF | 66.9 | 73.7 | 76.4 | 69.8 | 74.6 | 76.4 | deg | extracted |
+| settling to 0.1%, 0.7 V to 1.2 V | 10 pF | 158 | 290 | 489 | 387 | 762 | 1377 | ns | extracted |
+| settling to 0.1%, 0.7 V to 1.2 V | 30 pF | 174 | 267 | 476 | 346 | 760 | 1526 | ns | extracted |
+| settling to 0.1%, 1.2 V to 0.7 V | 10 pF | 119 | 254 | 434 | 316 | 640 | 1112 | ns | extracted |
+| settling to 0.1%, 1.2 V to 0.7 V | 30 pF | 201 | 271 | 453 | 425 | 691 | 1207 | ns | extracted |
+| slew rate, rising, 20% to 80% | 10 pF | 2.68 | 6.25 | 28.4 | 0.76 | 1.63 | 4.46 | V/us | extracted |
+| slew rate, rising, 20% to 80% | 30 pF | 2.33 | 4.75 | 11.6 | 0.54 | 1.24 | 3.23 | V/us | extracted |
+| slew rate, falling, 20% to 80% | 10 pF | 2.60 | 5.41 | 12.2 | 0.76 | 1.60 | 3.94 | V/us | extracted |
+| slew rate, falling, 20% to 80% | 30 pF | 2.33 | 4.50 | 9.31 | 0.74 | 1.48 | 3.35 | V/us | extracted |
+| overshoot of a 0.5 V rising step | 10 pF | 0.04 | 0.04 | 0.05 | 0.04 | 0.05 | 0.05 | mV | extracted |
+| overshoot of a 0.5 V rising step | 30 pF | 0.06 | 0.10 | 0.83 | 0.06 | 0.10 | 0.34 | mV | extracted |
+| overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.06 | 0.06 | 0.06 | 0.06 | mV | extracted |
+| overshoot of a 0.5 V falling step | 30 pF | 13.8 | 25.8 | 57.3 | 10.3 | 16.4 | 34.9 | mV | extracted |
+| input offset, sigma, untrimmed | tt, 50 samples |  | OFFN |  |  | OFFL |  | mV | extracted, sign-off run |
+| input offset, sigma, untrimmed | ss_cold, 500 samples |  | 0.71 |  |  |  |  | mV | extracted, `make mismatch`, before LP was added |
+| PSRR+ at 100 kHz | 10 and 30 pF | 74.0 | 75.9 | 76.3 | 62.1 | 68.7 | 73.8 | dB | extracted |
+| supply current | 1.2 V in, 10 pF | 138 | 262 | 606 | 42.9 | 80.8 | 184 | uA | extracted |
+| input noise density | 1 kHz | 63.4 | 70.6 | 87.0 |  |  |  | nV/rtHz | extracted, .noise estimate |
+| input noise | 0.1 Hz to 10 Hz | 5.63 | 6.36 | 7.83 |  |  |  | uV rms | extracted, .noise estimate |
+| input noise | 10 Hz to 1 MHz | 14.2 | 14.4 | 17.4 |  |  |  | uV rms | extracted, .noise estimate |
+| start-up, supply ramp of 1 us | 30 pF, to 3 mV | 1.38 | 1.47 | 2.20 | 1.56 | 2.15 | 3.38 | us | extracted |
+| start-up, supply ramp of 1 ms or 10 ms | 30 pF, to 3 mV | 0 | 0 | 0 |  |  |  | us | extracted, 10 ms from `make startup-ramps` before LP was added |
+| k = Rz gm6 | operating point | 5.21 | 6.05 | 6.40 | 5.75 | 6.23 | 6.45 |  | extracted |
+| V(NB) - V(N1) | operating point | -3.26 | 1.58 | 3.43 | -1.02 | 1.44 | 2.63 | mV | extracted |
+| V(G), gate of M8 | operating point | 0.179 | 0.304 | 0.569 | 0.079 | 0.171 | 0.343 | V | extracted |
 
-The supply current is specified at typical (at most 300 uA). It rises with temperature, because the bias current follows T/Rs, and it reaches 353 uA at ss_hot and 615 uA at ff_hot. Plan the supply of the buffer for the hot corners.
+The supply current is specified at typical (at most 300 uA, and at most 90 uA in LP). It rises with temperature, because the bias current follows T/Rs, and it reaches 349 uA at ss_hot and 606 uA at ff_hot, and 184 uA at ff_hot in LP. Plan the supply of the buffer for the hot corners.
 
 The falling step at 30 pF undershoots by 26 mV at tt and 57 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
 
 Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.59 uV rms from 10 Hz to 1 MHz at tt (1.97 to 3.52 over the corners, a schematic record, because its device name does not survive the flat extraction), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+
+## Low-power mode
+
+With LP high the bias runs at 0.31 of its current, and the whole buffer with it. The compensation is the same, because Cc and M8 are not switched and the replica keeps Rz on 1/gm6 at the lower current: k is 5.75 to 6.45 in LP against 5.21 to 6.40 in normal mode. The LP columns of the table above give the figures in LP. LP and PD are independent, and PD wins. With PD high the buffer is off whatever LP is, and it wakes into the mode that LP selects.
+
+You can change LP at any time while the buffer runs. The bias then moves to its new current over about 2 us, and VOUT stays close to VIN. The figures below come from `make corners` on revision ddb99ec, on the extracted macro:
+
+| parameter | conditions | min | typ | max | limit | unit |
+|---|---|---|---|---|---|---|
+| VOUT away from 1.2 V through both LP changes | 10 pF | 5.83 | 6.06 | 9.42 | 12 | mV |
+| VOUT away from 1.2 V through both LP changes | 30 pF | 5.94 | 6.15 | 9.52 | 12 | mV |
+| LP rising to VOUT within 0.1% of 1.2 V | 10 and 30 pF | 1.82 | 2.20 | 2.74 | 3 | us |
+| LP falling to VOUT within 0.1% of 1.2 V | 10 and 30 pF | 1.74 | 2.18 | 2.71 | 3 | us |
+| forward bias of M8's junctions, LP changes | 10 and 30 pF | 11.2 | | 14.5 | 300 | mV |
+| wake-up into LP, to 0.1% of 1.2 V after 30 us of power-down | 10 pF | 2.44 | 3.78 | 5.47 | 10 | us |
+| wake-up into LP, to 0.1% of 1.2 V after 30 us of power-down | 30 pF | 2.63 | 3.96 | 5.95 | 10 | us |
+| start-up in LP after a 1 us supply ramp | 30 pF, to 3 mV | 1.56 | 2.15 | 3.38 | 20 | us |
+| supply current in a power-down entered from LP | 26 to 30 us after entry | 0.013 | 0.037 | 9.9 | 100 at tt, 1000 | nA |
+| VOUT above its settled level at entry into power-down from LP | VIN 1.2 V, 10 and 30 pF | 0.049 | 0.063 to 0.183 | 0.228 | 12 | mV |
+| VOUT above VIN on wake-up into LP | VIN 1.2 V, 10 and 30 pF | 0.12 | 0.27 to 0.35 | 1.25 | 12 | mV |
+
+The worst change is at ss_hot, where N1 moves furthest between the modes (0.32 V), and the slowest at ss_cold, where the bias current is lowest. The sign-off run adds the offset, the small-step margin over mismatch and the model in LP (README, Results).
+
+The bias adds an rhigh resistor XRA in series with its Rs in LP. The NMOS XML shorts XRA while LP is low, and its gate LPG moves slowly through the few hundred millivolts in which XML turns off, on a small current into a MOS capacitor, because an abrupt switch moved VOUT by 11 to 21 mV on the schematic. The replica's load copy loses two of its eight pieces in LP, so that V(NB) keeps to V(N1) when N1 falls by about 0.2 V. LP drives five small gates (2.95 um2, as the LEF gives it) and has no pull-up or pull-down of its own, so do not leave it open. Its input levels are not characterized, so drive it from rail to rail.
+
+![LP changes at tt](lpchange.png)
 
 ## Power-down
 
@@ -79,6 +108,7 @@ With PD high, the bias, every branch of the core and the start-up are off, and V
 | Cc, G | NZ joined to VOUT across Cc, G joined to NZ | M8 has VSG = 0 at any VOUT, and Cc holds no charge into the wake-up |
 | M10 | its drain GD opened from G and pulled to VSS | a held G cannot forward-bias M10's drain into its well on NB |
 | VOUT | released | the load discharges it, or another source holds it at up to 1.3 V |
+| LPG, the gate of the LP switch XML | joined to the output of the LP inverter | the wake-up starts in the mode that LP selects, and a power-down entered from LP draws no current |
 
 ### PD input
 
@@ -95,7 +125,7 @@ PD drives only gates, so it draws no current beyond its capacitance. The sign-of
 
 ### Power-down and wake-up
 
-Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 0.1% of VIN. The figures in this section come from the sign-off run of signoff/ibazero.toml on the whole macro, extracted flat, at tt, ss_cold, ss_hot and ff_hot. They are transistor-level figures: the Verilog-A model has no power-down.
+Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 0.1% of VIN. The figures in this section come from the sign-off run of signoff/ibazero.toml on the whole macro, extracted flat, at tt, ss_cold, ss_hot and ff_hot. They are transistor-level figures. The Verilog-A model has a power-down too, but only as a smooth enable with a fixed time constant.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -159,6 +189,8 @@ Each curve is written by `make plots` from runs at tt on the extracted macro, un
 
 ### Loop gain at 10 and 30 pF
 
+The dashed curves here and in the small step below are the same runs with LP high.
+
 ![Loop gain](loopgain.png)
 
 ### Step response and the doublet
@@ -189,13 +221,13 @@ The histogram is the 500-sample run of `make mismatch` at ss_cold on the extract
 
 ### Start-up
 
-The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 10 ms ramps at every corner, because it follows the input from VDD of 1.4 V to 1.8 V on. After a 1 us ramp it takes 1.0 to 1.7 us on the extracted macro. doc/records.md lists every corner and ramp, from a run on the extracted core with the bias as a schematic, before the macro was drawn.
+The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 10 ms ramps at every corner, because it follows the input from VDD of 1.4 V to 1.8 V on. After a 1 us ramp it takes 1.38 to 2.20 us on the extracted macro, and 1.56 to 3.38 us in LP (`make corners`). doc/records.md lists every corner and ramp, from a run on the extracted core with the bias as a schematic, before the macro was drawn.
 
 ![Start-up](startup.png)
 
 ### Bias
 
-The drawn bias alone, extracted and loaded as the core loads it, gives 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (`make bias-bench`). Its current moves by 0.24% at most over VDD from 3.0 to 3.6 V and rises 2.56 times from -40 C to 125 C at tt. It starts within 2.4 us of the end of a 1 us supply ramp (row bias_startup of signoff/bias.toml, at most 20 us).
+These figures were recorded before the low-power mode was added to the bias, and `make bias-bench` has not been run since. The drawn bias alone, extracted and loaded as the core loads it, gave 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (`make bias-bench`). Its current moved by 0.24% at most over VDD from 3.0 to 3.6 V and rose 2.56 times from -40 C to 125 C at tt. It started within 2.4 us of the end of a 1 us supply ramp (row bias_startup of signoff/bias.toml, at most 20 us).
 
 ![Bias alone](bias.png)
 
@@ -205,7 +237,7 @@ The drawn bias alone, extracted and loaded as the core loads it, gives 6.22 uA p
 
 ## Verilog-A model
 
-model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the buffer without PD, since the model has no power-down.
+model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT PD LP buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the macro, in the same order.
 
 Its parameters come from block simulations of the extracted macro at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
 
@@ -223,6 +255,8 @@ Its parameters come from block simulations of the extracted macro at each corner
 | isource, isink | output current with M6 off and with N1 at the tail voltage | VOUT held at its operating point |
 | idd0 | supply current besides M7 | operating point |
 
+Every parameter above has an LP twin with the suffix _lp (gm1_lp, rz_lp and so on), fitted by the same block simulations with LP high. LP is compared with VDD / 2 by a smooth step, and an internal node follows it with the time constant tmode (1 us), so the parameters blend from one set to the other over the mode change as the bias does. PD is a smooth enable. An internal wake node falls within 10 ns when PD rises and recovers with twake (2.2 us) into the normal mode or twake_lp (4 us) into LP, and the buffer turns on when that node passes half-way. These three time constants were set against the schematic at tt and 10 pF and are not fitted per corner, so the model wakes faster than the transistors at ss_cold. OpenVAF has no transition() or timer, which is why the model uses these RC states.
+
 The model holds the first stage's slew limit as a tanh of the tail current, the floor of N1 where the mirror leaves saturation, M6 and M8 as square-law devices (M8 leaves triode when N1 falls during a rising step), and the output stage's current limits. Its agreement with the extracted transistors over the corners (`make corners`):
 
 | figure | load | tt | ss_cold | ss_hot | ff_hot |
@@ -236,7 +270,7 @@ The model holds the first stage's slew limit as a tanh of the tail current, the 
 | phase margin, model / transistors (deg) | 10 pF | 87.7 / 91.3 | 89.4 / 92.7 | 91.7 / 95.2 | 82.2 / 86.3 |
 | phase margin, model / transistors (deg) | 30 pF | 73.0 / 74.0 | 78.2 / 78.8 | 72.4 / 73.5 | 64.1 / 65.3 |
 
-The model settles faster than the transistors at 30 pF. The rising step couples through the gate-drain capacitance of M7 into VBP (about 3 mV at ss_hot), and the bias takes some hundreds of nanoseconds to recover, which leaves a slow tail of about 0.1 mV in the transistors that the model does not have. The model has no power-down, no noise and no mismatch.
+The model settles faster than the transistors at 30 pF. The rising step couples through the gate-drain capacitance of M7 into VBP (about 3 mV at ss_hot), and the bias takes some hundreds of nanoseconds to recover, which leaves a slow tail of about 0.1 mV in the transistors that the model does not have. The model has no noise and no mismatch.
 
 ### Model records
 
