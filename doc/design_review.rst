@@ -101,4 +101,4 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - Switching LP with one abrupt switch on Rs moves VOUT beyond the mode-change target. V(N1) moves about 0.2 V between the modes, and the first stage recharges Cc for it with an output error of Cc dV(N1)/dt / gm1. With XML driven by an inverter (schematic), VOUT moved by 10.6 to 16.9 mV going into LP and 14.4 to 20.8 mV coming back, against 12 mV. The replica's headroom shrinks in LP too, and the load copy would lift NB.
      - high
      - The gate of XML, LPG, crosses the 0.3 V in which XML turns off on a small current into a MOS capacitor: XMLF1 takes it quickly to the top of that window, XMLD3 through it, and the diode XMLD1 holds it just below it in LP, so the way back starts at once. The bias runs at 0.31 of its current in LP rather than about a quarter, which lowers the product of error and time of the change by about a fifth at ss_hot (schematic). XMSL shorts two of the eight pieces of the load copy in LP. V(G) falls to 0.08 V at ss_cold in LP, where XM13 is in triode, and k still holds. The design failures, section Low-power mode, record the attempts.
-     - Bench lpchange, LP to normal and back at 1.2 V, at every corner and both loads, on the extracted macro (``make corners`` on ddb99ec): largest excursion 9.5 mV (ss_hot, 30 pF), time to 0.1% 2.74 us (ss_cold) after LP rises and 2.71 us after it falls, against 12 mV and 3 us (rows ``lp_mode_change_error``, ``lp_mode_change_to_lp`` and ``lp_mode_change_to_normal``). Loopgain with LP high prints k, V(NB) - V(N1) and V(G) at every corner: k 5.75 to 6.45, V(NB) - V(N1) -1.0 to 2.6 mV, V(G) 0.079 to 0.343 V (row ``lp_rz_tracking``). The planted fault tests/faults/copy_switch_on_pd.patch writes and draws XMSL's gate on PD and fails row ``lp_rz_tracking``, with k at 7.74 at ss_cold on the schematic.
+     - Bench lpchange, LP to normal and back at 1.2 V, at every corner and both loads, on the extracted macro (``make corners`` on ddb99ec): largest excursion 9.5 mV (ss_hot, 30 pF), time to 0.1% 2.74 us (ss_cold) after LP rises and 2.71 us after it falls, against 12 mV and 3 us (rows ``lp_mode_change_error``, ``lp_mode_change_to_lp`` and ``lp_mode_change_to_normal``). Loopgain with LP high prints k, V(NB) - V(N1) and V(G) at every corner: k 5.75 to 6.45, V(NB) - V(N1) -1.0 to 2.6 mV, V(G) 0.079 to 0.343 V (row ``lp_rz_tracking``). The planted fault tests/faults/copy_switch_on_pd.patch writes and draws XMSL's gate on PD and fails row ``lp_rz_tracking``, with k at 7.74 at ss_cold on the extracted macro and on the schematic alike.

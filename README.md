@@ -27,42 +27,66 @@ Every figure below comes from the whole drawn macro (bias, core and Cc), extract
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| open-loop DC gain | at least 66 dB | 86.1 dB | 83.7 dB (ff_hot) | extracted macro |
-| unity-gain frequency at 30 pF | at least 4 MHz | 6.56 MHz | 4.79 MHz (ss_cold) | extracted macro |
+| open-loop DC gain | at least 66 dB | 86.1 dB | 83.8 dB (ff_hot) | extracted macro |
+| unity-gain frequency at 30 pF | at least 4 MHz | 6.52 MHz | 4.78 MHz (ss_cold) | extracted macro |
 | phase margin, loop gain, 10 / 30 pF | at least 55 deg | 91.0 / 73.8 deg | 65.2 deg (ff_hot, 30 pF) | extracted macro |
 | phase margin, small step, 10 / 30 pF | at least 55 deg | 65.7 / 73.7 deg | 63.7 deg (ss_cold, 10 pF) | extracted macro |
-| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 288 / 265 ns | 487 ns (ss_cold, 10 pF) | extracted macro |
-| input offset sigma, 50 samples | at most 2 mV | 0.68 mV | | extracted macro |
-| PSRR+ at 100 kHz | at least 28 dB | 76.0 dB | 74.0 dB (ss_cold, 30 pF) | extracted macro |
-| supply current | at most 300 uA at tt | 264 uA | | extracted macro |
-| tracking error from power-up | at most 3 mV | 0.037 mV | 0.119 mV (ff_hot) | extracted macro |
-| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.36 us | 1.83 us (ss_hot) | extracted macro |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 1000 ns | 290 / 267 ns | 489 ns (ss_cold, 10 pF) | extracted macro |
+| input offset sigma, 50 samples | at most 2 mV | 0.81 mV | | extracted macro |
+| PSRR+ at 100 kHz | at least 28 dB | 75.9 dB | 74.0 dB (ss_cold, 30 pF) | extracted macro |
+| supply current | at most 300 uA at tt | 262 uA | | extracted macro |
+| tracking error from power-up | at most 3 mV | 0.036 mV | 0.117 mV (ff_hot) | extracted macro |
+| start-up after a 1 us or 1 ms ramp | at most 20 us | 1.47 us | 2.20 us (ss_hot) | extracted macro |
 | model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | 3.7 / 8.3% | 14.0% (ss_hot, 30 pF) | model against extracted macro |
-| stretch: offset sigma | at most 1 mV | 0.68 mV | | extracted macro |
+| stretch: offset sigma | at most 1 mV | 0.81 mV | | extracted macro |
 | stretch: phase margin, every corner | at least 60 deg | 73.8 deg | 65.2 deg (ff_hot, 30 pF) | extracted macro |
 
 The project adds rows of its own, listed in the table below. The loop-gain margin at 10 pF is far above the small-step margin, because it includes the phase lead of the zero that lies below the 10 pF load pole. The ring of the small step is the figure that sets the design.
 
 | own row | limit | result, extracted macro |
 |---|---|---|
-| k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.20 (ff_hot) to 6.40 (ss_cold) |
-| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.3 deg |
-| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 59.3 deg |
-| forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 188 mV |
-| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.66 mV |
+| k = Rz gm6 over the corners | within 20% of its typical 6.05 | 5.21 (ff_hot) to 6.40 (ss_cold) |
+| loop-gain margin, 20 mismatch samples at ss_cold and ff_hot, both loads | at least 55 deg | worst 64.0 deg |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | worst 60.2 deg |
+| forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 187 mV |
+| sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.71 mV |
 | input noise from 10 Hz to 1 MHz, .noise estimate, 10 / 30 pF | at most 25 uV rms | 14.4 uV at tt, worst 17.4 uV (ss_hot) |
-| wake-up to 0.1% of VIN after 30 us of power-down (VIN 0.7, 0.95 and 1.2 V), and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.66 us (ss_cold, 30 pF) |
-| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.70 us (ss_cold, 30 pF) |
-| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.037 / 0.039 nA at tt, worst 9.8 nA (ff_hot) |
+| wake-up to 0.1% of VIN after 30 us of power-down (VIN 0.7, 0.95 and 1.2 V), and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.73 us (ss_cold, 30 pF) |
+| wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.77 us (ss_cold, 30 pF) |
+| supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.043 / 0.045 nA at tt, worst 9.9 nA (ff_hot) |
 | forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 233 mV (mode changes, ss_cold, 30 pF) |
-| forward bias of M10's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 90 mV (mode changes, ss_cold, 10 pF) |
-| VOUT above its settled level at PD's rising edge, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.04 to 0.12 mV at tt, worst 5.3 mV (ff_hot, 10 pF, VIN 0.7 V) |
-| VOUT above VIN on wake-up, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.85 to 1.7 mV at tt, worst 7.2 mV (ff_hot, 30 pF, VIN 0.7 V) |
+| forward bias of M10's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 84 mV (mode changes, ss_cold, 10 pF) |
+| VOUT above its settled level at PD's rising edge, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.04 to 0.11 mV at tt, worst 7.8 mV (ff_hot, 10 pF, VIN 0.7 V) |
+| VOUT above VIN on wake-up, VIN 0.7, 0.95 and 1.2 V, 10 / 30 pF | at most 12 mV | 0.83 to 1.7 mV at tt, worst 7.0 mV (ff_hot, 30 pF, VIN 0.7 V) |
 | current into VOUT held from 0 to 1.3 V with PD high, VIN 1.2 V and 0 V | at most 100 nA at tt, 1 uA at every corner | 0.008 nA at tt, worst 2.4 nA (ff_hot) |
 | forward bias of any junction in that sweep | at most 300 mV | worst 0.04 mV |
-| hand-off from a keeper of 1.2 V through 10 kOhm, 10 / 30 pF: time to 0.1% and peak above VIN | at most 3 us, at most 12 mV | worst 2.62 us and 7.2 mV (ss_hot) |
-| forward bias of M8's and M10's junctions through the hand-off | at most 300 mV | worst 56 mV and 216 mV |
+| hand-off from a keeper of 1.2 V through 10 kOhm, 10 / 30 pF: time to 0.1% and peak above VIN | at most 3 us, at most 12 mV | worst 2.68 us and 6.8 mV (ss_hot) |
+| forward bias of M8's and M10's junctions through the hand-off | at most 300 mV | worst 56 mV and 229 mV |
 | PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.47 V and 0.32 V (ff_hot) |
+
+The low-power mode has rows of its own, with LP high unless the row says otherwise:
+
+| LP row | limit | tt | worst corner |
+|---|---|---|---|
+| supply current | at most 90 uA at tt | 80.8 uA | |
+| unity-gain frequency at 30 pF | at least 1 MHz | 2.62 MHz | 1.81 MHz (ss_cold) |
+| phase margin, loop gain, 10 / 30 pF | at least 55 deg | 98.4 / 77.0 deg | 70.2 deg (ff_hot, 30 pF) |
+| phase margin, small step, 10 / 30 pF | at least 55 deg | 69.6 / 74.6 deg | 65.7 deg (ss_cold, 10 pF) |
+| small-step margin, 20 mismatch samples at ss_cold, 10 pF | at least 55 deg | | 61.1 deg |
+| settling to 0.1%, 0.7 V to 1.2 V, 10 / 30 pF | at most 4 us | 0.76 / 0.76 us | 1.53 us (ss_cold, 30 pF) |
+| k = Rz gm6 | within 20% of 6.05 | 6.23 | 5.75 (ff_hot) to 6.45 (ss_cold) |
+| input offset sigma, 50 samples | at most 2 mV | 0.93 mV | |
+| PSRR+ at 100 kHz | at least 28 dB | 68.7 dB | 62.1 dB (ss_cold, 30 pF) |
+| LP to normal and back at 1.2 V, LP low and high in turn: largest excursion of VOUT | at most 12 mV | 6.1 mV | 9.5 mV (ss_hot, 30 pF) |
+| the same, time to 0.1% after LP rises / falls | at most 3 us | 2.20 / 2.18 us | 2.74 / 2.71 us (ss_cold) |
+| forward bias of M8's junctions through those changes | at most 300 mV | | 14 mV |
+| wake-up into LP after 30 us of power-down, 10 / 30 pF | at most 10 us | 3.78 / 3.96 us | 5.95 us (ss_cold, 30 pF) |
+| start-up in LP after a 1 us supply ramp | at most 20 us | 2.15 us | 3.38 us (ss_cold) |
+| supply current in a power-down entered from LP | at most 100 nA at tt, 1 uA at every corner | 0.037 / 0.040 nA | 9.9 nA (ff_hot) |
+| VOUT above its settled level at entry, and above VIN on wake-up, VIN 1.2 V | at most 12 mV | | 0.23 mV and 1.2 mV |
+| forward bias of M8's junctions through entry, power-down and wake-up | at most 300 mV | | 42 mV |
+| current into VOUT held from 0 to 1.3 V with PD and LP high | at most 1 uA | | 2.4 nA (ff_hot) |
+| model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | | 8.9% (ss_hot, 30 pF) |
 
 The noise row is the project's own. 25 uV rms is about a tenth of an LSB of a 12-bit converter on the 1.2 V reference. Its figure is a .noise estimate at the operating point, without the 1 kOhm source, and the share of the bias resistor XRS is a schematic record (`make corners`), because device names do not survive the flat extraction.
 
@@ -218,7 +242,7 @@ Each configuration plants its faults in a copy of the project and checks that a 
 | the Metal3 drop of MIR without its Via2 at the mirror | tests/faults/mirror_via_missing.patch | LVS in core.toml |
 | Cc drawn with its plates swapped, the bottom plate on NZ | tests/faults/cc_plates_swapped.patch | LVS in macro.toml |
 | the G switch XMS2 to VSS instead of NZ, in the schematic and the drawing of the core | tests/faults/g_switch_to_vss.patch | row held_output_current in ibazero.toml (145 to 251 uA, extracted macro) |
-| the load-copy switch XMSL with its gate on PD instead of LP, in the schematic and the drawing of the core | tests/faults/copy_switch_on_pd.patch | row lp_rz_tracking in ibazero.toml (FAULTK) |
+| the load-copy switch XMSL with its gate on PD instead of LP, in the schematic and the drawing of the core | tests/faults/copy_switch_on_pd.patch | row lp_rz_tracking in ibazero.toml (k rises to 7.74 at ss_cold, extracted macro) |
 
 The half-width tail also moves the model. `make fault-model` applies its patch to a copy and runs the model bench there at 30 pF: itail falls from 24.8 to 12.4 uA and gm1 from 233 to 136 uS at tt, and the model's unity-gain frequency at ss_cold from 4.78 to 2.81 MHz, against 2.80 MHz for the transistors.
 

@@ -143,5 +143,8 @@ The first whole sign-off run of the macro failed its faults check: the copy with
 ### The LVS copy of the schematic read a comment as a device
 design/bias.spice ends its device lines with `;` comments, and the converter of layout/lvs.py removed only `$` comments. `make lvs` on the bias and the macro stopped with an unknown model. The converter now removes both, and it inlines the `.include` lines of design/ibazero.spice.
 
+### The first LP fault left a gate floating
+The first drawing of tests/faults/copy_switch_on_pd.patch took XMSL's gate up to the height of the core's PD track, where that track does not reach, so the gate floated in the fault's extraction. ngspice found no operating point, every run of row lp_rz_tracking gave no value, and the faults check of the sign-off failed. The patch now also draws a short PD track to the gate, the fault's LVS matches, and the row fails as it should, with k at 7.74 at ss_cold.
+
 ### NZ picked up the PD riser
 The first routing of the top cell ran the PD and VBN risers beside the NZ riser under Cc, which put 1.6 fF from NZ to PD. A PD edge then couples into the zero node. Both risers were moved about 4.6 um away, which leaves 0.7 fF. NZ has 24.8 fF of wiring in all, against its budget of 30 fF.
