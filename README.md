@@ -23,7 +23,7 @@ The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its
 
 ## Results
 
-Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision 8b1324b as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The project's own rows further down come from the same run. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
+Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision ef6ab9f as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The project's own rows further down come from the same run. The sign-off run prints the worst value of each row, so the tt figures that are not a row's worst come from `make corners` on revision ddb99ec, whose circuits and layout are those of ef6ab9f. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -94,9 +94,9 @@ Each drawn cell is also judged on its own, in a configuration of kind analog wit
 
 | configuration | cell | row on the extracted cell | result |
 |---|---|---|---|
-| signoff/core.toml | core | DC gain at least 66 dB | 83.7 dB (ff_hot) |
-| signoff/bias.toml | bias | start-up after a 1 us supply ramp, at most 20 us | 2.34 us (ss_hot) |
-| signoff/macro.toml | ibazero, with its LEF | settling to 0.1%, 10 / 30 pF, at most 1000 ns | 486 ns (ss_cold, 10 pF) |
+| signoff/core.toml | core | DC gain at least 66 dB | 83.8 dB (ff_hot) |
+| signoff/bias.toml | bias | start-up after a 1 us supply ramp, at most 20 us | 3.94 us (ss_hot) |
+| signoff/macro.toml | ibazero, with its LEF | settling to 0.1%, 10 / 30 pF, at most 1000 ns | 489 ns (ss_cold, 10 pF) |
 
 `make lvs` runs the kit's KLayout LVS deck on the core, the bias and the macro, and `make rules` measures LU.b and the wide-metal spacing rules on all three with the project's own script. Both run in CI.
 
@@ -211,7 +211,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core, the bias and the macro |
 | `make layout-plot` | writes doc/core_layout.png and doc/macro_layout.png |
 | `make model` | compiles model/ibazero.va with OpenVAF into build/model/ibazero.osdi |
-| `make corners` | runs every testbench and the model at the four corners and writes doc/characteristics.md |
+| `make corners` | runs every testbench and the model at the four corners, and the LP benches with LP high, and writes doc/characteristics.md (25 min on 8 cores) |
 | `make model-sweep` | fits the model at every corner and sweeps its settling over load and step size, writing doc/model_sweep.png |
 | `make fault-model` | runs the model bench on a copy with tests/faults/tail_half_width.patch applied |
 | `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold (`JOBS=7` for seven at once) |
@@ -219,7 +219,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of the revision before this note (8b1324b) on an 8-core machine it took 12 min 2 s: 243 pytest cases in 21 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 43 rows of signoff/ibazero.toml on the extracted macro took 555 s and its four faults 24 s, and signoff/macro.toml took 29 s for its settling runs and 9 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision ef6ab9f on an 8-core machine it took 19 min 29 s: 259 pytest cases in 23 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 65 rows of signoff/ibazero.toml on the extracted macro took 948 s and its five faults 54 s, and signoff/macro.toml took 41 s for its settling runs and 10 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 

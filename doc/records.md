@@ -2,7 +2,7 @@
 
 These runs take too long for CI, so their results are recorded here. You repeat each one from the project root with its make target, which runs `signoff sim` and then `python -m ibazero.records` on the values.csv that signoff wrote. Every target uses bench/records.toml. It includes signoff/ibazero.toml and adds the bias testbench and a few stretch rows, which limit nothing and only put figures into values.csv.
 
-The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extracted flat by Magic with wiring capacitance. The start-up run was made on the drawn core with the bias and Cc as schematics, before the macro was drawn, and has not been repeated on the macro. signoff writes "configured" or "schematic" in the netlist column of values.csv, so records.py reads the netlist from the cells.spice of each run instead, and prints it beside each figure. The bias target uses bench/bias_records.toml, which includes signoff/bias.toml and runs the drawn bias alone. Every run here was made before the core gained the switches of the held output and the wake-up holds, and none has been repeated since. Those switches add only junction and wiring capacitance to N1, NZ, G and TAIL while the buffer runs. The sign-off run on the extracted macro repeats the 50-sample offset and the mismatch margins on every revision.
+The mismatch run below is on the whole drawn macro (build/gds/ibazero.gds), extracted flat by Magic with wiring capacitance. The start-up run was made on the drawn core with the bias and Cc as schematics, before the macro was drawn, and has not been repeated on the macro. signoff writes "configured" or "schematic" in the netlist column of values.csv, so records.py reads the netlist from the cells.spice of each run instead, and prints it beside each figure. The bias target uses bench/bias_records.toml, which includes signoff/bias.toml and runs the drawn bias alone. Every run here was made before the core gained the switches of the held output and the wake-up holds, and before the low-power mode was added to the bias and the core, and none has been repeated since. The low-power mode adds XML's on-resistance to Rs in normal mode (0.4% to 1.4% of it) and one switch on the load copy. Those switches add only junction and wiring capacitance to N1, NZ, G and TAIL while the buffer runs. The sign-off run on the extracted macro repeats the 50-sample offset and the mismatch margins on every revision.
 
 ## Failed runs
 
