@@ -33,7 +33,7 @@ STEP_HIGH = 1.2
 STEP_AT = 1e-6
 STEP_STOP = 4e-6
 
-# LP settles in 0.9 to 2.0 us on the schematic, against 4 us allowed, so its window is 6 us
+# LP settles within 1.6 us on the extracted macro, against 4 us allowed, so its window is 6 us
 STEP_STOP_LP = 7e-6
 
 # Levels of LP in the decks, and the suffix of the LP parameter set

@@ -200,7 +200,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages and simulates every testbench at tt, printing its figures |
+| `make` | installs the Python packages and simulates every testbench at tt, in normal mode and in LP where a row asks for it, printing its figures (about 15 min on 8 cores) |
 | `make tables` | sweeps the kit's sg13_hv devices into gm/ID tables in build/gmid |
 | `make sizing` | prints the first-cut sizes of the core from those tables |
 | `make sensitivity` | runs the design-review cases at tt on the schematic: M8 width ±15%, 50 fF on N1, halved tolerances |
