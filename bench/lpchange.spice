@@ -26,15 +26,13 @@ write lpchange.raw v(vout) v(lp)
 
 * largest excursion from 1.2 V after each edge
 let error = v(vout) - 1.2
-meas tran error_max max error from=5u to=45u
-meas tran error_min min error from=5u to=45u
 meas tran high_max max error from=5u to=25u
 meas tran high_min min error from=5u to=25u
 meas tran low_max max error from=25u to=45u
 meas tran low_min min error from=25u to=45u
-let change_error_mv = 1000*max(error_max, -error_min)
 let to_lp_error_mv = 1000*max(high_max, -high_min)
 let to_normal_error_mv = 1000*max(low_max, -low_min)
+let change_error_mv = max(to_lp_error_mv, to_normal_error_mv)
 echo "change_error_mv = $&change_error_mv"
 echo "to_lp_error_mv = $&to_lp_error_mv"
 echo "to_normal_error_mv = $&to_normal_error_mv"

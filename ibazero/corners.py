@@ -1,7 +1,6 @@
 """Datasheet figures over the corners"""
 
 import argparse
-import itertools
 import re
 import subprocess
 import sys
@@ -20,15 +19,16 @@ GROUPS = {
     "supply": (("supply", "pdlevels", "offset"), (), "signoff/ibazero.toml"),
     "held": (("pdhold",), (), "signoff/ibazero.toml"),
     "share": (("noiseshare",), ("cload=10p",), "bench/records.toml"),
-    "lp_loaded": (("loopgain", "smallstep", "settle_lp", "psrr", "wakeup"), ("cload=10p,30p", "lp=1"),
-                  "signoff/ibazero.toml"),
-    "lp_startup": (("startup",), ("tramp=1u", "lp=1"), "signoff/ibazero.toml"),
-    "lp_supply": (("supply", "offset"), ("lp=1",), "signoff/ibazero.toml"),
+    "lp_settle": (("settle_lp",), ("cload=10p,30p", "lp=1"), "signoff/ibazero.toml"),
+    "lp_offset": (("offset",), ("lp=1",), "signoff/ibazero.toml"),
     "lpchange": (("lpchange",), ("cload=10p,30p",), "signoff/ibazero.toml"),
 }
 
-# LP setting, and the benches that hold a row's LP figure under another name
-LOW_POWER = "lp=1"
+# LP runs, and the benches that hold a row's LP figure under another name
+# signoff sim also runs every row's own settings at the given corners, so the groups above
+# already hold the LP runs of the rows with lp = 1 (folders ..._lp_1). Only settle_lp and
+# the offset without mismatch need groups of their own (folders ..._lp_1.0).
+LOW_POWER = ("lp", ("1", "1.0"))
 LOW_POWER_BENCH = {"settle": "settle_lp"}
 
 # Groups run on the schematic
@@ -200,37 +200,16 @@ def figures(folder):
     return found
 
 
-def spelled(value):
-    """A setting's value as signoff sim spells it in a run folder's name."""
-    try:
-        return str(float(value))
-    except ValueError:
-        return value
-
-
-def combinations(settings):
-    """Every combination of a group's settings, as pairs of name and value in the order of signoff sim's folders."""
-    choices = []
-    for setting in settings:
-        name, values = setting.split("=")
-        choices.append([(name, spelled(value)) for value in values.split(",")])
-    for combination in itertools.product(*choices):
-        yield sorted(combination)
-
-
-def suffix(pairs):
-    return "_".join(f"{name}_{value}" for name, value in pairs)
-
-
-def low_power(bench, condition):
-    """Bench and run folder suffix of a row's LP counterpart, or None when no LP group runs it."""
+def low_power(runs, bench, condition):
+    """Bench and run folder suffix of a row's LP counterpart at tt, or None when no run holds it."""
     bench = LOW_POWER_BENCH.get(bench, bench)
-    mode = LOW_POWER.split("=")[0]
-    for benches, settings, _ in GROUPS.values():
-        if LOW_POWER in settings and bench in benches:
-            for pairs in combinations(settings):
-                if suffix(pair for pair in pairs if pair[0] != mode) == condition:
-                    return bench, suffix(pairs)
+    words = condition.split("_") if condition else []
+    pairs = list(zip(words[0::2], words[1::2]))
+    name, spellings = LOW_POWER
+    for spelling in spellings:
+        leaf = "_".join(f"{key}_{value}" for key, value in sorted(pairs + [(name, spelling)]))
+        if any((runs.folder / group / "spec" / bench / f"tt_{leaf}").is_dir() for group in GROUPS):
+            return bench, leaf
     return None
 
 
@@ -277,7 +256,7 @@ def table(runs, commands):
               f"corner. No mismatch is applied. Run folders are under {folder}/.", "",
               "The LP columns hold the same figure with LP high: its value at tt and the least and greatest over "
               "the corners. In LP the large steps come from bench settle_lp, which holds each input level for 6 us, "
-              "the wake-up wakes into LP, and the start-up follows a 1 us supply ramp. The rows of the LP "
+              "the wake-up wakes into LP, and the start-up follows the same supply ramps. The rows of the LP "
               "changes come from bench lpchange, where LP rises at 5 us and falls at 25 us with VIN at 1.2 V.", "",
               "| figure | load | source | " + " | ".join(corners) + " | min | max | LP tt | LP min | LP max | unit |",
               "|---|---|---|" + "---|" * len(corners) + "---|" * 6]
@@ -285,7 +264,7 @@ def table(runs, commands):
         for condition in conditions:
             values = [value(runs, bench, corner, condition, name) for corner in corners]
             cells = [number(v) for v in values] + [number(min(values)), number(max(values))]
-            counterpart = low_power(bench, condition)
+            counterpart = low_power(runs, bench, condition)
             if counterpart:
                 lp_bench, lp_condition = counterpart
                 lp_values = {corner: value(runs, lp_bench, corner, lp_condition, name) for corner in corners}
@@ -300,7 +279,7 @@ def table(runs, commands):
               "From the loop-gain bench at 10 pF, at every corner, in normal mode and with LP high.", "",
               "| figure | mode | " + " | ".join(corners) + " | unit |", "|---|---|" + "---|" * len(corners) + "---|"]
     for name, what, unit in OPERATING_POINT:
-        for mode, condition in (("normal", "cload_10p"), ("LP", low_power("loopgain", "cload_10p")[1])):
+        for mode, condition in (("normal", "cload_10p"), ("LP", low_power(runs, "loopgain", "cload_10p")[1])):
             values = [value(runs, "loopgain", corner, condition, name) for corner in corners]
             lines.append(f"| {what} | {mode} | " + " | ".join(number(v) for v in values) + f" | {unit} |")
 

@@ -40,12 +40,13 @@ SIMULATIONS = {
     "wakeup": (("wakeup",), CORNERS, ("cload=10p,30p",)),
     "handoff": (("handoff",), CORNERS, ("cload=10p,30p",)),
     "share": (("noiseshare",), ("tt",), ("cload=10p",)),
-    "lp": (("loopgain", "smallstep"), ("tt",), ("cload=10p,30p", "lp=1")),
     "lpchange": (("lpchange",), ("tt",), ("cload=10p,30p",)),
 }
 
-# Run folder suffix of the LP runs, as signoff sim spells lp=1
-LOW_POWER = "lp_1.0"
+# Run folder suffix of the LP runs
+# signoff sim also runs every row's own settings, so the tt group already holds the LP
+# loop gain and small step of rows lp_phase_margin and lp_phase_margin_step.
+LOW_POWER = "lp_1"
 
 # Groups run on the schematic, from the records configuration
 SCHEMATIC = {"share": "bench/records.toml"}
@@ -135,7 +136,7 @@ def save(runs, figure, name):
 
 def modes(load):
     """Group, run folder and label of each mode at one load, normal mode first."""
-    return (("tt", f"tt_cload_{load}", f"{load}F"), ("lp", f"tt_cload_{load}_{LOW_POWER}", f"{load}F, LP"))
+    return (("tt", f"tt_cload_{load}", f"{load}F"), ("tt", f"tt_cload_{load}_{LOW_POWER}", f"{load}F, LP"))
 
 
 def plot_loop_gain(runs):

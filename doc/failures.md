@@ -29,6 +29,9 @@ With the zero on the 20 pF load pole (k = 6.9) the margin at ff_hot and 30 pF wa
 
 ## Measurement
 
+### Small LP figures read as unmeasured
+The first extracted run of the LP power-down rows reported rows lp_power_down_current and lp_wakeup_overshoot as not measured. With 0.031 nA against 1000 nA and 0.053 mV against 12 mV at ss_cold, signoff took the figures for numbers printed in another unit. They are printed in nA and mV, and the wakeup bench now declares them as printed (`as_printed`), as it already did for entry_bump_mv.
+
 ### Small-step reading stopped on a sub-microvolt drift
 The first small-step extractor fitted the slow tail to within 1e-5 of the step and failed at ss_cold and ss_hot, where the simulated output still drifts by about 0.5 uV (5e-5 of the 10 mV step) a microsecond after the step. That drift is below the extractor's resolution of 1e-4, so the tail fit now accepts residuals up to the resolution.
 
