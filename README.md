@@ -23,7 +23,7 @@ The macro is 140.4 um by 117.8 um (0.0165 mm2). You receive it as the GDS of its
 
 ## Results
 
-Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision ef6ab9f as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The project's own rows further down come from the same run. The sign-off run prints the worst value of each row, so the tt figures that are not a row's worst come from `make corners` on revision ddb99ec, whose circuits and layout are those of ef6ab9f. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
+Every figure below comes from the whole drawn macro (bias, core and Cc), extracted flat by Magic with its wiring capacitance, in `signoff run signoff/ibazero.toml` on revision cfd0ab0 as `.ci/run` runs it in a fresh clone (the run recorded under Building and testing), over the corners tt, ss_cold, ss_hot and ff_hot. The project's own rows further down come from the same run. The sign-off run prints the worst value of each row, so the tt figures that are not a row's worst come from `make corners` on revision ddb99ec, whose circuits and layout are those of cfd0ab0. No cell is simulated from its schematic there. The model row compares the Verilog-A model, fitted at each corner from block simulations of the extracted macro, with the extracted transistors.
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
@@ -211,7 +211,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core, the bias and the macro |
 | `make layout-plot` | writes doc/core_layout.png and doc/macro_layout.png |
 | `make model` | compiles model/ibazero.va with OpenVAF into build/model/ibazero.osdi |
-| `make corners` | runs every testbench and the model at the four corners, and the LP benches with LP high, and writes doc/characteristics.md (25 min on 8 cores) |
+| `make corners` | runs every testbench and the model at the four corners, and the LP benches with LP high, and writes doc/characteristics.md (25 min on 8 cores on revision ddb99ec, before it stopped repeating the LP runs that the rows already make) |
 | `make model-sweep` | fits the model at every corner and sweeps its settling over load and step size, writing doc/model_sweep.png |
 | `make fault-model` | runs the model bench on a copy with tests/faults/tail_half_width.patch applied |
 | `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold (`JOBS=7` for seven at once) |
@@ -219,7 +219,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision ef6ab9f on an 8-core machine it took 19 min 29 s: 259 pytest cases in 23 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 65 rows of signoff/ibazero.toml on the extracted macro took 948 s and its five faults 54 s, and signoff/macro.toml took 41 s for its settling runs and 10 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision cfd0ab0 on an 8-core machine it took 21 min 4 s: 259 pytest cases in 24 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 65 rows of signoff/ibazero.toml on the extracted macro took 1029 s and its five faults 49 s, and signoff/macro.toml took 50 s for its settling runs and 14 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 

@@ -227,7 +227,7 @@ The output is within 3 mV of VIN from the end of the supply ramp after 1 ms and 
 
 ### Bias
 
-These figures were recorded before the low-power mode was added to the bias, and `make bias-bench` has not been run since. The drawn bias alone, extracted and loaded as the core loads it, gave 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (`make bias-bench`). Its current moved by 0.24% at most over VDD from 3.0 to 3.6 V and rose 2.56 times from -40 C to 125 C at tt. It started within 2.4 us of the end of a 1 us supply ramp (row bias_startup of signoff/bias.toml, at most 20 us). With the low-power devices drawn in, the sign-off run of revision ef6ab9f gives 3.94 us (ss_hot), because the bias alone settles to 1% only once LPG has crossed XML's window.
+These figures were recorded before the low-power mode was added to the bias, and `make bias-bench` has not been run since. The drawn bias alone, extracted and loaded as the core loads it, gave 6.22 uA per 5u/4u unit on VBP at tt, 3.26 uA at ss_cold and 14.5 uA at ff_hot (`make bias-bench`). Its current moved by 0.24% at most over VDD from 3.0 to 3.6 V and rose 2.56 times from -40 C to 125 C at tt. It started within 2.4 us of the end of a 1 us supply ramp (row bias_startup of signoff/bias.toml, at most 20 us). With the low-power devices drawn in, the sign-off run of revision cfd0ab0 gives 3.94 us (ss_hot), because the bias alone settles to 1% only once LPG has crossed XML's window.
 
 ![Bias alone](bias.png)
 
