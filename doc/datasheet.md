@@ -51,7 +51,7 @@ The transistor figures come from the whole drawn macro, extracted flat by Magic 
 | overshoot of a 0.5 V rising step | 30 pF | 0.06 | 0.10 | 0.83 | 0.06 | 0.10 | 0.34 | mV | extracted |
 | overshoot of a 0.5 V falling step | 10 pF | 0.05 | 0.05 | 0.06 | 0.06 | 0.06 | 0.06 | mV | extracted |
 | overshoot of a 0.5 V falling step | 30 pF | 13.8 | 25.8 | 57.3 | 10.3 | 16.4 | 34.9 | mV | extracted |
-| input offset, sigma, untrimmed | tt, 50 samples |  | OFFN |  |  | OFFL |  | mV | extracted, sign-off run |
+| input offset, sigma, untrimmed | tt, 50 samples |  | 0.81 |  |  | 0.93 |  | mV | extracted, sign-off run on cfd0ab0 |
 | input offset, sigma, untrimmed | ss_cold, 500 samples |  | 0.71 |  |  |  |  | mV | extracted, `make mismatch`, before LP was added |
 | PSRR+ at 100 kHz | 10 and 30 pF | 74.0 | 75.9 | 76.3 | 62.1 | 68.7 | 73.8 | dB | extracted |
 | supply current | 1.2 V in, 10 pF | 138 | 262 | 606 | 42.9 | 80.8 | 184 | uA | extracted |
