@@ -151,3 +151,15 @@ The first drawing of tests/faults/copy_switch_on_pd.patch took XMSL's gate up to
 
 ### NZ picked up the PD riser
 The first routing of the top cell ran the PD and VBN risers beside the NZ riser under Cc, which put 1.6 fF from NZ to PD. A PD edge then couples into the zero node. Both risers were moved about 4.6 um away, which leaves 0.7 fF. NZ has 24.8 fF of wiring in all, against its budget of 30 fF.
+
+## The reference in use
+
+### The replica copied only the designed load current
+The replica feeds M11 with a quarter of M7's current less a quarter of the designed load current (XM12 and XRC), so any DC current drawn from VOUT beside the 100 kOhm moves N1 away from NB, and k with it. On the schematic at ss_cold with 10 pF, 25 uA drawn took k from 6.40 to 9.94 and the small-step margin from 64.1 to 39.9 deg, with the loop-gain margin at 57.8 deg. 25 uA pushed in took k to 5.09 (runs of loopgain and smallstep with `iload`, revision 812c707). The rows of the DC load are listed as missed in signoff/pending until a replica that follows the load is drawn.
+
+### First attempt at a replica that follows M6's current
+This attempt was simulated on the schematic only and is not in the design. A copy of M6 (gate on N1) fed M11 through a PMOS mirror in place of XM12 and XRC, and half of M10's current came from the same copy. The figures are from `signoff sim --schematic` at the four corners.
+- A half finger of M6 at L = 1.5 um as the copy ran 5.4% above an eighth of M6 at ss_cold and 0.1% above it at ff_hot, a narrow-width effect that moved V(NB) - V(N1) by 10 mV over the corners. The copy XM6C and M11 were then made of the same 3.25 um finger at L = 3 um (M11 two of them), which held V(NB) - V(N1) at 3.5 to 5.6 mV at every corner.
+- A replica that follows N1 at speed interacts with the ring. With the copy mirror at L = 4 um the small-step margin at ss_cold and 10 pF was 61.4 deg, and 69.8 deg with NB held by 1 nF in the same run. The mirror at L = 2 um, with a quarter of the gate capacitance on its diode node, gave 67.5 deg. A low-pass filter of 300 kOhm and 1 pF in front of the copy gave 71 deg but split the LP small step at 30 pF into a slow tail that the extractor cannot read.
+- With all of M10's current from the copy, k moved by only 5% over ±25 uA, but rose to 7.63 in LP at ss_cold (limit 7.26), because the fixed 12 uA of the load takes a larger share of M7's current in LP. Half of M10's current from the copy and half from VBN gave k 5.00 to 6.55 over the corners and ±25 uA, and 5.73 to 7.00 in LP. Every small-step margin with ±25 uA was at least 63.2 deg, and the unity-gain frequency at 30 pF at least 4.26 MHz. The supply current fell to 253.6 uA at tt.
+- The wake-up failed. With the hold of N1 kept (HOLDN on a hold diode fed a quarter of M7's current plus 19 uA, because N1 on NB would now feed M11 from its own gate), VOUT overshot VIN by 62 to 69 mV at ff_hot, 30 pF, VIN 1.2 V (row wakeup_overshoot, 12 mV), against 5 mV for the drawn circuit in the same bench. A low-pass filter on the copy, 1 pF on G or 2 pF on NB did not change it, and removing the hold of N1 gave 16 mV. The cause was not found in this attempt, so the copy was not drawn. The hold must be redesigned with the replica, as the hand-off rows require anyway.
