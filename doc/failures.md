@@ -162,6 +162,6 @@ This attempt was simulated on the schematic only and is not in the design. A cop
 - A half finger of M6 at L = 1.5 um as the copy ran 5.4% above an eighth of M6 at ss_cold and 0.1% above it at ff_hot, a narrow-width effect that moved V(NB) - V(N1) by 10 mV over the corners. The copy XM6C and M11 were then made of the same 3.25 um finger at L = 3 um (M11 two of them), which held V(NB) - V(N1) at 3.5 to 5.6 mV at every corner.
 - A replica that follows N1 at speed interacts with the ring. With the copy mirror at L = 4 um the small-step margin at ss_cold and 10 pF was 61.4 deg, and 69.8 deg with NB held by 1 nF in the same run. The mirror at L = 2 um, with a quarter of the gate capacitance on its diode node, gave 67.5 deg. A low-pass filter of 300 kOhm and 1 pF in front of the copy gave 71 deg but split the LP small step at 30 pF into a slow tail that the extractor cannot read.
 - With all of M10's current from the copy, k moved by only 5% over ±25 uA, but rose to 7.63 in LP at ss_cold (limit 7.26), because the fixed 12 uA of the load takes a larger share of M7's current in LP. Half of M10's current from the copy and half from VBN gave k 5.00 to 6.55 over the corners and ±25 uA, and 5.73 to 7.00 in LP. Every small-step margin with ±25 uA was at least 63.2 deg, and the unity-gain frequency at 30 pF at least 4.26 MHz. The supply current fell to 253.6 uA at tt.
-- The wake-up failed. With the hold of N1 kept (HOLDN on a separate hold diode fed a quarter of M7's current plus 19 uA, because N1 on NB would now feed M11 from its own gate), VOUT overshot VIN by 62 to 69 mV at ff_hot, 30 pF, VIN 1.2 V (row wakeup_overshoot, 12 mV), against 5 mV for the circuit of this revision, in a wake-up deck outside the project with 10 us of power-down. The same separate hold diode with today's fixed replica gave 11 mV, so the copy causes most of it. At release the pair pulls N1 down to about 0.7 V while the output slews. With today's replica G stays put, M8 leaves triode and passes only its saturation current, and Cc keeps its charge. With the copy, NB and G follow N1 down (G from 0.5 V to 0.2 V), M8 stays a low resistance, and Cc discharges with N1. N1 then has to recharge Cc on the way back, and the output overshoots. 1 pF on G, 2 pF on NB, or a low-pass filter of 2 to 10 us in front of the copy (which lags the rise of N1 through the hold) made it no better, and removing the hold of N1 gave 16 mV.
+- The wake-up failed. With the hold of N1 kept (HOLDN on a separate hold diode fed a quarter of M7's current plus 19 uA, because N1 on NB would now feed M11 from its own gate), VOUT overshot VIN by 62 to 69 mV at ff_hot, 30 pF, VIN 1.2 V (row wakeup_overshoot, 12 mV), against 5 mV for the circuit of this revision, in a wake-up deck outside the project with 10 us of power-down. The same separate hold diode with today's fixed replica gave 11 mV, so the copy causes most of it. At release the pair pulls N1 down to about 0.7 V while the output slews. With today's replica G stays put, M8 leaves triode and passes only its saturation current, and Cc keeps its charge. With the copy, NB and G follow N1 down (G from 0.5 V to 0.2 V), M8 stays a low resistance, and Cc discharges with N1. N1 then has to recharge Cc on the way back, and the output overshoots. 1 pF on G, 2 pF on NB, or a low-pass filter of 2 to 10 us in front of the copy (which lags the rise of N1 through the hold) made it no better, and removing the hold of N1 gave 16 mV. A filter of 2 or 10 us in front of the copy, preset to N1 through a switch on HOLDP that opens before the pair turns on, brought the overshoot to 17 to 22 mV at ff_hot (both loads) and 0.6 mV at ss_cold, still over 12 mV.
 
 The copy was therefore not drawn. A replica that follows the load needs a copy that follows only slow changes of M6's current and is preset at wake-up, or a hold redesigned with it, as the hand-off rows require anyway.
