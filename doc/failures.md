@@ -165,3 +165,13 @@ This attempt was simulated on the schematic only and is not in the design. A cop
 - The wake-up failed. With the hold of N1 kept (HOLDN on a separate hold diode fed a quarter of M7's current plus 19 uA, because N1 on NB would now feed M11 from its own gate), VOUT overshot VIN by 62 to 69 mV at ff_hot, 30 pF, VIN 1.2 V (row wakeup_overshoot, 12 mV), against 5 mV for the circuit of this revision, in a wake-up deck outside the project with 10 us of power-down. The same separate hold diode with today's fixed replica gave 11 mV, so the copy causes most of it. At release the pair pulls N1 down to about 0.7 V while the output slews. With today's replica G stays put, M8 leaves triode and passes only its saturation current, and Cc keeps its charge. With the copy, NB and G follow N1 down (G from 0.5 V to 0.2 V), M8 stays a low resistance, and Cc discharges with N1. N1 then has to recharge Cc on the way back, and the output overshoots. 1 pF on G, 2 pF on NB, or a low-pass filter of 2 to 10 us in front of the copy (which lags the rise of N1 through the hold) made it no better, and removing the hold of N1 gave 16 mV. A filter of 2 or 10 us in front of the copy, preset to N1 through a switch on HOLDP that opens before the pair turns on, brought the overshoot to 17 to 22 mV at ff_hot (both loads) and 0.6 mV at ss_cold, still over 12 mV.
 
 The copy was therefore not drawn. A replica that follows the load needs a copy that follows only slow changes of M6's current and is preset at wake-up, or a hold redesigned with it, as the hand-off rows require anyway.
+
+### The hold made the hand-off and the wake-up swing
+The hold of today's circuit leaves the loop open while M6 outweighs M7 by four times XM15's 19 uA. In a wake-up deck outside the project (10 us of power-down, the rows' keeper of 1.2 V through 10 kOhm, schematic), a kept VOUT of 1.08 to 1.10 V fell 146 to 219 mV below the keeper's level at ff_hot and 103 to 151 mV at ss_cold before rising to VIN = 1.2 V, against 12 mV in the hand-off band row. A released output turned back by 107 mV at ff_hot with 10 pF and by 103 to 207 mV at ss_cold (both loads), against 12 mV in the wake-up row. These are today's figures of the new rows, and they are listed as missed in signoff/pending.
+
+Three constraints were found while looking for a new sequence, by hand and with variants in the same deck:
+- The compensation works only with N1 near its running level. At lower N1 the replica puts G near 0 V, M8's gate drive falls under its threshold and Cc leaves the loop, so the output slews at the current of M7 over the load. Removing every hold of today's circuit let a kept VOUT fall 0.27 to 0.35 V when M8 joined NZ (at VOUT) to N1 (at 0 V).
+- NZ must move from VOUT, where power-down leaves it, to N1's running level. On a kept net that move must take about 1 us or more, because its coupled dip is Cc dV/dt times about 9 kOhm. On a released output it lifts VOUT by the move times Cc / (Cc + CL), about 0.3 V at 10 pF, and VOUT then decays through the load unless the loop is already driving it, which is a reversal.
+- M6 on with M7 off pulls a kept net down by its current times 9 kOhm, and M7 on with M6 off pushes it up, so the two must start together or both stay off. Starting them together at full current leaves an imbalance of about 10% of M7, which the loop corrects with a dip of the imbalance over 2 pi fu CL, about 20 mV.
+
+A sequence that meets all three needs the output stage to ramp up from zero with both devices together (for example series switches in the sources of M6 and M7 on one slow ramp) while N1 sits at its running level and NZ has been preset to it, with the loop closed through the ramp. It was not built in this revision.
