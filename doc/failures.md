@@ -170,7 +170,7 @@ The copy was therefore not drawn. A replica that follows the load needs a copy t
 The hold of today's circuit leaves the loop open while M6 outweighs M7 by four times XM15's 19 uA. In a wake-up deck outside the project (10 us of power-down, the rows' keeper of 1.2 V through 10 kOhm, schematic), a kept VOUT of 1.08 to 1.10 V fell 146 to 219 mV below the keeper's level at ff_hot and 103 to 151 mV at ss_cold before rising to VIN = 1.2 V, against 12 mV in the hand-off band row. A released output turned back by 107 mV at ff_hot with 10 pF and by 103 to 207 mV at ss_cold (both loads), against 12 mV in the wake-up row. These are today's figures of the new rows, and they are listed as missed in signoff/pending.
 
 Three constraints were found while looking for a new sequence, by hand and with variants in the same deck:
-- The compensation works only with N1 near its running level. At lower N1 the replica puts G near 0 V, M8's gate drive falls under its threshold and Cc leaves the loop, so the output slews at the current of M7 over the load. Removing every hold of today's circuit let a kept VOUT fall 0.27 to 0.35 V when M8 joined NZ (at VOUT) to N1 (at 0 V).
+- The compensation works only with N1 near its running level. At lower N1 the replica puts G near 0 V, M8's gate drive falls under its threshold and Cc leaves the loop, so the output slews at the current of M7 over the load. Removing every hold of today's circuit let a kept VOUT fall 0.22 to 0.35 V when M8 joined NZ (at VOUT) to N1 (at 0 V).
 - NZ must move from VOUT, where power-down leaves it, to N1's running level. On a kept net that move must take about 1 us or more, because its coupled dip is Cc dV/dt times about 9 kOhm. On a released output it lifts VOUT by the move times Cc / (Cc + CL), about 0.3 V at 10 pF, and VOUT then decays through the load unless the loop is already driving it, which is a reversal.
 - M6 on with M7 off pulls a kept net down by its current times 9 kOhm, and M7 on with M6 off pushes it up, so the two must start together or both stay off. Starting them together at full current leaves an imbalance of about 10% of M7, which the loop corrects with a dip of the imbalance over 2 pi fu CL, about 20 mV.
 
