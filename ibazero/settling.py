@@ -98,6 +98,7 @@ def main(argv=None):
     band.add_argument("--band-abs", type=parse_number, help="band in V")
     parser.add_argument("--final", type=parse_number, help="final value in V instead of the late mean")
     parser.add_argument("--unit", choices=sorted(UNITS), default="ns")
+    parser.add_argument("--worst", metavar="NAME", help="also print the longest of the windows' times under NAME")
     arguments = parser.parse_args(argv)
 
     # Collect the windows of both forms
@@ -110,8 +111,10 @@ def main(argv=None):
     if not windows:
         parser.error("give --name and --start, or at least one --window")
     names = [window[0] for window in windows]
+    if arguments.worst:
+        names.append(arguments.worst)
     if len(set(names)) != len(names):
-        parser.error("window names must differ")
+        parser.error("window and worst names must differ")
 
     def measure():
         plot = read_plot(arguments.raw, "tran")
@@ -127,6 +130,8 @@ def main(argv=None):
             except MeasurementError as error:
                 raise MeasurementError(f"{name}: {error}") from None
             figures.append((name, seconds / UNITS[arguments.unit]))
+        if arguments.worst:
+            figures.append((arguments.worst, max(value for _, value in figures)))
         return figures
 
     return run_command(parser.prog, measure)

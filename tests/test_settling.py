@@ -139,6 +139,23 @@ def test_cli_single_window_in_us(case):
     assert figures == {"t_settle_us": pytest.approx(0.05 * np.log(1000), rel=1e-3)}
 
 
+@pytest.mark.parametrize("order", [("rise_ns:0.1u:2.1u", "fall_ns:2.1u:4.1u"), ("fall_ns:2.1u:4.1u", "rise_ns:0.1u:2.1u")],
+                         ids=["slow_first", "slow_last"])
+def test_cli_worst_window(case, order):
+    first, second = order
+    code, figures, _ = run_extractor("settling", case("settle_exponential.raw"), "--signal", "v(out)",
+                                     "--window", first, "--window", second, "--worst", "slowest_ns")
+    assert code == 0
+    assert figures["slowest_ns"] == pytest.approx(100 * np.log(1000), rel=1e-3)
+    assert figures["slowest_ns"] == figures["rise_ns"]
+
+
+def test_cli_worst_name_taken(case):
+    code, figures, error = run_extractor("settling", case("settle_exponential.raw"), "--signal", "v(out)",
+                                         "--window", "rise_ns:0.1u:2.1u", "--worst", "rise_ns")
+    assert code != 0 and figures == {} and "must differ" in error
+
+
 def test_cli_underdamped(case):
     code, figures, _ = run_extractor("settling", case("settle_underdamped.raw"), "--signal", "v(out)",
                                      "--start", "50n", "--stop", "1.05u", "--name", "t_settle_ns")
