@@ -90,6 +90,17 @@ ac dec 20 10 1g
 write {raw} v(vout) v(vfb)
 .endc
 """,
+    # Hand-offs from the level held at 1 us: a rise to 1.2 V, a fall to 0.7 V and a released wake-up
+    "handoff_excursion": """
+Vup up 0 PWL(0 1.0 1u 1.0 1.5u 0.99 2u 1.15 2.3u 1.1 2.8u 1.22 3.2u 1.2)
+Vdown down 0 PWL(0 1.09 1u 1.09 1.5u 1.105 2u 0.9 2.3u 0.94 3u 0.675 3.5u 0.7)
+Vwake wake 0 PWL(0 0 1u 0 1.2u 0.5 1.4u 0.45 2.5u 1.2 2.8u 1.28 3.2u 1.2)
+.control
+set num_threads=1
+tran 10n 5u 0 10n
+write {raw} v(up) v(down) v(wake)
+.endc
+""",
     "offset_windows": """
 Vin in 0 SIN(1.2 0.1 1meg)
 Verror error 0 PWL(0 0 0.1u 0 0.11u 1.5m 0.4u 1.5m 0.6u -2.5m 0.9u -2.5m 0.91u 0)
