@@ -26,9 +26,15 @@ set num_threads=1
 * impedance with the load in parallel, no DC load
 ac dec 20 1k 100meg
 write zout.raw v(vout)
-meas ac zout_10k_ohm find vm(vout) at=10k
-meas ac zout_100k_ohm find vm(vout) at=100k
-meas ac zout_1meg_ohm find vm(vout) at=1meg
+meas ac z_10k find vm(vout) at=10k
+meas ac z_100k find vm(vout) at=100k
+meas ac z_1meg find vm(vout) at=1meg
+let zout_10k_ohm = z_10k
+let zout_100k_ohm = z_100k
+let zout_1meg_ohm = z_1meg
+echo "zout_10k_ohm = $&zout_10k_ohm"
+echo "zout_100k_ohm = $&zout_100k_ohm"
+echo "zout_1meg_ohm = $&zout_1meg_ohm"
 
 * operating points without and with 25 uA drawn
 op
