@@ -2,11 +2,12 @@
 .include ../design/ibazero.spice
 .param lp=0
 .param cload=10p
+.param vin=1.2
 
 * supply and reference
 Vdd vdd 0 {vdd}
 Elp lp 0 vdd 0 {lp}
-Vsrc vsrc 0 1.2
+Vsrc vsrc 0 {vin}
 Rsrc vsrc vin 1k
 
 * PD from a CMOS driver on VDD: high at 2 us, low at 32 us
