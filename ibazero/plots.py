@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from ibazero.rawfile import read_plot, read_raw
+from ibazero.settling import clip_window, window_mean
 from ibazero.slew import large_step
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +42,8 @@ SIMULATIONS = {
     "handoff": (("handoff",), CORNERS, ("cload=10p,30p",)),
     "share": (("noiseshare",), ("tt",), ("cload=10p",)),
     "lpchange": (("lpchange",), ("tt",), ("cload=10p,30p",)),
+    "loadstep": (("loadstep",), ("tt",), ("cload=10p,30p", "istep=25u,-25u")),
+    "zout": (("zout",), ("tt",), ("cload=10p,30p",)),
 }
 
 # Run folder suffix of the LP runs
@@ -364,6 +367,48 @@ def plot_mode_change(runs):
     save(runs, figure, "lpchange.png")
 
 
+def plot_load_step(runs):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    edges = (("applied", 2e-6, 5e-6, "t_recover_on_us"), ("released", 5e-6, 8e-6, "t_recover_off_us"))
+    for axis, (name, start, stop, time_name) in zip(axes, edges):
+        for load, color in zip(LOADS, ("C0", "C1")):
+            for current, label, style in (("25u", "drawn", "-"), ("-25u", "pushed", "--")):
+                where = f"tt_cload_{load}_istep_{current}"
+                plot = raw(runs, "loadstep", "loadstep", where, "tran")
+                time, output = plot.scale, plot.vector("v(vout)")
+
+                # Measure from the level this phase settles to, as the bench does
+                final = window_mean(*clip_window(time, output, stop - 0.2e-6, stop))
+                shown = (time >= start - 0.1e-6) & (time <= start + 1e-6)
+                recovered = figure_value(runs, "loadstep", "loadstep", where, time_name)
+                axis.plot((time[shown] - start) * 1e6, (output[shown] - final) * 1e3, style, color=color,
+                          label=f"{load}F, {label}, {recovered:.2f} us")
+        for band in (-1.2, 1.2):
+            axis.axhline(band, color="grey", linestyle=":", linewidth=1)
+        axis.set_xlabel(f"time after the load is {name} (us)")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, title="load, 25 uA, time to 1.2 mV", title_fontsize=7)
+    axes[0].set_ylabel("V(VOUT) - settled level (mV)")
+    figure.suptitle(f"25 uA load step in 5 ns at tt, 100 kOhm load, {runs.netlist}", fontsize=10)
+    save(runs, figure, "loadstep.png")
+
+
+def plot_output_impedance(runs):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for load in LOADS:
+        where = f"tt_cload_{load}"
+        plot = raw(runs, "zout", "zout", where, "ac")
+        impedance = np.abs(plot.vector("v(vout)"))
+        spot = figure_value(runs, "zout", "zout", where, "zout_100k_ohm")
+        axis.loglog(np.real(plot.scale), impedance, label=f"{load}F, {spot:.1f} Ohm at 100 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Zout| (Ohm)")
+    axis.set_title(f"Output impedance in unity gain at tt, {runs.netlist}", fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(runs, figure, "zout.png")
+
+
 def plot_model_steps(runs):
     figure, axes = plt.subplots(2, 2, figsize=(6, 5), sharex=True)
     for column, load in enumerate(LOADS):
@@ -419,6 +464,8 @@ def main(argv=None):
     plot_startup(runs)
     plot_noise(runs)
     plot_large_steps(runs)
+    plot_load_step(runs)
+    plot_output_impedance(runs)
     plot_model_steps(runs)
     plot_wakeup(runs)
     plot_handoff(runs)
