@@ -223,7 +223,7 @@ CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh cl
 
 ## Sign-off
 
-`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists two goals of the plan that are missed while their limits are met, the macro's area and the supply current in LP, as items of the project's own.
+`signoff` is a tool this project needs. It runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits, which are copied unchanged into signoff/ibazero.limits.toml, signoff/core.limits.toml, signoff/bias.limits.toml and signoff/macro.limits.toml. Only SIGNOFF PASS is signed off. A missed row listed in signoff/pending turns the verdict into SIGNOFF OPEN. The pending list also names the parts of the specification that are not built yet, and no release is made while it holds one. On this revision it holds no row of the specification. It lists five of the project's own rows that the circuit misses today: the small-step margin and k with 25 uA of DC load beyond the 100 kOhm, the fall back of a released output during the wake-up, and the band excursion and reversal of the hand-off from a keeper. It also lists two goals of the plan that are missed while their limits are met, the macro's area and the supply current in LP, as items of the project's own.
 
 | configuration | kind | what it judges |
 |---|---|---|
