@@ -35,7 +35,7 @@ def reversal(signal, direction):
     return float(np.max(np.maximum.accumulate(forward) - forward))
 
 
-def first_arrival(time, signal, target, band):
+def first_arrival(signal, target, band):
     """Index of the first sample within band of target."""
     inside = np.abs(signal - target) <= band
     if not np.any(inside):
@@ -58,7 +58,7 @@ def measure_window(time, signal, start, stop, target, direction=None, arrival_ba
     # Cut the window at the first arrival
     if arrival_band is not None:
         try:
-            last = first_arrival(window_time, window_signal, target, arrival_band)
+            last = first_arrival(window_signal, target, arrival_band)
         except MeasurementError as error:
             raise MeasurementError(f"from {start:g} s to {stop:g} s, {error}") from None
         window_signal = window_signal[:last + 1]
