@@ -174,4 +174,6 @@ Three constraints were found while looking for a new sequence, by hand and with 
 - NZ must move from VOUT, where power-down leaves it, to N1's running level. On a kept net that move must take about 1 us or more, because its coupled dip is Cc dV/dt times about 9 kOhm. On a released output it lifts VOUT by the move times Cc / (Cc + CL), about 0.3 V at 10 pF, and VOUT then decays through the load unless the loop is already driving it, which is a reversal.
 - M6 on with M7 off pulls a kept net down by its current times 9 kOhm, and M7 on with M6 off pushes it up, so the two must start together or both stay off. Starting them together at full current leaves an imbalance of about 10% of M7, which the loop corrects with a dip of the imbalance over 2 pi fu CL, about 20 mV.
 
-A sequence that meets all three needs the output stage to ramp up from zero with both devices together (for example series switches in the sources of M6 and M7 on one slow ramp) while N1 sits at its running level and NZ has been preset to it, with the loop closed through the ramp. It was not built in this revision.
+A sequence that meets all three needs the output stage to ramp up from zero with both devices together (for example series switches in the sources of M6 and M7 on one slow ramp) while N1 sits at its running level and NZ has been preset to it, with the loop closed through the ramp. Two such sequences were simulated in the same deck at tt with the copied replica, and neither was built:
+- Series switches in the sources of M6 and M7 (64 um and 160 um wide), driven by two current-starved ramps from one edge of HOLDN, with N1 on a hold diode and NZ linked to N1 through a 20 um long switch before the edge. The hold itself held a kept VOUT within 20 mV and lifted a released one to 0.18 V. At the edge XSW7 turned on about 100 ns before XSW6, the loop drove N1 to 1.4 V while M6 could not answer, and M6 then pulled the kept net 0.16 V under VIN = 0.95 V (10 pF).
+- A switch in M7's source only, with N1 at 0 V and NZ preset to the hold diode, and M7 switched on at once. N1 overshot to 1.5 V when M8 joined it to NZ, and VOUT swung by 0.2 to 0.4 V at the edge.
