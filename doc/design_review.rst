@@ -106,9 +106,9 @@ The plan of ibazero was reviewed before design work, and a second reading of the
      - The replica copies only the designed load current (XRC), so a DC current drawn from VOUT beside the 100 kOhm moves N1 away from NB and k = Rz gm6 away from 6. With 25 uA drawn at ss_cold and 10 pF, k rises to 9.94 and the small-step margin falls to 39.7 deg. With 25 uA pushed in at ss_hot, k falls to 4.78.
      - high
      - Open. A copy of M6 feeding M11 through a PMOS mirror, with half of M10's current from the same copy, held k at 5.00 to 6.55 over ±25 uA on the schematic, but it made the wake-up overshoot by 62 to 69 mV at ff_hot. It is therefore not in the design, and the design failures, section The reference in use, record the attempts.
-     - Rows ``dc_load_phase_margin``, ``dc_load_phase_margin_step``, ``dc_load_rz_tracking`` and ``dc_load_ugf`` (loopgain and smallstep with 25 uA drawn and pushed in, every corner, both loads), ``load_step_recovery`` (bench loadstep) and ``dc_load_regulation`` (bench zout), in `signoff sim` runs on the extracted macro of revision 812c707, whose circuit is that of cfd0ab0. The loop-gain margin (57.1 deg worst), the unity-gain frequency at 30 pF (4.22 MHz worst), the recovery from a 25 uA step (0.294 us worst, largest deviation 19.4 mV) and the regulation (0.111 mV worst) are met. The small-step margin and k are missed and listed in signoff/pending.
+     - Rows ``dc_load_phase_margin``, ``dc_load_phase_margin_step``, ``dc_load_rz_tracking`` and ``dc_load_ugf`` (loopgain and smallstep with 25 uA drawn and pushed in, every corner, both loads), ``load_step_recovery`` (bench loadstep) and ``dc_load_regulation`` (bench zout), in ``signoff sim`` runs on the extracted macro of revision 812c707, whose circuit is that of cfd0ab0. The loop-gain margin (57.1 deg worst), the unity-gain frequency at 30 pF (4.22 MHz worst), the recovery from a 25 uA step (0.294 us worst, largest deviation 19.4 mV) and the regulation (0.111 mV worst) are met. The small-step margin and k are missed and listed in signoff/pending.
    * - CR2
      - The hand-off rows could not be met whenever VIN differs from the held level, and the wake-up hold, in which M6 outweighs M7 by four times XM15's 19 uA with the loop open, pulls a kept net down and lets a released output jump and fall back.
      - high
      - Open. The hand-off row bounds VOUT from PD's falling edge between min(held level, VIN) less 12 mV and max(held level, VIN) plus 12 mV, bounds its reversal at 12 mV and asks for 0.1% of VIN by 3 us, at VIN 0.7, 0.95 and 1.2 V. A released output may fall by at most 12 mV below its highest value before it reaches 0.1% of VIN. Three constraints on a new sequence, and two switched sequences that failed, are in the design failures, section The reference in use.
-     - Bench handoff at VIN 0.7, 0.95 and 1.2 V and bench wakeup, every corner and both loads, extracted macro of revision 812c707 (`signoff sim`). Rows ``handoff_band`` (worst 220 mV, ff_hot, 10 pF, VIN 1.2 V), ``handoff_reversal`` (worst 277 mV) and ``wakeup_monotonic`` (worst 247 mV) are missed and listed in signoff/pending. ``handoff_time`` is met at every VIN (2.70 us worst, ss_hot).
+     - Bench handoff at VIN 0.7, 0.95 and 1.2 V and bench wakeup, every corner and both loads, extracted macro of revision 812c707 (``signoff sim``). Rows ``handoff_band`` (worst 220 mV, ff_hot, 10 pF, VIN 1.2 V), ``handoff_reversal`` (worst 277 mV) and ``wakeup_monotonic`` (worst 247 mV) are missed and listed in signoff/pending. ``handoff_time`` is met at every VIN (2.70 us worst, ss_hot).
