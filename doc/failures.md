@@ -177,3 +177,6 @@ Three constraints were found while looking for a new sequence, by hand and with 
 A sequence that meets all three needs the output stage to ramp up from zero with both devices together (for example series switches in the sources of M6 and M7 on one slow ramp) while N1 sits at its running level and NZ has been preset to it, with the loop closed through the ramp. Two such sequences were simulated in the same deck at tt with the copied replica, and neither was built:
 - Series switches in the sources of M6 and M7 (64 um and 160 um wide), driven by two current-starved ramps from one edge of HOLDN, with N1 on a hold diode and NZ linked to N1 through a 20 um long switch before the edge. The hold itself held a kept VOUT within 20 mV and lifted a released one to 0.18 V. At the edge XSW7 turned on about 100 ns before XSW6, the loop drove N1 to 1.4 V while M6 could not answer, and M6 then pulled the kept net 0.16 V under VIN = 0.95 V (10 pF).
 - A switch in M7's source only, with N1 at 0 V and NZ preset to the hold diode, and M7 switched on at once. N1 overshot to 1.5 V when M8 joined it to NZ, and VOUT swung by 0.2 to 0.4 V at the edge.
+
+### A soft hold with the loop closed
+The closest sequence so far, also simulated only in the wake-up deck outside the project, keeps the pair on through the hold and ties N1 through XMS1 (a few kOhm) to a hold diode fed a quarter of M7's current, so that the first stage steers N1 around the balance level while the bias ramps and the loop stays closed with a gain of about 7. M8 is held off until HOLDP ends by pulling G to VDD (with XMS9 open, so that M10's drain is not forward-biased), and NZ floats on Cc. The dip at PD's falling edge, where M8 had joined N1 to a kept NZ and turned M6 fully on, is gone, and a kept VOUT then moves towards VIN during the hold. The band excursion of the hand-off fell to 9 to 48 mV (tt, ss_cold and ff_hot, both loads, VIN 0.7, 0.95 and 1.2 V). It still fails at the end of HOLDP, where M8 joins NZ, which has followed VOUT, to N1 at its running level, and VOUT jumps by about 100 mV (up to 141 mV of overshoot on a released output at ff_hot and VIN 0.7 V). A slow link from NZ to N1 through the hold made the kept cases worse, because N1 is still low early in the hold. The next step is a preset of NZ to N1 late in the hold, slow enough for a kept net, with the soft loop active to absorb its coupling.
