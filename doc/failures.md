@@ -179,4 +179,4 @@ A sequence that meets all three needs the output stage to ramp up from zero with
 - A switch in M7's source only, with N1 at 0 V and NZ preset to the hold diode, and M7 switched on at once. N1 overshot to 1.5 V when M8 joined it to NZ, and VOUT swung by 0.2 to 0.4 V at the edge.
 
 ### A soft hold with the loop closed
-The closest sequence so far, also simulated only in the wake-up deck outside the project, keeps the pair on through the hold and ties N1 through XMS1 (a few kOhm) to a hold diode fed a quarter of M7's current, so that the first stage steers N1 around the balance level while the bias ramps and the loop stays closed with a gain of about 7. M8 is held off until HOLDP ends by pulling G to VDD (with XMS9 open, so that M10's drain is not forward-biased), and NZ floats on Cc. The dip at PD's falling edge, where M8 had joined N1 to a kept NZ and turned M6 fully on, is gone, and a kept VOUT then moves towards VIN during the hold. The band excursion of the hand-off fell to 9 to 48 mV (tt, ss_cold and ff_hot, both loads, VIN 0.7, 0.95 and 1.2 V). It still fails at the end of HOLDP, where M8 joins NZ, which has followed VOUT, to N1 at its running level, and VOUT jumps by about 100 mV (up to 141 mV of overshoot on a released output at ff_hot and VIN 0.7 V). A slow link from NZ to N1 through the hold made the kept cases worse, because N1 is still low early in the hold. The next step is a preset of NZ to N1 late in the hold, slow enough for a kept net, with the soft loop active to absorb its coupling.
+The closest sequence so far, also simulated only in the wake-up deck outside the project, keeps the pair on through the hold and ties N1 through XMS1 (a few kOhm) to a hold diode fed a quarter of M7's current, so that the first stage steers N1 around the balance level while the bias ramps and the loop stays closed with a gain of about 7. M8 is held off until HOLDP ends by pulling G to VDD (with XMS9 open, so that M10's drain is not forward-biased), and NZ floats on Cc. The dip at PD's falling edge, where M8 had joined N1 to a kept NZ and turned M6 fully on, is gone, and a kept VOUT then moves towards VIN during the hold. The band excursion of the hand-off fell to 9 to 48 mV (tt, ss_cold and ff_hot, both loads, VIN 0.7, 0.95 and 1.2 V). It still fails at the end of HOLDP, where M8 joins NZ, which has followed VOUT, to N1 at its running level, and VOUT jumps by about 100 mV (up to 141 mV of overshoot on a released output at ff_hot and VIN 0.7 V). A slow link from NZ to N1 through the hold made the kept cases worse, because N1 is still low early in the hold. A preset of NZ to N1 in the second half of the hold only (through a 10 um long switch on HOLDN in series with a PMOS on HOLDP, with M8 held off until HOLDN ends) did not help. The released output then overshot VIN = 0.7 V by 85 to 200 mV, because the preset lifts it through Cc while the soft loop cannot pull it down fast enough.
