@@ -151,3 +151,26 @@ The first drawing of tests/faults/copy_switch_on_pd.patch took XMSL's gate up to
 
 ### NZ picked up the PD riser
 The first routing of the top cell ran the PD and VBN risers beside the NZ riser under Cc, which put 1.6 fF from NZ to PD. A PD edge then couples into the zero node. Both risers were moved about 4.6 um away, which leaves 0.7 fF. NZ has 24.8 fF of wiring in all, against its budget of 30 fF.
+
+### PDB's and VBP's wiring let VOUT rise at entry
+Row entry_overshoot gives 7.8 mV on the extracted macro and 0.04 mV on the schematic (bench wakeup, ff_hot, 10 pF, VIN 0.7 V). PD's rising edge turns off both output devices. M7 turns off as XMP6, driven by the PD inverter through PDB, pulls VBP to VDD, and M6 turns off as N1 falls. Until both are off, VOUT follows the difference of their currents, about 400 uA each. On the schematic M7 leads, so VOUT first dips by 24 mV, and the rise that follows while N1 falls ahead of VBP ends 17 mV below the settled level. On the extracted macro the wiring of PDB (45 fF, 18 fF of it to VDD) and of VBP (191 fF, 146 fF of it to VDD) slows that path. PDB crosses 1.8 V 1.0 ns after PD instead of 0.4 ns, and the current of M7 falls through 200 uA 0.85 ns later than on the schematic, while that of M6 does so only 0.2 ns later (zero-volt sources in both branches). The dip is then 9 mV, and the rise ends 7.8 mV above the settled level. The capacitors act as load, not as coupling. With every capacitor of PDB moved to VSS the figure is still 7.4 mV.
+
+The figures below are from the deck of that run, simulated by ngspice on copies of its extracted netlist or of the schematic with wiring capacitors removed or added. The last column is the highest VOUT from 12 to 60 ns after the edge, above the settled level, which shows the margin where the row reads almost zero.
+
+| netlist (bench wakeup, ff_hot, 10 pF, VIN 0.7 V) | entry_overshoot | peak after the dip |
+|---|---|---|
+| extracted | 7.8 mV | 7.8 mV |
+| extracted, no wiring capacitance | 0.02 mV | -1.1 mV |
+| extracted, without the 45 fF of PDB | 0.10 mV | -3.6 mV |
+| extracted, without the 191 fF of VBP | 0.10 mV | -0.1 mV |
+| extracted, the capacitors of PDB and VBP halved | 0.10 mV | -0.5 mV |
+| extracted, without PDB to VDD (17.7 fF) | 3.6 mV | 3.6 mV |
+| extracted, without VBP to VDD (146 fF) | 3.8 mV | 3.8 mV |
+| extracted, only the wiring of PDB and VBP | 16.5 mV | 16.5 mV |
+| schematic | 0.04 mV | -17.2 mV |
+| schematic, 45 fF from PDB to VSS and 191 fF from VBP to VDD | 0.04 mV | -0.8 mV |
+| schematic, with the 54 extracted capacitors of PDB and VBP | 1.7 mV | 1.7 mV |
+
+The rest of the difference comes from the devices of the extraction and from the other wiring. With no wiring capacitance the extracted peak after the dip is still 16 mV above the schematic's, and 7 mV of that goes when the extracted drain and source areas are replaced by the model's defaults, which the schematic uses. The other wiring partly works the other way. That of N1 slows the turn-off of M6, and without it the row reads 11.8 mV. The row's figure is thus the small remainder of two swings of about 20 mV, which is why a fraction of a nanosecond moves it by several millivolts.
+
+No fix is applied, as the row holds with 4.2 mV to spare. If the margin is needed, M7 must turn off sooner. With the inverter's pull-down XMI2 at 3u/0.6u instead of 1u/0.6u, the same case on an edited copy of the extracted netlist gives 0.10 mV, with the peak after the dip 10.7 mV below the settled level. This lowers the inverter's threshold, so bench pdlevels must be rerun with it. A wider XMP6 (6u) instead gives 2.0 mV, with its peak 7.5 ns after the edge while VBP rises.
