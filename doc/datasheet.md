@@ -25,6 +25,7 @@ ibazero is delivered as one hard macro of 140.4 um by 117.8 um (0.0165 mm2): the
 | load capacitance | 10 | | 30 | pF |
 | load resistance, in parallel | | 100 | | kOhm |
 | source impedance of VIN | | 1 | | kOhm |
+| DC current drawn from VOUT beside the 100 kOhm (negative: pushed in) | -15 | 0 | 5 | uA |
 
 ## Electrical characteristics
 
@@ -69,6 +70,31 @@ The supply current is specified at typical (at most 300 uA, and at most 90 uA in
 The falling step at 30 pF undershoots by 26 mV at tt and 57 mV at ff_hot before it settles. The rising step at 30 pF dips by about 10 mV after the slew but does not pass its final value. If your reference network is sensitive to an undershoot on a large falling step, keep the load near 10 pF.
 
 Noise is a .noise estimate at the operating point, with the 1 kOhm source left out. The 1 kOhm source alone would add 4.07 nV/rtHz (4.07 uV rms from 10 Hz to 1 MHz at tt). Both resistor kinds make noise in these runs: the bias resistor XRS (rhigh) adds 2.59 uV rms from 10 Hz to 1 MHz at tt (1.97 to 3.52 over the corners, a schematic record, because its device name does not survive the flat extraction), mostly near 1 MHz where the bias reaches the output through M7, and the 100 kOhm rppd load adds 0.04 uV rms. At 1 kHz most of the noise is the flicker noise of the mirror devices M3 and M4, about 53 of the 71 nV/rtHz at tt.
+
+## Load current, load steps and output impedance
+
+The reference network may draw a DC current from VOUT beside the 100 kOhm, or push one into it, and it may change that current in steps. The buffer settles a 25 uA step in either direction within 0.3 us, and it regulates a 25 uA DC load to within about 0.1 mV. Its compensation, though, is set for the resistive load alone. The replica that sets M8's gate copies the current that M6 carries with the 100 kOhm load only, so a DC current beside it moves N1 away from NB and k away from 6. Keep the DC load within the range given under Operating conditions, from 15 uA pushed in to 5 uA drawn. There every stability row and k hold at every corner and both loads (`signoff sim` of loopgain and smallstep at 5, 10 and 15 uA both ways, extracted macro). With 10 uA drawn k reaches 7.35 at ss_cold against 7.26, and with 15 uA drawn the small-step margin at ss_cold and 10 pF falls to 51.4 deg.
+
+The figures below come from `signoff sim` runs of benches loopgain, smallstep, loadstep and zout on the extracted macro, at the four corners and both loads. The circuit is that of revision cfd0ab0.
+
+| parameter | conditions | tt | worst corner | limit | unit |
+|---|---|---|---|---|---|
+| time to within 1.2 mV of the new level | 25 uA drawn or pushed in 5 ns, applied and released | 0.10 to 0.14 | 0.29 (ss_cold) | 1 | us |
+| largest deviation | the same | 10.6 to 14.1 | 19.4 (ss_cold) | | mV |
+| change of VOUT | 0 to 25 uA drawn | 0.087 | 0.111 (ss_cold) | 0.5 | mV |
+| output impedance, unity gain | 10 kHz | 3.6 | 5.2 (ss_cold) | | Ohm |
+| output impedance, unity gain | 100 kHz | 17.5 | 36.1 (ss_cold) | | Ohm |
+| output impedance, unity gain | 1 MHz | 167 | 328 (ss_cold) | | Ohm |
+| loop-gain margin | 25 uA drawn or pushed, 10 and 30 pF | 70.1 | 57.1 (ss_cold, 10 pF, drawn) | 55 | deg |
+| small-step margin | 25 uA drawn or pushed, 10 and 30 pF | 55.7 | 39.7 (ss_cold, 10 pF, drawn) | 55 | deg |
+| k = Rz gm6 | 25 uA drawn / pushed | 7.26 / 5.30 | 9.94 (ss_cold, drawn), 4.78 (ss_hot, pushed) | 4.84 to 7.26 | |
+| unity-gain frequency | 25 uA drawn or pushed, 30 pF | 6.12 | 4.22 (ss_cold, pushed) | 4 | MHz |
+
+The tt column gives the worst case at tt. The small-step margin and k are missed with 25 uA and are listed in signoff/pending. The output impedance includes the load, so it is the impedance that a load step sees. It rises at 20 dB per decade above about 10 kHz, where the loop gain falls, and peaks near the unity-gain frequency at a few hundred Ohm. Size a decoupling capacitor at the load against this curve if your steps are faster than about 100 ns.
+
+![Load step](loadstep.png)
+
+![Output impedance](zout.png)
 
 ## Low-power mode
 
@@ -180,6 +206,17 @@ Hand off from a keep-alive reference as follows. Keep the reference connected wh
 | forward bias of M10's junctions, 10 / 30 pF | 121 / 121 | 214 / 216 | 185 / 187 | 105 / 106 | 300 | mV |
 
 Note that VOUT dips below the held level during the hold, by up to 0.22 V at ff_hot and 10 pF, because M6 is made to outweigh M7 until the loop closes. The keeper sees that dip as a load step. M10's drain is forward-biased at release, when XMS9 joins it to the still-held G, and the figure above is the peak of that pulse. A schematic run at ss_cold and 30 pF keeps it above 0.1 V for less than 1 ns.
+
+The project's rows for a seamless hand-off are not met by this sequence. From PD's falling edge VOUT should stay between the lower and the higher of the held level and VIN, each widened by 12 mV, and should never turn back by more than 12 mV, at VIN 0.7, 0.95 and 1.2 V. A released output should never fall more than 12 mV below its highest value before it reaches 0.1% of VIN. Bench handoff and bench wakeup, on the extracted macro of the circuit of cfd0ab0, every corner and both loads (`signoff sim`):
+
+| figure | tt | worst | limit | unit |
+|---|---|---|---|---|
+| VOUT outside the band between the held level and VIN | 40 to 181 | 220 (ff_hot, 10 pF, VIN 1.2 V) | 12 | mV |
+| largest reversal of the hand-off | 162 to 249 | 277 (ss_hot, 10 pF, VIN 0.7 V) | 12 | mV |
+| hand-off to 0.1% of VIN | 1.75 to 1.93 | 2.70 (ss_hot) | 3 | us |
+| fall of a released output below its highest value | 93 to 247 | 247 (tt, 10 pF) | 12 | mV |
+
+These rows are listed in signoff/pending. The design failures, section The reference in use, give the sequences that were tried.
 
 ![Hand-off](handoff.png)
 
