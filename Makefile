@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOADED := loopgain smallstep settle settle_lp psrr model wakeup longpd modes handoff lpchange
-PLAIN := offset supply follow startup noise pdlevels pdhold
+PLAIN := offset supply follow startup noise pdlevels lplevels pdhold
 
 .PHONY: all venv model model-sweep fault-model corners mismatch startup-ramps bias-bench tables sizing results sensitivity crossings plots layout lvs rules layout-plot test pytest signoff clean
 
