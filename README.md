@@ -87,6 +87,9 @@ The low-power mode has rows of its own, with LP high unless the row says otherwi
 | forward bias of M8's junctions through entry, power-down and wake-up | at most 300 mV | | 42 mV |
 | current into VOUT held from 0 to 1.3 V with PD and LP high | at most 1 uA | | 2.4 nA (ff_hot) |
 | model against transistors, 0.1% settling, 10 / 30 pF | at most 20% | | 8.9% (ss_hot, 30 pF) |
+| LP level that first moves the buffer, and the margin of its LP level below VDD, PD low | at least 0.3 V, at least 0.25 V | 0.60 V and 0.78 V | 0.48 V and 0.76 V (ff_hot) |
+
+The rows of the LP input levels were added after that run. Their figures come from `signoff sim signoff/ibazero.toml lplevels` at the four corners on the extracted macro, whose circuits and layout are those of cfd0ab0.
 
 The noise row is the project's own. 25 uV rms is about a tenth of an LSB of a 12-bit converter on the 1.2 V reference. Its figure is a .noise estimate at the operating point, without the 1 kOhm source, and the share of the bias resistor XRS is a schematic record (`make corners`), because device names do not survive the flat extraction.
 

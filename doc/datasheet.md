@@ -92,9 +92,23 @@ You can change LP at any time while the buffer runs. The bias then moves to its 
 
 The worst change is at ss_hot, where N1 moves furthest between the modes (0.32 V), and the slowest at ss_cold, where the bias current is lowest. The sign-off run adds the offset, the small-step margin over mismatch and the model in LP (README, Results).
 
-The bias adds an rhigh resistor XRA in series with its Rs in LP. The NMOS XML shorts XRA while LP is low, and its gate LPG moves slowly through the few hundred millivolts in which XML turns off, on a small current into a MOS capacitor, because an abrupt switch moved VOUT by 11 to 21 mV on the schematic. The replica's load copy loses two of its eight pieces in LP, so that V(NB) keeps to V(N1) when N1 falls by about 0.2 V. LP drives five small gates (2.95 um2, as the LEF gives it) and has no pull-up or pull-down of its own, so do not leave it open. Its input levels are not characterized, so drive it from rail to rail.
+The bias adds an rhigh resistor XRA in series with its Rs in LP. The NMOS XML shorts XRA while LP is low, and its gate LPG moves slowly through the few hundred millivolts in which XML turns off, on a small current into a MOS capacitor, because an abrupt switch moved VOUT by 11 to 21 mV on the schematic. The replica's load copy loses two of its eight pieces in LP, so that V(NB) keeps to V(N1) when N1 falls by about 0.2 V. LP drives five small gates (2.95 um2, as the LEF gives it) and has no pull-up or pull-down of its own, so do not leave it open. Its input levels are given below.
 
 ![LP changes at tt](lpchange.png)
+
+### LP input
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| low level, normal mode unaffected | | | | 0.3 | V | rows lp_input_low and lp_input_high |
+| high level, LP | | VDD - 0.25 | | | V | rows lp_input_low and lp_input_high |
+| LP level that first moves VOUT by 0.1 mV or IDD by 1% | PD low, DC sweep up | 0.48 | 0.60 | 0.69 | V | extracted |
+| LP level above which IDD stays within 1% of its LP value | PD low, DC sweep up | 2.15 | 2.52 | 2.84 | V | extracted |
+| LP level at which LPG falls through VDD / 2 | PD low, DC sweep up | 0.48 | 0.59 | 0.68 | V | extracted |
+| largest move of VOUT over the sweep | PD low, DC sweep up | 0.038 | 0.040 | 0.053 | mV | extracted |
+| input capacitance | normal mode, 1 MHz | 29.1 | 29.4 | 29.8 | fF | extracted |
+
+The figures come from bench lplevels at tt, ss_cold, ss_hot and ff_hot on the extracted macro. The low level is set by the current alone, because VOUT moves by less than 0.1 mV over the whole sweep. It is the level at which the pull-downs that LP enables overcome the small charging current of LPG, and LPG falls with it. These are static levels. In a transient LPG follows LP slowly on purpose, as described above. Between the two levels the LP inverter draws crossover current, so IDD rises above its LP value by up to 35 uA (ff_hot, LP near 1.5 V), but it stays below the normal-mode current. The high level is where that crossover current falls below 1% of the LP current. Let LP pass through that range in an edge, not hold it there.
 
 ## Power-down
 
