@@ -31,7 +31,7 @@ The target took 39 min with `JOBS=7` (`make mismatch JOBS=7`), while a fresh-clo
 
 ## Start-up after slow ramps
 
-`make startup-ramps` runs the startup bench at tt, ss_cold, ss_hot and ff_hot with supply ramps of 1 us, 1 ms and 10 ms (`--at tramp=1u,1m,10m`), without mismatch, on the extracted core. The figure is the time from the end of the ramp until V(VOUT) is within 3 mV of the 1.2 V input, or 0 if it is already there when the ramp ends. The deck steps at 10 ns, so a 10 ms ramp gives about a million points.
+`make startup-ramps` runs the startup bench at tt, ss_cold, ss_hot and ff_hot with supply ramps of 1 us, 1 ms and 10 ms (`--at tramp=1u,1m,10m`), without mismatch, on the extracted core. The figure is the time from the end of the ramp until V(VOUT) is within 3 mV of the 1.2 V input, or 0 if it is already there when the ramp ends. These runs were made while the deck stepped at 10 ns, so a 10 ms ramp gave about a million points.
 
 | time from the ramp's end (extracted core) | 1 us ramp | 1 ms ramp | 10 ms ramp |
 |---|---|---|---|
@@ -42,7 +42,9 @@ The target took 39 min with `JOBS=7` (`make mismatch JOBS=7`), while a fresh-clo
 
 Every run meets the start-up row (at most 20 us). With the 1 ms and 10 ms ramps the output is within 3 mV of the input well before the ramp ends. Read from the raw files, it enters that band for the last time when VDD reaches 1.49 V to 1.77 V on the 1 ms ramp and 1.38 V to 1.73 V on the 10 ms ramp (lowest at ff_hot, highest at ss_cold).
 
-One 10 ms run takes about 16 minutes, one 1 ms run about 100 s and one 1 us run 5 s to 7 s (timed on the core before its power-down switches were drawn, 948 s to 965 s for each 10 ms run). On the revision of that run the target took about 37 min, while other simulations shared the machine. A 10 ms run uses about half of signoff's 30-minute limit for one run, and a run stopped at that limit would leave out all twelve values of the row. No run failed, and all 12 runs gave their figures.
+One 10 ms run took about 16 minutes, one 1 ms run about 100 s and one 1 us run 5 s to 7 s (timed on the core before its power-down switches were drawn, 948 s to 965 s for each 10 ms run). On the revision of that run the target took about 37 min, while other simulations shared the machine. A 10 ms run used about half of signoff's 30-minute limit for one run, and a run stopped at that limit would have left out all twelve values of the row. No run failed, and all 12 runs gave their figures.
+
+The deck now steps at 25 ns, or at 1/2000 of the ramp where that is longer, and stops 25 us after the ramp. On the extracted macro a 1 ms run then takes about 20 s instead of 11 to 12 min, and still reads 0, with its last entry into the band 10 ns later at tt. The start-up after a 1 us ramp moves by less than 3 ns at tt and ss_cold, in both modes. On a 10 ms ramp the step grows to 5 us, so that run is no longer near signoff's limit. The target has not been repeated since.
 
 ## Bias cell alone
 
