@@ -7,6 +7,11 @@
 * supply, falling step at 1 us, rising step 3 us later, 6 us in LP
 .param thold={3u + 3u*lp}
 .csparam tstop={1u + 2*thold}
+
+* step at 2 ns, 4 ns in LP, whose loop is 2.5 times slower
+.csparam tmax={2n + 2n*lp}
+
+* supply and reference
 Vdd vdd 0 {vdd}
 Elp lp 0 vdd 0 {lp}
 Vsrc vsrc 0 pwl(0 1.2 1u 1.2 1.005u 0.7 {1u + thold} 0.7 {1.005u + thold} 1.2)
@@ -20,7 +25,7 @@ Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 {cload}
 
 .control
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 $&tmax
 write settle.raw v(vout)
 
 * nulling device junctions
