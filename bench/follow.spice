@@ -18,7 +18,7 @@ Cl vout 0 {cload}
 
 .control
 set num_threads=1
-tran 5n 50u uic
+tran 5n 50u 0 50n uic
 write follow.raw v(vout) v(vin)
 .endc
 .end

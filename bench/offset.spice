@@ -17,7 +17,7 @@ Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 10p
 
 .control
-tran 2n 3u
+tran 2n 3u 0 100n
 write offset.raw v(vout) v(vin)
 .endc
 .end

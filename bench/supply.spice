@@ -17,7 +17,7 @@ Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 10p
 
 .control
-tran 2n 3u
+tran 2n 3u 0 100n
 meas tran idd avg i(vdd) from=2u to=3u
 let idd_ua = -1e6*idd
 echo "idd_ua = $&idd_ua"
