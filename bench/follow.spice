@@ -18,6 +18,7 @@ Cl vout 0 {cload}
 
 .control
 set num_threads=1
+save v(vout) v(vin)
 tran 5n 50u 0 50n uic
 write follow.raw v(vout) v(vin)
 .endc

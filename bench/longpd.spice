@@ -39,6 +39,7 @@ echo "gate_pd_mv = $&gate_pd_mv"
 echo "vbp_pd_v = $&vbp_pd_v"
 
 * wake-up
+save v(vout) v(pd) v(xdut.n1) v(xdut.nz) v(xdut.gd) v(xdut.nb)
 tran 2n 8u 0 10n
 write longpd.raw v(vout) v(pd)
 meas tran vout_max max v(vout) from=1u to=8u

@@ -21,6 +21,7 @@ Cl vout 0 {cload}
 
 .control
 set num_threads=1
+save v(vout) v(lp) v(xdut.n1) v(xdut.nz) v(xdut.gd) v(xdut.nb)
 tran 2n 45u 0 10n
 write lpchange.raw v(vout) v(lp)
 

@@ -30,6 +30,7 @@ Cl vout 0 {cload}
 
 .control
 set num_threads=1
+save v(vout) v(vin) v(pd) vdd#branch v(xdut.n1) v(xdut.nz) v(xdut.gd) v(xdut.nb)
 tran 2n 80u 0 10n
 write modes.raw v(vout) v(vin) v(pd)
 

@@ -25,6 +25,7 @@ Xrl vout 0 0 rppd w=1u l=389u
 Cl vout 0 {cload}
 
 .control
+save v(vout) v(xdut.n1) v(xdut.nz)
 tran 1n $&tstop 0 $&tmax
 write settle.raw v(vout)
 

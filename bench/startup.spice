@@ -23,6 +23,7 @@ Cl vout 0 30p
 
 .control
 set num_threads=1
+save v(vout)
 tran 10n $&tstop 0 $&tmax uic
 write startup.raw v(vout)
 .endc
