@@ -25,6 +25,7 @@ Rkeep keep vout 10k
 
 .control
 set num_threads=1
+save v(vout) v(vsrc) v(pd) vdd#branch v(xdut.n1) v(xdut.nz) v(xdut.gd) v(xdut.nb)
 tran 2n 40u 0 10n
 write handoff.raw v(vout) v(pd)
 

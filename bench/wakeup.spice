@@ -23,6 +23,7 @@ Cl vout 0 {cload}
 
 .control
 set num_threads=1
+save v(vout) v(vsrc) v(pd) vdd#branch v(xdut.n1) v(xdut.nz) v(xdut.gd) v(xdut.nb)
 tran 2n 44u 0 10n
 write wakeup.raw v(vout) v(pd)
 
