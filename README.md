@@ -64,6 +64,21 @@ The project adds rows of its own, listed in the table below. The loop-gain margi
 | forward bias of M8's and M10's junctions through the hand-off | at most 300 mV | worst 56 mV and 229 mV |
 | PD level that first moves the buffer, and the margin of its off level below VDD | at least 0.3 V, at least 0.25 V | 0.47 V and 0.32 V (ff_hot) |
 
+The rows of the reference in use come from the CI run of revision 4f67477 recorded under Building and testing, on the extracted macro, whose circuits and layout are still those of cfd0ab0. Five of them are missed and stand in signoff/pending. The design failures, section The reference in use, record why, and the attempts at a replica that follows the load and at a new wake-up sequence.
+
+| own row, every corner and both loads | limit | result, extracted macro |
+|---|---|---|
+| loop-gain margin with 25 uA drawn from VOUT and pushed into it | at least 55 deg | worst 57.1 deg (ss_cold, 10 pF, drawn) |
+| small-step margin, the same loads | at least 55 deg | missed: 39.7 deg (ss_cold, 10 pF, drawn) |
+| k = Rz gm6, the same loads | within 20% of 6.05 | missed: 4.78 (ss_hot, pushed) to 9.94 (ss_cold, drawn) |
+| unity-gain frequency at 30 pF, the same loads | at least 4 MHz | worst 4.22 MHz (ss_cold, pushed) |
+| load step of 25 uA in 5 ns, drawn and pushed, applied and released: time to within 1.2 mV | at most 1 us | worst 0.294 us (ss_cold, 10 pF), largest deviation 19.4 mV |
+| DC load regulation, 0 to 25 uA drawn | at most 0.5 mV | worst 0.111 mV (ss_cold) |
+| hand-off from a keeper, VIN 0.7, 0.95 and 1.2 V: VOUT outside the band between the held level and VIN | at most 12 mV | missed: 220 mV (ff_hot, 10 pF, VIN 1.2 V) |
+| the same: largest reversal | at most 12 mV | missed: 277 mV (ss_hot, 10 pF, VIN 0.7 V) |
+| the same: time to 0.1% of VIN | at most 3 us | worst 2.70 us (ss_hot, 10 pF, VIN 0.7 V) |
+| wake-up of a released output, VIN 0.7, 0.95 and 1.2 V: fall below its highest value before it reaches 0.1% of VIN | at most 12 mV | missed: 247 mV (tt, 10 pF, VIN 1.2 V) |
+
 The low-power mode has rows of its own, with LP high unless the row says otherwise:
 
 | LP row | limit | tt | worst corner |
@@ -222,7 +237,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision cfd0ab0 on an 8-core machine it took 21 min 4 s: 259 pytest cases in 24 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 65 rows of signoff/ibazero.toml on the extracted macro took 1029 s and its five faults 49 s, and signoff/macro.toml took 50 s for its settling runs and 14 s for its fault. All four configurations gave SIGNOFF PASS. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision 4f67477 on an 8-core machine, with an empty HOME, it took 32 min 39 s: 300 pytest cases in 36 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 76 rows of signoff/ibazero.toml on the extracted macro took 1629 s and its five faults 74 s. signoff/bias.toml, signoff/core.toml and signoff/macro.toml gave SIGNOFF PASS. signoff/ibazero.toml gave SIGNOFF OPEN, because its five missed rows of the reference in use are on the pending list, and every other row passed. The rows took 1029 s on the last landing. Eleven rows are new (the DC load, the load step, the regulation, the hand-off band and reversal, the wake-up's fall back and the LP input levels), and the hand-off now runs at three VIN levels. The start-up bench at the 1 ms ramp now steps at 1/2000 of the ramp instead of 10 ns, which took its run from about 700 s to about 20 s, and the settling, follower, offset and supply benches take longer steps where the output is settled, with every figure within its resolution of the earlier settings at tt and ss_cold. This is above the aim of about 30 minutes, and the wake-up rows without a VIN level still repeat the 1.2 V runs. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
