@@ -53,9 +53,12 @@ sizing: tables
 	$(PY) -m ibazero.sizing
 
 # every bench at tt, on the drawn macro
+# signoff sim exits with 1 when a row misses, and rows listed in signoff/pending miss
+# today, so only its other exit codes stop make. make test judges every row.
 results: venv model layout
-	signoff sim signoff/ibazero.toml $(LOADED) --corner tt --at cload=10p,30p
-	signoff sim signoff/ibazero.toml $(PLAIN) --corner tt
+	signoff sim signoff/ibazero.toml $(LOADED) --corner tt --at cload=10p,30p || test $$? -eq 1
+	signoff sim signoff/ibazero.toml $(PLAIN) --corner tt || test $$? -eq 1
+	@echo "results: rows missed above are judged by make test against signoff/pending"
 
 # design-review sensitivity cases at tt
 sensitivity: venv
