@@ -218,7 +218,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, draws the layout and simulates every testbench at tt, in normal mode and in LP where a row asks for it, printing its figures and the rows that miss at tt (14 min 18 s on 8 cores in a fresh clone of revision 4f67477, where the first of its two sign-off commands stopped it at the rows now listed in signoff/pending; make no longer stops on a missed row, only when signoff sim cannot run) |
+| `make` | installs the Python packages, draws the layout and simulates every testbench at tt, in normal mode and in LP where a row asks for it, printing its figures and the rows that miss at tt (17 min 48 s on 8 cores in a fresh clone of revision 6afeea4). A missed row does not stop it, since the rows in signoff/pending miss today, but a sign-off command that cannot run does |
 | `make tables` | sweeps the kit's sg13_hv devices into gm/ID tables in build/gmid |
 | `make sizing` | prints the first-cut sizes of the core from those tables |
 | `make sensitivity` | runs the design-review cases at tt on the schematic: M8 width ±15%, 50 fF on N1, halved tolerances |
