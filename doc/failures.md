@@ -202,3 +202,5 @@ A sequence that meets all three needs the output stage to ramp up from zero with
 
 ### A soft hold with the loop closed
 The closest sequence so far, also simulated only in the wake-up deck outside the project, keeps the pair on through the hold and ties N1 through XMS1 (a few kOhm) to a hold diode fed a quarter of M7's current, so that the first stage steers N1 around the balance level while the bias ramps and the loop stays closed with a gain of about 7. M8 is held off until HOLDP ends by pulling G to VDD (with XMS9 open, so that M10's drain is not forward-biased), and NZ floats on Cc. The dip at PD's falling edge, where M8 had joined N1 to a kept NZ and turned M6 fully on, is gone, and a kept VOUT then moves towards VIN during the hold. The band excursion of the hand-off fell to 9 to 48 mV (tt, ss_cold and ff_hot, both loads, VIN 0.7, 0.95 and 1.2 V). It still fails at the end of HOLDP, where M8 joins NZ, which has followed VOUT, to N1 at its running level, and VOUT jumps by about 100 mV (up to 141 mV of overshoot on a released output at ff_hot and VIN 0.7 V). A slow link from NZ to N1 through the hold made the kept cases worse, because N1 is still low early in the hold. A preset of NZ to N1 in the second half of the hold only (through a 10 um long switch on HOLDN in series with a PMOS on HOLDP, with M8 held off until HOLDN ends) did not help. The released output then overshot VIN = 0.7 V by 85 to 200 mV, because the preset lifts it through Cc while the soft loop cannot pull it down fast enough.
+
+A slow turn-on of M8 at the end of the soft hold points the right way but is not enough. G was pulled up until HOLDP ended and then fell on M13's current into 2 or 5 pF, with M10's drain joined to G only when HOLDN ended. The band excursion of a kept net was then 9 to 21 mV below VIN, and the reversal before a released output reached VIN was mostly 0.3 to 6 mV (up to 42 mV). But VOUT overshot VIN by 19 to 45 mV, and the time to 0.1% grew to 3.5 us at tt and 6.3 us at ss_cold with 5 pF, against 3 us. The overshoot comes from the tail, while G is still above its running level and k is too large.
