@@ -110,5 +110,5 @@ The plan of ibazero was reviewed before design work, and a second reading of the
    * - CR2
      - The hand-off rows could not be met whenever VIN differs from the held level, and the wake-up hold, in which M6 outweighs M7 by four times XM15's 19 uA with the loop open, pulls a kept net down and lets a released output jump and fall back.
      - high
-     - Open. The hand-off row bounds VOUT from PD's falling edge between min(held level, VIN) less 12 mV and max(held level, VIN) plus 12 mV, bounds its reversal at 12 mV and asks for 0.1% of VIN by 3 us, at VIN 0.7, 0.95 and 1.2 V. A released output may fall by at most 12 mV below its highest value before it reaches 0.1% of VIN. Three constraints on a new sequence, and two switched sequences that failed, are in the design failures, section The reference in use.
+     - Open. The hand-off row bounds VOUT from PD's falling edge between min(held level, VIN) less 12 mV and max(held level, VIN) plus 12 mV, bounds its reversal at 12 mV and asks for VOUT within 1.2 mV of VIN by 3 us, at VIN 0.7, 0.95 and 1.2 V. A released output may fall by at most 12 mV below its highest value before it reaches 0.1% of VIN. Three constraints on a new sequence, and two switched sequences that failed, are in the design failures, section The reference in use.
      - Bench handoff at VIN 0.7, 0.95 and 1.2 V and bench wakeup, every corner and both loads, extracted macro of revision 812c707 (``signoff sim``). Rows ``handoff_band`` (worst 220 mV, ff_hot, 10 pF, VIN 1.2 V), ``handoff_reversal`` (worst 277 mV) and ``wakeup_monotonic`` (worst 247 mV) are missed and listed in signoff/pending. ``handoff_time`` is met at every VIN (2.70 us worst, ss_hot).

@@ -116,9 +116,9 @@ ROWS = (
     ("wakeup", "wake_over_mv", "VOUT above VIN on wake-up, VIN 0.95 V", "mV", "extracted",
      ("cload_10p_vin_0.95", "cload_30p_vin_0.95")),
     ("wakeup", "wake_over_mv", "VOUT above VIN on wake-up, VIN 1.2 V", "mV", "extracted", ("cload_10p", "cload_30p")),
-    ("wakeup", "t_wake_us", "wake-up to 0.1% of VIN, VIN 0.7 V", "us", "extracted",
+    ("wakeup", "t_wake_us", "wake-up to within 1.2 mV of VIN, VIN 0.7 V", "us", "extracted",
      ("cload_10p_vin_0.7", "cload_30p_vin_0.7")),
-    ("wakeup", "t_wake_us", "wake-up to 0.1% of VIN, VIN 0.95 V", "us", "extracted",
+    ("wakeup", "t_wake_us", "wake-up to within 1.2 mV of VIN, VIN 0.95 V", "us", "extracted",
      ("cload_10p_vin_0.95", "cload_30p_vin_0.95")),
     ("wakeup", "m10_forward_mv", "forward bias of M10's junctions, power-down and wake-up", "mV", "extracted",
      ("cload_10p", "cload_30p")),
@@ -157,9 +157,20 @@ OPERATING_POINT = (
     ("vg_v", "V(G), gate of M8", "V"),
 )
 
-# Model parameters per corner
-PARAMETERS = ("gm1_us", "go1_ns", "c1_ff", "fpair_mhz", "itail_ua", "vsat4_mv", "rz_kohm", "i8sat_ua", "cc_pf",
-              "zero_mhz", "gm6_ms", "go2_us", "cout_ff", "isource_ua", "isink_ua")
+# Units of the model card's parameters in the table
+CARD_UNITS = {
+    "vid0": (1e3, "mv"), "vn10": (1, "v"), "vout0": (1, "v"), "iout0": (1e6, "ua"), "idd0": (1e6, "ua"),
+    "gm1": (1e6, "us"), "go1": (1e9, "ns"), "c1": (1e15, "ff"), "itail": (1e6, "ua"), "vsat4": (1e3, "mv"),
+    "fpair": (1e-6, "mhz"), "rz": (1e-3, "kohm"), "i8sat": (1e6, "ua"), "cc": (1e12, "pf"), "c1z": (1e15, "ff"),
+    "cnz": (1e15, "ff"), "gm6": (1e3, "ms"), "go2": (1e6, "us"), "c1o": (1e15, "ff"), "cout": (1e15, "ff"),
+    "isource": (1e6, "ua"), "isink": (1e6, "ua"),
+}
+LP_SUFFIX = "_lp"
+CARD_FIELD = re.compile(r"([a-z]\w*)=([^\s)]+)")
+
+# Model bench alone, for --parameters
+PARAMETER_GROUP = "parameters"
+PARAMETER_RUN = (("model",), ("cload=10p",), "signoff/ibazero.toml")
 
 
 @dataclass(frozen=True)
@@ -177,7 +188,7 @@ class Runs:
 
 
 def simulate(runs, group, jobs):
-    benches, settings, config = GROUPS[group]
+    benches, settings, config = PARAMETER_RUN if group == PARAMETER_GROUP else GROUPS[group]
     out = runs.folder / group
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(runs.corners), "--samples", "0",
                "-j", str(jobs), "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
@@ -219,9 +230,10 @@ def low_power(runs, bench, condition):
     return None
 
 
-def value(runs, bench, corner, condition, name):
+def run_folder(runs, bench, corner, condition, groups=None):
+    """Run folder of one bench, corner and setting, checked for the netlist that the runs name."""
     leaf = f"{corner}_{condition}" if condition else corner
-    groups = [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
+    groups = groups or [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
     group = next((name for name in groups if (runs.folder / name / "spec" / bench / leaf).is_dir()), groups[0])
     folder = runs.folder / group / "spec" / bench / leaf
     cells = folder / "cells.spice"
@@ -229,6 +241,24 @@ def value(runs, bench, corner, condition, name):
         raise SystemExit(f"corners: {folder} holds no run")
     if ("* ibazero, extracted" in cells.read_text()) == runs.is_schematic(group):
         raise SystemExit(f"corners: {folder} does not hold the netlist that its source names")
+    return folder
+
+
+def card(runs, corner, groups=None):
+    """Every parameter of the model bench's fitted card at one corner."""
+    path = run_folder(runs, "model", corner, "cload_10p", groups) / "model.card"
+    if not path.is_file():
+        raise SystemExit(f"corners: {path} is missing")
+    fields = {name: float(text) for name, text in CARD_FIELD.findall(path.read_text())}
+    names = list(CARD_UNITS) + [name + LP_SUFFIX for name in CARD_UNITS]
+    missing = [name for name in names if name not in fields]
+    if missing or len(fields) != len(names):
+        raise SystemExit(f"corners: {path} does not hold exactly the parameters {', '.join(names)}")
+    return fields
+
+
+def value(runs, bench, corner, condition, name):
+    folder = run_folder(runs, bench, corner, condition)
     found = figures(folder)
     if name not in found:
         raise SystemExit(f"corners: {folder} printed no {name}")
@@ -289,14 +319,28 @@ def table(runs, commands):
             values = [value(runs, "loopgain", corner, condition, name) for corner in corners]
             lines.append(f"| {what} | {mode} | " + " | ".join(number(v) for v in values) + f" | {unit} |")
 
-    lines += ["", "## Model parameters", "",
-              "Fitted by the model bench from block simulations of the "
-              + ("schematic" if runs.schematic else "extracted macro") + " at each corner.", "",
-              "| parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    for name in PARAMETERS:
-        values = [value(runs, "model", corner, "cload_10p", name) for corner in corners]
-        lines.append(f"| {name} | " + " | ".join(number(v) for v in values) + " |")
+    lines += parameter_section(runs)
     return "\n".join(lines) + "\n"
+
+
+def parameter_section(runs, groups=None, command=None):
+    """Section Model parameters: the whole fitted card at each corner."""
+    corners = runs.corners
+    cards = {corner: card(runs, corner, groups) for corner in corners}
+    source = "schematic" if runs.schematic else "extracted macro"
+    lines = ["## Model parameters", "",
+             f"The model bench fitted these cards from block simulations of the {source} at each corner, and "
+             "wrote each one into its run folder as model.card. The table holds every parameter of the card, "
+             "the LP twins included, in the unit that ends its name."]
+    if command:
+        lines += ["", "This section was rewritten by `python -m ibazero.corners --parameters`, which ran:", "",
+                  f"    {command}"]
+    lines += ["", "| parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for suffix in ("", LP_SUFFIX):
+        for name, (scale, unit) in CARD_UNITS.items():
+            values = [cards[corner][name + suffix] * scale for corner in corners]
+            lines.append(f"| {name}{suffix}_{unit} | " + " | ".join(f"{v:.6g}" for v in values) + " |")
+    return [""] + lines
 
 
 def main(argv=None):
@@ -306,14 +350,29 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(OUT), help="folder for the run folders, emptied group by group")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas, tt among them")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics in place of the drawn macro")
+    parser.add_argument("--parameters", action="store_true",
+                        help="run the model bench alone and rewrite only the section Model parameters")
     arguments = parser.parse_args(argv)
     corners = tuple(arguments.corners.split(","))
     if "tt" not in corners:
         parser.error("--corners must hold tt, the typical column")
     runs = Runs(Path(arguments.runs).resolve(), corners, arguments.schematic)
 
+    out = Path(arguments.out)
+    if arguments.parameters:
+        text = out.read_text()
+        start = text.find("\n## Model parameters\n")
+        if start < 0:
+            raise SystemExit(f"corners: {out} has no section Model parameters")
+        end = text.find("\n## ", start + 1)
+        command = simulate(runs, PARAMETER_GROUP, arguments.jobs)
+        section = "\n".join(parameter_section(runs, [PARAMETER_GROUP], command)) + "\n"
+        out.write_text(text[:start] + section + (text[end:] if end >= 0 else ""))
+        print(f"corners: rewrote the section Model parameters of {out}")
+        return 0
+
     commands = [simulate(runs, group, arguments.jobs) for group in GROUPS]
-    Path(arguments.out).write_text(table(runs, commands))
+    out.write_text(table(runs, commands))
     print(f"corners: wrote {arguments.out}")
     return 0
 

@@ -51,7 +51,7 @@ The project adds rows of its own, listed in the table below. The loop-gain margi
 | forward bias of the nulling device's junctions during both steps | at most 300 mV | worst 187 mV |
 | sigma of V(NB) - V(N1), 50 mismatch samples (stretch) | at most 3 mV | 2.71 mV |
 | input noise from 10 Hz to 1 MHz, .noise estimate, 10 / 30 pF | at most 25 uV rms | 14.4 uV at tt, worst 17.4 uV (ss_hot) |
-| wake-up to 0.1% of VIN after 30 us of power-down (VIN 0.7, 0.95 and 1.2 V), and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.73 us (ss_cold, 30 pF) |
+| wake-up to VOUT within 1.2 mV (0.1% of 1.2 V) of VIN, in runs without mismatch, after 30 us of power-down (VIN 0.7, 0.95 and 1.2 V), and after a long power-down, 10 / 30 pF | at most 3 us | worst 2.73 us (ss_cold, 30 pF) |
 | wake-up after each mode change: supply ramp with PD high, PD during a falling and a rising step, PD again during a wake-up | at most 3 us | worst 2.77 us (ss_cold, 30 pF) |
 | supply current in power-down | at most 100 nA at tt, 1 uA at every corner | 0.043 / 0.045 nA at tt, worst 9.9 nA (ff_hot) |
 | forward bias of M8's junctions through power-down, wake-up and the mode changes | at most 300 mV | worst 233 mV (mode changes, ss_cold, 30 pF) |
@@ -76,7 +76,7 @@ The rows of the reference in use come from the CI run of revision 4f67477 record
 | DC load regulation, 0 to 25 uA drawn | at most 0.5 mV | worst 0.111 mV (ss_cold) |
 | hand-off from a keeper, VIN 0.7, 0.95 and 1.2 V: VOUT outside the band between the held level and VIN | at most 12 mV | missed: 220 mV (ff_hot, 10 pF, VIN 1.2 V) |
 | the same: largest reversal | at most 12 mV | missed: 277 mV (ss_hot, 10 pF, VIN 0.7 V) |
-| the same: time to 0.1% of VIN | at most 3 us | worst 2.70 us (ss_hot, 10 pF, VIN 0.7 V) |
+| the same: time to within 1.2 mV of VIN | at most 3 us | worst 2.70 us (ss_hot, 10 pF, VIN 0.7 V) |
 | wake-up of a released output, VIN 0.7, 0.95 and 1.2 V: fall below its highest value before it reaches 0.1% of VIN | at most 12 mV | missed: 247 mV (tt, 10 pF, VIN 1.2 V) |
 
 The low-power mode has rows of its own, with LP high unless the row says otherwise:
@@ -229,7 +229,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core, the bias and the macro |
 | `make layout-plot` | writes doc/core_layout.png and doc/macro_layout.png |
 | `make model` | compiles model/ibazero.va with OpenVAF into build/model/ibazero.osdi |
-| `make corners` | runs every testbench and the model at the four corners, and the LP benches with LP high, and writes doc/characteristics.md (25 min on 8 cores on revision ddb99ec, before it stopped repeating the LP runs that the rows already make) |
+| `make corners` | runs every testbench and the model at the four corners, and the LP benches with LP high, and writes doc/characteristics.md (25 min on 8 cores on revision ddb99ec, before it stopped repeating the LP runs that the rows already make). `build/venv/bin/python -m ibazero.corners --parameters` runs the model bench alone at the four corners and rewrites only the section Model parameters, in about 1.5 min |
 | `make model-sweep` | fits the model at every corner and sweeps its settling over load and step size, writing doc/model_sweep.png |
 | `make fault-model` | runs the model bench on a copy with tests/faults/tail_half_width.patch applied |
 | `make mismatch` | runs 500 mismatch samples of the offset and the 10 pF small step at ss_cold (`JOBS=7` for seven at once) |

@@ -107,10 +107,10 @@ The LP columns hold the same figure with LP high: its value at tt and the least 
 | VOUT above VIN on wake-up, VIN 0.95 V | 30 pF | extracted | 1.276 | 0.4238 | 4.657 | 5.501 | 0.4238 | 5.501 |  |  |  | mV |
 | VOUT above VIN on wake-up, VIN 1.2 V | 10 pF | extracted | 0.832 | 0.263 | 3.345 | 3.475 | 0.263 | 3.475 | 0.27 | 0.119 | 0.804 | mV |
 | VOUT above VIN on wake-up, VIN 1.2 V | 30 pF | extracted | 1.01 | 0.309 | 3.823 | 4.804 | 0.309 | 4.804 | 0.352 | 0.157 | 1.246 | mV |
-| wake-up to 0.1% of VIN, VIN 0.7 V | 10 pF | extracted | 1.775 | 2.406 | 2.695 | 1.751 | 1.751 | 2.695 |  |  |  | us |
-| wake-up to 0.1% of VIN, VIN 0.7 V | 30 pF | extracted | 1.952 | 2.457 | 2.692 | 1.75 | 1.75 | 2.692 |  |  |  | us |
-| wake-up to 0.1% of VIN, VIN 0.95 V | 10 pF | extracted | 1.841 | 2.53 | 2.691 | 1.735 | 1.735 | 2.691 |  |  |  | us |
-| wake-up to 0.1% of VIN, VIN 0.95 V | 30 pF | extracted | 1.978 | 2.595 | 2.689 | 1.735 | 1.735 | 2.689 |  |  |  | us |
+| wake-up to within 1.2 mV of VIN, VIN 0.7 V | 10 pF | extracted | 1.775 | 2.406 | 2.695 | 1.751 | 1.751 | 2.695 |  |  |  | us |
+| wake-up to within 1.2 mV of VIN, VIN 0.7 V | 30 pF | extracted | 1.952 | 2.457 | 2.692 | 1.75 | 1.75 | 2.692 |  |  |  | us |
+| wake-up to within 1.2 mV of VIN, VIN 0.95 V | 10 pF | extracted | 1.841 | 2.53 | 2.691 | 1.735 | 1.735 | 2.691 |  |  |  | us |
+| wake-up to within 1.2 mV of VIN, VIN 0.95 V | 30 pF | extracted | 1.978 | 2.595 | 2.689 | 1.735 | 1.735 | 2.689 |  |  |  | us |
 | forward bias of M10's junctions, power-down and wake-up | 10 pF | extracted | 48.37 | 56.87 | 53.23 | 54.31 | 48.37 | 56.87 | 48.27 | 48.27 | 55.18 | mV |
 | forward bias of M10's junctions, power-down and wake-up | 30 pF | extracted | 48.31 | 56.34 | 52.85 | 54.23 | 48.31 | 56.34 | 48.21 | 48.21 | 54.36 | mV |
 | VOUT held by the keeper in power-down | 10 pF | extracted | 1.091 | 1.099 | 1.102 | 1.082 | 1.082 | 1.102 |  |  |  | V |
@@ -162,22 +162,55 @@ From the loop-gain bench at 10 pF, at every corner, in normal mode and with LP h
 
 ## Model parameters
 
-Fitted by the model bench from block simulations of the extracted macro at each corner.
+The model bench fitted these cards from block simulations of the extracted macro at each corner, and wrote each one into its run folder as model.card. The table holds every parameter of the card, the LP twins included, in the unit that ends its name.
+
+This section was rewritten by `python -m ibazero.corners --parameters`, which ran:
+
+    signoff sim signoff/ibazero.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6 --out build/corners/parameters --at cload=10p
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gm1_us | 232.2 | 167.4 | 226.1 | 351 |
-| go1_ns | 550.3 | 351.3 | 552.2 | 988.3 |
-| c1_ff | 215.9 | 210.9 | 215.3 | 224.7 |
-| fpair_mhz | 141.5 | 116.1 | 136.2 | 173 |
-| itail_ua | 24.61 | 12.92 | 32.76 | 56.88 |
-| vsat4_mv | 441.2 | 303.5 | 638.9 | 795.5 |
-| rz_kohm | 8.003 | 11.62 | 7.541 | 5.144 |
-| i8sat_ua | 7.731 | 3.786 | 10.82 | 19.07 |
-| cc_pf | 4.55 | 5.003 | 5.006 | 4.098 |
-| zero_mhz | 5.236 | 3.244 | 5.187 | 9.346 |
-| gm6_ms | 0.7564 | 0.5509 | 0.7088 | 1.012 |
-| go2_us | 5.919 | 3.992 | 6.999 | 12.57 |
-| cout_ff | 1151 | 1098 | 1170 | 1248 |
-| isource_ua | 172.9 | 90.83 | 230.4 | 399.9 |
-| isink_ua | 2261 | 2703 | 1176 | 1530 |
+| vid0_mv | -0.00581019 | 0.0139109 | -0.0314038 | -0.0470797 |
+| vn10_v | 1.03739 | 0.981205 | 1.17735 | 1.2466 |
+| vout0_v | 1.20001 | 1.19999 | 1.20003 | 1.20005 |
+| iout0_ua | 11.9987 | 11.0136 | 10.6905 | 13.0647 |
+| idd0_ua | 89.1252 | 46.7967 | 118.527 | 205.94 |
+| gm1_us | 232.24 | 167.406 | 226.073 | 350.976 |
+| go1_ns | 550.28 | 351.275 | 552.243 | 988.269 |
+| c1_ff | 215.866 | 210.884 | 215.311 | 224.727 |
+| itail_ua | 24.61 | 12.9246 | 32.7562 | 56.8835 |
+| vsat4_mv | 441.22 | 303.548 | 638.918 | 795.512 |
+| fpair_mhz | 141.539 | 116.052 | 136.179 | 172.974 |
+| rz_kohm | 8.00296 | 11.6212 | 7.54092 | 5.14382 |
+| i8sat_ua | 7.73104 | 3.78613 | 10.8189 | 19.0712 |
+| cc_pf | 4.54998 | 5.00257 | 5.00559 | 4.09776 |
+| c1z_ff | 2.61308 | 2.66728 | 3.22741 | 2.71496 |
+| cnz_ff | 35.2209 | 34.8545 | 34.9837 | 35.6495 |
+| gm6_ms | 0.756412 | 0.550916 | 0.708824 | 1.01203 |
+| go2_us | 5.91917 | 3.9917 | 6.99933 | 12.5691 |
+| c1o_ff | 6.11235 | 6.0195 | 6.01753 | 6.60619 |
+| cout_ff | 1150.63 | 1097.68 | 1169.64 | 1247.9 |
+| isource_ua | 172.881 | 90.8284 | 230.411 | 399.877 |
+| isink_ua | 2260.67 | 2703.37 | 1175.79 | 1529.61 |
+| vid0_lp_mv | 0.0343606 | 0.0672077 | 0.00625506 | -0.00565758 |
+| vn10_lp_v | 0.815965 | 0.813998 | 0.872479 | 0.879749 |
+| vout0_lp_v | 1.19997 | 1.19993 | 1.19999 | 1.20001 |
+| iout0_lp_ua | 11.9983 | 11.0131 | 10.6901 | 13.0642 |
+| idd0_lp_ua | 27.6631 | 14.6698 | 36.5618 | 62.765 |
+| gm1_lp_us | 90.1721 | 63.1242 | 87.618 | 143.481 |
+| go1_lp_ns | 232.738 | 147.819 | 227.329 | 411.826 |
+| c1_lp_ff | 204.147 | 198.1 | 203.683 | 212.357 |
+| itail_lp_ua | 7.56791 | 4.0168 | 10.0605 | 17.2253 |
+| vsat4_lp_mv | 275.414 | 205.092 | 374.425 | 452.047 |
+| fpair_lp_mhz | 89.7227 | 77.8161 | 88.7386 | 107.954 |
+| rz_lp_kohm | 18.4756 | 30.0391 | 17.0868 | 11.3486 |
+| i8sat_lp_ua | 2.28686 | 1.00785 | 3.24993 | 5.59289 |
+| cc_lp_pf | 4.54998 | 5.00257 | 5.00559 | 4.09775 |
+| c1z_lp_ff | 2.68043 | 2.74417 | 3.25019 | 2.77578 |
+| cnz_lp_ff | 34.6333 | 34.1445 | 34.5272 | 35.188 |
+| gm6_lp_ms | 0.337417 | 0.214782 | 0.341903 | 0.50652 |
+| go2_lp_us | 2.41282 | 1.56957 | 2.62165 | 3.99523 |
+| c1o_lp_ff | 6.03611 | 5.97299 | 5.82774 | 6.04245 |
+| cout_lp_ff | 1032.57 | 963.955 | 1023.22 | 1123.28 |
+| isource_lp_ua | 53.1533 | 28.2437 | 70.6724 | 120.961 |
+| isink_lp_ua | 2278.29 | 2671.19 | 1254.48 | 1697.28 |

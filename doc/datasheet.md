@@ -165,7 +165,7 @@ PD drives only gates, so it draws no current beyond its capacitance. The sign-of
 
 ### Power-down and wake-up
 
-Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 0.1% of VIN. The figures in this section come from the sign-off run of signoff/ibazero.toml on the whole macro, extracted flat, at tt, ss_cold, ss_hot and ff_hot. They are transistor-level figures. The Verilog-A model has a power-down too, but only as a smooth enable with a fixed time constant.
+Wake-up time runs from the start of PD's falling edge (10 ns, through 1 kOhm) to VOUT within 1.2 mV (0.1% of 1.2 V) of VIN, in runs without mismatch. A part settles at VIN plus its untrimmed offset, which can exceed 1.2 mV, so time a part to within 1.2 mV of its own settled level. The figures in this section come from the sign-off run of signoff/ibazero.toml on the whole macro, extracted flat, at tt, ss_cold, ss_hot and ff_hot. They are transistor-level figures. The Verilog-A model has a power-down too, but only as a smooth enable with a fixed time constant.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -227,7 +227,7 @@ The project's rows for a seamless hand-off are not met by this sequence. From PD
 |---|---|---|---|---|
 | VOUT outside the band between the held level and VIN | 40 to 181 | 220 (ff_hot, 10 pF, VIN 1.2 V) | 12 | mV |
 | largest reversal of the hand-off | 162 to 249 | 277 (ss_hot, 10 pF, VIN 0.7 V) | 12 | mV |
-| hand-off to 0.1% of VIN | 1.75 to 1.93 | 2.70 (ss_hot) | 3 | us |
+| hand-off to within 1.2 mV of VIN | 1.75 to 1.93 | 2.70 (ss_hot) | 3 | us |
 | fall of a released output below its highest value | 93 to 247 | 247 (tt, 10 pF) | 12 | mV |
 
 These rows are listed in signoff/pending. The design failures, section The reference in use, give the sequences that were tried.
@@ -288,7 +288,7 @@ These figures were recorded before the low-power mode was added to the bias, and
 
 ## Verilog-A model
 
-model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT PD LP buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the macro, in the same order.
+model/ibazero.va is a macromodel of the two-stage amplifier for long runs, compiled by OpenVAF (`make model` writes build/model/ibazero.osdi). Load it in ngspice with `pre_osdi build/model/ibazero.osdi` and instantiate it as `Nbuf VDD VSS VIN VFB VOUT PD LP buffer` with a `.model buffer ibazero_va (...)` line. Its ports are those of the macro, in the same order. Set every parameter of the card, the LP twins included, even with LP low, because the operating point depends on them. The characteristics over the corners, section Model parameters, give the whole fitted card at each corner.
 
 Its parameters come from block simulations of the extracted macro at each corner, made by the model bench (`signoff sim signoff/ibazero.toml model`, which writes the fitted `.model` line into each run folder as model.card):
 
