@@ -7,13 +7,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ibazero.model import CARD, LP_SUFFIX
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "corners"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE = re.compile(r"([a-z]\w*) = (\S+)")
 GROUPS = {
-    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "model", "wakeup", "longpd", "modes", "handoff"),
+    "loaded": (("loopgain", "smallstep", "settle", "psrr", "noise", "wakeup", "longpd", "modes", "handoff"),
                ("cload=10p,30p",), "signoff/ibazero.toml"),
+    "model": (("model",), ("cload=10p,30p",), "signoff/ibazero.toml"),
     "levels": (("wakeup",), ("cload=10p,30p", "vin=0.7,0.95"), "signoff/ibazero.toml"),
     "startup": (("startup",), ("tramp=1u,1m",), "signoff/ibazero.toml"),
     "supply": (("supply", "pdlevels", "lplevels", "offset"), (), "signoff/ibazero.toml"),
@@ -157,7 +160,7 @@ OPERATING_POINT = (
     ("vg_v", "V(G), gate of M8", "V"),
 )
 
-# Units of the model card's parameters in the table
+# Scale and unit of each parameter of the model card in the table
 CARD_UNITS = {
     "vid0": (1e3, "mv"), "vn10": (1, "v"), "vout0": (1, "v"), "iout0": (1e6, "ua"), "idd0": (1e6, "ua"),
     "gm1": (1e6, "us"), "go1": (1e9, "ns"), "c1": (1e15, "ff"), "itail": (1e6, "ua"), "vsat4": (1e3, "mv"),
@@ -165,12 +168,10 @@ CARD_UNITS = {
     "cnz": (1e15, "ff"), "gm6": (1e3, "ms"), "go2": (1e6, "us"), "c1o": (1e15, "ff"), "cout": (1e15, "ff"),
     "isource": (1e6, "ua"), "isink": (1e6, "ua"),
 }
-LP_SUFFIX = "_lp"
 CARD_FIELD = re.compile(r"([a-z]\w*)=([^\s)]+)")
 
-# Model bench alone, for --parameters
-PARAMETER_GROUP = "parameters"
-PARAMETER_RUN = (("model",), ("cload=10p",), "signoff/ibazero.toml")
+# Settings of the model group when it is run for its section alone
+PARAMETER_SETTINGS = ("cload=10p",)
 
 
 @dataclass(frozen=True)
@@ -187,8 +188,9 @@ class Runs:
         return "schematic" if self.schematic and source == "extracted" else source
 
 
-def simulate(runs, group, jobs):
-    benches, settings, config = PARAMETER_RUN if group == PARAMETER_GROUP else GROUPS[group]
+def simulate(runs, group, jobs, settings=None):
+    benches, group_settings, config = GROUPS[group]
+    settings = group_settings if settings is None else settings
     out = runs.folder / group
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(runs.corners), "--samples", "0",
                "-j", str(jobs), "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
@@ -230,10 +232,10 @@ def low_power(runs, bench, condition):
     return None
 
 
-def run_folder(runs, bench, corner, condition, groups=None):
+def run_folder(runs, bench, corner, condition):
     """Run folder of one bench, corner and setting, checked for the netlist that the runs name."""
     leaf = f"{corner}_{condition}" if condition else corner
-    groups = groups or [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
+    groups = [name for name, (benches, _, _) in GROUPS.items() if bench in benches]
     group = next((name for name in groups if (runs.folder / name / "spec" / bench / leaf).is_dir()), groups[0])
     folder = runs.folder / group / "spec" / bench / leaf
     cells = folder / "cells.spice"
@@ -244,15 +246,14 @@ def run_folder(runs, bench, corner, condition, groups=None):
     return folder
 
 
-def card(runs, corner, groups=None):
+def card(runs, corner):
     """Every parameter of the model bench's fitted card at one corner."""
-    path = run_folder(runs, "model", corner, "cload_10p", groups) / "model.card"
+    path = run_folder(runs, "model", corner, "cload_10p") / "model.card"
     if not path.is_file():
         raise SystemExit(f"corners: {path} is missing")
     fields = {name: float(text) for name, text in CARD_FIELD.findall(path.read_text())}
-    names = list(CARD_UNITS) + [name + LP_SUFFIX for name in CARD_UNITS]
-    missing = [name for name in names if name not in fields]
-    if missing or len(fields) != len(names):
+    names = list(CARD) + [name + LP_SUFFIX for name in CARD]
+    if sorted(fields) != sorted(names):
         raise SystemExit(f"corners: {path} does not hold exactly the parameters {', '.join(names)}")
     return fields
 
@@ -323,10 +324,10 @@ def table(runs, commands):
     return "\n".join(lines) + "\n"
 
 
-def parameter_section(runs, groups=None, command=None):
+def parameter_section(runs, command=None):
     """Section Model parameters: the whole fitted card at each corner."""
     corners = runs.corners
-    cards = {corner: card(runs, corner, groups) for corner in corners}
+    cards = {corner: card(runs, corner) for corner in corners}
     source = "schematic" if runs.schematic else "extracted macro"
     lines = ["## Model parameters", "",
              f"The model bench fitted these cards from block simulations of the {source} at each corner, and "
@@ -337,7 +338,8 @@ def parameter_section(runs, groups=None, command=None):
                   f"    {command}"]
     lines += ["", "| parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for suffix in ("", LP_SUFFIX):
-        for name, (scale, unit) in CARD_UNITS.items():
+        for name in CARD:
+            scale, unit = CARD_UNITS[name]
             values = [cards[corner][name + suffix] * scale for corner in corners]
             lines.append(f"| {name}{suffix}_{unit} | " + " | ".join(f"{v:.6g}" for v in values) + " |")
     return [""] + lines
@@ -365,8 +367,8 @@ def main(argv=None):
         if start < 0:
             raise SystemExit(f"corners: {out} has no section Model parameters")
         end = text.find("\n## ", start + 1)
-        command = simulate(runs, PARAMETER_GROUP, arguments.jobs)
-        section = "\n".join(parameter_section(runs, [PARAMETER_GROUP], command)) + "\n"
+        command = simulate(runs, "model", arguments.jobs, PARAMETER_SETTINGS)
+        section = "\n".join(parameter_section(runs, command)) + "\n"
         out.write_text(text[:start] + section + (text[end:] if end >= 0 else ""))
         print(f"corners: rewrote the section Model parameters of {out}")
         return 0

@@ -166,7 +166,7 @@ The model bench fitted these cards from block simulations of the extracted macro
 
 This section was rewritten by `python -m ibazero.corners --parameters`, which ran:
 
-    signoff sim signoff/ibazero.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6 --out build/corners/parameters --at cload=10p
+    signoff sim signoff/ibazero.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6 --out build/corners/model --at cload=10p
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
