@@ -237,7 +237,7 @@ You need ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-s
 | `make bias-bench` | runs the extracted bias alone at every corner and writes doc/bias.png |
 | `make test` | runs the pytest cases, KLayout LVS and the rule check, then `signoff run` on every configuration in signoff/ |
 
-CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision 4f67477 on an 8-core machine, with an empty HOME, it took 32 min 39 s: 300 pytest cases in 36 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 76 rows of signoff/ibazero.toml on the extracted macro took 1629 s and its five faults 74 s. signoff/bias.toml, signoff/core.toml and signoff/macro.toml gave SIGNOFF PASS. signoff/ibazero.toml gave SIGNOFF OPEN, because its five missed rows of the reference in use are on the pending list, and every other row passed. The rows took 1029 s on the last landing. Eleven rows are new (the DC load, the load step, the regulation, the hand-off band and reversal, the wake-up's fall back and the LP input levels), and the hand-off now runs at three VIN levels. The start-up bench at the 1 ms ramp now steps at 1/2000 of the ramp instead of 10 ns, which took its run from about 700 s to about 20 s, and the settling, follower, offset and supply benches take longer steps where the output is settled, with every figure within its resolution of the earlier settings at tt and ss_cold. This is above the aim of about 30 minutes, and the wake-up rows without a VIN level still repeat the 1.2 V runs. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
+CI (`.ci/run`) installs the system packages and calls `make test`. In a fresh clone of revision 4f67477 on an 8-core machine, with an empty HOME, it took 32 min 39 s: 300 pytest cases in 36 s, the kit's KLayout LVS and the own rule check on the core, the bias and the macro, then the four configurations. The 76 rows of signoff/ibazero.toml on the extracted macro took 1629 s and its five faults 74 s. signoff/bias.toml, signoff/core.toml and signoff/macro.toml gave SIGNOFF PASS. signoff/ibazero.toml gave SIGNOFF OPEN, because its five missed rows of the reference in use are on the pending list, and every other row passed. The rows took 1029 s on the last landing. Eleven rows are new (the DC load, the load step, the regulation, the hand-off band and reversal, the wake-up's fall back and the LP input levels), and the hand-off now runs at three VIN levels. The start-up bench at the 1 ms ramp now steps at 1/2000 of the ramp instead of 10 ns, which took its run from about 700 s to about 20 s, and the settling, follower, offset and supply benches take longer steps where the output is settled, with every figure within its resolution of the earlier settings at tt and ss_cold. This is above the aim of about 30 minutes, and the wake-up rows without a VIN level still repeat the 1.2 V runs. A later fresh clone of revision f606d52, whose circuits and layout are still those of cfd0ab0, passed CI in 25 min 56 s, with the rows of signoff/ibazero.toml in 1344 s, the same verdicts and the same five missed rows at the same worst figures. It ran beside a fresh-clone `make` of the same revision, which took 18 min 25 s. The gm/ID look-up is the project's own numpy interpolation in ibazero/gmid.py, and pygmid is not used.
 
 ## Sign-off
 
